@@ -1,0 +1,41 @@
+.subckt crail_ota INM VREF OUT IBIAS IBBUF IBCL VDD VSS
+
+* nmos bias from ibias
+XNREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=5u l=2u ng=2 ; two 2.5u/2u units at 2.5 ua, the finger of every nmos mirror
+XNBUF IBBUF IBIAS VSS VSS sg13_hv_nmos w=4.7u l=2u ng=2 ; 6% narrower than the reference, trims out the 1.7 v of extra drain it sees
+XNTAIL vbp IBIAS VSS VSS sg13_hv_nmos w=2.35u l=2u ng=1 ; one unit trimmed 6% for its high drain, 2.35 ua for the pmos reference
+XNCASP vpc IBIAS VSS VSS sg13_hv_nmos w=2.5u l=2u ng=1 ; one unit, 2.5 ua for the pmos cascode bias
+
+* pmos bias
+XPREF vbp vbp VDD VDD sg13_hv_pmos w=5u l=2u ng=5 ; five 1u/2u units at 0.5 ua each
+XPCL IBCL vbp VDD VDD sg13_hv_pmos w=4u l=2u ng=4 ; four units for 2 ua into the clamp replica
+XPCASN vnc vbp VDD VDD sg13_hv_pmos w=4u l=2u ng=4 ; four units for 2 ua into the nmos cascode bias
+
+* pmos cascode bias
+XPVT stack_p vpc VDD VDD sg13_hv_pmos w=1u l=3.5u ; triode, leaves 0.37 to 0.49 v across the load mirror
+XPVC vpc vpc stack_p VDD sg13_hv_pmos w=2.2u l=1u ; load cascode replica at a ninth of its width
+
+* nmos cascode bias
+XNVT stack_n vnc VSS VSS sg13_hv_nmos w=1u l=6u ; triode, puts the fold nodes at 0.30 to 0.38 v
+XNVC vnc vnc stack_n VSS sg13_hv_nmos w=2.7u l=1.5u ; fold cascode replica at a ninth of its width
+
+* input pair
+XPTAIL tail vbp VDD VDD sg13_hv_pmos w=72u l=2u ng=72 ; 72 units for the 36 ua tail, vdsat near 0.2 v
+XPINR fold_ref VREF tail tail sg13_hv_pmos w=80u l=0.5u ng=8 ; 40 um2 for flicker, short l for gm/id, about 95 ff at INM
+XPINM fold_out INM tail tail sg13_hv_pmos w=80u l=0.5u ng=8 ; matched to the VREF side
+
+* fold sinks
+XNSR fold_ref IBIAS VSS VSS sg13_hv_nmos w=40u l=2u ng=16 ; 16 units for 40 ua, 80 um2 holds their flicker near 6 uv at the input
+XNSO fold_out IBIAS VSS VSS sg13_hv_nmos w=40u l=2u ng=16 ; matched sink on the output side
+
+* fold cascodes
+XNCR mirror vnc fold_ref VSS sg13_hv_nmos w=30u l=1.5u ng=6 ; gm ro near 150 for the gain, small enough to keep the fold pole high
+XNCO OUT vnc fold_out VSS sg13_hv_nmos w=30u l=1.5u ng=6 ; matched output cascode
+
+* cascoded pmos mirror load
+XPLR source_ref mirror VDD VDD sg13_hv_pmos w=30u l=1u ng=6 ; vdsat near 0.18 v, l=1 keeps the mirror pole above 100 mhz
+XPLO source_out mirror VDD VDD sg13_hv_pmos w=30u l=1u ng=6 ; matched output load
+XPCR mirror vpc source_ref VDD sg13_hv_pmos w=20u l=1u ng=4 ; vdsat near 0.2 v for swing up to 2.5 v
+XPCO OUT vpc source_out VDD sg13_hv_pmos w=20u l=1u ng=4 ; matched output cascode
+
+.ends
