@@ -1,0 +1,12 @@
+.subckt crail_channel IN COL VREF IBIAS RST B0 B1 B2 B3 TESTEN VTEST VDD VSS
+Xcore IN IN CTIA VREF IBIAS IBBUF IBCL RST B0 B1 B2 B3 VDD VSS crail_core
+Xclamp IN IBCL VDD VSS crail_clamp
+Xbuffer CTIA COL COL IBBUF VDD VSS crail_buffer
+Xinject IN VTEST TESTEN VDD VSS crail_inject
+
+* wire loads
+* the bump pad and its route dominate on IN
+Xwire_in IN VSS cparasitic c=60f
+Xwire_ctia CTIA VSS cparasitic c=30f
+Xwire_col COL VSS cparasitic c=20f
+.ends crail_channel
