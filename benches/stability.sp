@@ -39,12 +39,11 @@ Xwire_in in 0 cparasitic c=60f
 Xwire_ctia ctia 0 cparasitic c=30f
 Xwire_col col 0 cparasitic c=20f
 
-* loop breaks, closed for dc through 1 GH
-Lota in inm 1g
-Cota ota_drive inm 1
+* loop breaks: each input follows its return node and the test signal is added in series
+* an inductor break left the operating point without convergence
+Eota inm ota_drive in 0 1
 Vota ota_drive 0 dc 0 ac {ota_ac}
-Lbuffer col inn 1g
-Cbuffer buffer_drive inn 1
+Ebuffer inn buffer_drive col 0 1
 Vbuffer buffer_drive 0 dc 0 ac {buffer_ac}
 
 * a second buffer, fed by the bench, for slew and lag into the column load
@@ -91,10 +90,10 @@ foreach mode 0 1 2 3
 end
 echo "ota_pm_deg = $&worst"
 
-* buffer loop at three input levels
+* buffer loop from 0.95 to 2.15 V in 0.2 V steps, across the pair hand-over
 let worst = 180
-foreach level 1 2 3
-  let hold_value = 0.6n * $level - 0.45n
+foreach level 1 2 3 4 5 6 7
+  let hold_value = 0.2n * $level - 0.05n
   alterparam mode = 1
   alterparam hold = $&hold_value
   alterparam ota_ac = 0
