@@ -29,6 +29,7 @@ Vvtest vtest 0 0
 * the hold sets the output level, 0.75 nA puts it near mid-swing
 Iapd apd 0 dc {hold}
 Rhold in ctia 1g noisy=0
+.nodeset v(ctia)={0.8 + hold * 1g} v(col)={0.8 + hold * 1g}
 
 * the channel with both loops opened
 Xcore in inm ctia vref ibias ibbuf ibcl rst b0 b1 b2 b3 vdd 0 crail_core
@@ -102,6 +103,9 @@ foreach level 1 2 3 4 5 6 7
   op
   let in_level = v(col)
   echo "buffer_in_dc_v_level$level = $&in_level"
+  if abs(in_level - 0.8 - hold_value * 1e9) > 0.05
+    echo "error: level $level operating point did not settle where the hold puts it"
+  end
   ac dec 40 100 10g
   let ratio = -v(col) / v(inn)
   let ratio_db = db(ratio)
