@@ -15,3 +15,5 @@ XMNM3 mirrors 3.6% of the steered tail out of the NMOS class-AB stack. The nmos 
 ## Run
 
 The operating-point sweep from 0.8 to 2.45 V now gives 7.4 to 8.2 uA at tt, 5.1 to 6.1 uA at ss_cold and 8.8 to 9.7 uA at ff_hot. The supply current at tt stays within 27.2 to 28.5 uA.
+
+In the second round the output stage runs at about 14 uA, and XMNM3 takes 2.2% of the steered tail. The operating-point sweep at tt gives 13.8 to 15.7 uA from 0.8 to 2.3 V.
