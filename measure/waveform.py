@@ -54,17 +54,20 @@ def crossing(time, value, level, after=None, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def falling_edge(time, pin, after=None):
-    """Time at which a logic pin falls through half of its high level."""
-    return crossing(time, pin, 0.5 * np.max(pin), after=after, rising=False)
-
-
 def falling_edges(time, pin):
     """Every time at which a logic pin falls through half of its high level, in order."""
     level = 0.5 * np.max(pin)
     above = pin > level
     indices = np.nonzero(above[:-1] & ~above[1:])[0]
     return [time[i] + (level - pin[i]) / (pin[i + 1] - pin[i]) * (time[i + 1] - time[i]) for i in indices]
+
+
+def falling_edge(time, pin, after=None):
+    """First falling edge of a logic pin, at or after `after`."""
+    for edge in falling_edges(time, pin):
+        if after is None or edge >= after:
+            return edge
+    raise MeasureError(f"the pin does not fall after {after if after is not None else time[0]:g}")
 
 
 def slope(x, y, start, stop, least=5):
