@@ -2,19 +2,7 @@ CRAIL linearity stretch, 1 uA and 20 uA on 2.4 pF
 .include cells/crail_core.spice
 .include cells/crail_channel.spice
 .include benches/fixture.spi
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 5u
-
-* no dark current, it would read as a slope error at 20 nA
-Iapd apd 0 1u
-
-Vrst rst_pin 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
-Vb0 b0_pin 0 0
-Vb1 b1_pin 0 0
-Vb2 b2_pin 0 0
-Vb3 b3_pin 0 {vdd}
-Vtesten testen_pin 0 0
-Vvtest vtest_pin 0 0
+.include benches/ramp_fixture.spi
 
 .control
 set num_threads=1

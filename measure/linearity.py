@@ -54,9 +54,9 @@ def measure(folder, argv):
     slopes, changes = {}, []
     for label in args.currents:
         time, col, vin, release = ramp(folder / f"{args.prefix}_{label}.dat")
-        slopes[units.value(label)] = window_slopes(time, col, release)
+        windows = slopes[units.value(label)] = window_slopes(time, col, release)
         changes.append(input_change_mv(time, col, vin, release))
-        print(f"at {label}A the slopes are " + ", ".join(f"{each:.6g}" for each in slopes[units.value(label)]) + " V/s")
+        print(f"at {label}A the slopes are " + ", ".join(f"{each:.6g}" for each in windows) + " V/s")
     return {"slope_error_pct": slope_error_pct(slopes, units.value(args.reference)),
             "input_change_mv": max(changes)}
 
