@@ -1,4 +1,4 @@
-"""Column slope per unit current against the ideal 1/Cf."""
+"""Output slope per unit current against the ideal 1/Cf."""
 
 import argparse
 
@@ -15,10 +15,12 @@ def measure(folder, argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--amps", required=True)
     parser.add_argument("--farads", required=True)
+    parser.add_argument("--record", default="channel.dat")
+    parser.add_argument("--column", default="v(col)")
     args = parser.parse_args(argv)
-    time, col, _, release = ramp(folder / "channel.dat")
+    time, col, _, release = ramp(folder / args.record, args.column)
     measured = window_slopes(time, col, release, windows=((0.95, 2.15),))[0]
-    print(f"column slope {measured:.6g} V/s")
+    print(f"{args.column} slope {measured:.6g} V/s")
     return {"gain_error_pct": gain_error_pct(measured, units.value(args.amps), units.value(args.farads))}
 
 

@@ -12,11 +12,11 @@ WINDOWS = ((0.95, 2.15), (2.15, 2.30))
 INPUT_WINDOW = (0.95, 2.15)
 
 
-def ramp(path):
+def ramp(path, output="v(col)"):
     data = read(path)
     time = column(data, "time", path)
     release = falling_edge(time, column(data, "v(rst)", path))
-    return time, column(data, "v(col)", path), column(data, "v(in)", path), release
+    return time, column(data, output, path), column(data, "v(in)", path), release
 
 
 def window_slopes(time, col, release, windows=WINDOWS):

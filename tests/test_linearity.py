@@ -84,3 +84,14 @@ def test_channel_gain_error_against_the_ideal_capacitance(tmp_path):
                                      "v(rst)": reset_pin(time, [RELEASE])})
     error = channel.measure(tmp_path, ["--amps", "1u", "--farads", "0.6p"])["gain_error_pct"]
     assert error == pytest.approx(100 * (1 / 1.02 - 1) * -1, rel=1e-3)
+
+
+def test_core_gain_error_reads_its_own_record_and_column(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    rate = 1e-6 / (0.6e-12 * 0.97)
+    write(tmp_path / "core.dat", {"time": time, "v(out)": ramp(time, RELEASE, rate), "v(in)": np.full_like(time, 0.8),
+                                  "v(rst)": reset_pin(time, [RELEASE])})
+    args = ["--amps", "1u", "--farads", "0.6p", "--record", "core.dat", "--column", "v(out)"]
+    assert channel.measure(tmp_path, args)["gain_error_pct"] == pytest.approx(100 * (1 / 0.97 - 1), rel=1e-3)
+    with pytest.raises(MeasureError, match="no column v\\(col\\)"):
+        channel.measure(tmp_path, args[:-2])
