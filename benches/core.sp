@@ -1,4 +1,7 @@
-CRAIL core alone, 1 uA on 0.6 pF from reset to full swing
+CRAIL core alone, 1 uA on 0.6 pF from reset to full swing, and the capacitance between IN and OUT on each range
+* unselected plates of the second core float in its ac run, so a 1 Tohm shunt on every node gives
+* them a defined level; it leaks under 3 pA from any node
+.option rshunt=1e12
 .include cells/crail_core.spice
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
@@ -33,6 +36,19 @@ Xclamp_lift lift 0 0 rppd w=0.5u l=24u b=9
 Xclamp_bypass ibcl 0 cap_cmim w=30u l=30u
 Xwire_out out 0 cparasitic c=60f
 
+* second core for the ac run: IN and INM held at the reference level, OUT driven, the feedback
+* capacitance read from the current into IN
+.param range=0
+Vin_ac in_ac 0 dc 0.8 ac 0
+Vout_ac out_ac 0 dc 1.55 ac 1
+Ibias_ac vdd ibias_ac 5u
+Vrst_ac rst_ac 0 0
+Vb0_ac b0_ac 0 {range == 0 ? vdd : 0}
+Vb1_ac b1_ac 0 {range == 1 ? vdd : 0}
+Vb2_ac b2_ac 0 {range == 2 ? vdd : 0}
+Vb3_ac b3_ac 0 {range == 3 ? vdd : 0}
+Xcore_ac in_ac in_ac out_ac vref ibias_ac vdd 0 rst_ac b0_ac b1_ac b2_ac b3_ac vdd 0 crail_core
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -40,5 +56,17 @@ set wr_vecnames
 save v(out) v(in) v(rst)
 tran 1n 2.6u 0 2n
 wrdata core.dat v(out) v(in) v(rst)
+destroy all
+
+foreach range 0 1 2 3
+  alterparam range = $range
+  reset
+  op
+  ac lin 1 100k 100k
+  let farads = imag(i(vin_ac)) / (2 * pi * 100k)
+  let c_in_out_ff = farads * 1e15
+  echo "c_in_out_ff_range$range = $&c_in_out_ff"
+  destroy all
+end
 .endc
 .end
