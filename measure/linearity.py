@@ -36,6 +36,16 @@ def slope_error_pct(slopes, reference):
     return max(abs(each / current / base - 1) for current, windows in slopes.items() for each in windows) * 100
 
 
+def line_deviation_mv(time, col, release, window=(WINDOWS[0][0], WINDOWS[-1][1]), points=2000):
+    """Largest distance of the ramp from its own straight-line fit over the whole swing."""
+    start = crossing(time, col, window[0], after=release)
+    stop = crossing(time, col, window[1], after=start)
+    even = np.linspace(start, stop, points)
+    levels = np.interp(even, time, col)
+    line = np.polyval(np.polyfit(even, levels, 1), even)
+    return np.abs(levels - line).max() * 1e3
+
+
 def input_change_mv(time, col, vin, release, window=INPUT_WINDOW):
     start = crossing(time, col, window[0], after=release)
     stop = crossing(time, col, window[1], after=start)
@@ -48,17 +58,28 @@ def measure(folder, argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--prefix", default="linearity")
     parser.add_argument("--reference", default="1u")
+    parser.add_argument("--deviation", nargs="*", default=[], help="currents whose straight-line deviation is printed")
+    parser.add_argument("--release-step", nargs="*", default=[], help="currents also run from zero at release")
     parser.add_argument("currents", nargs="+")
     args = parser.parse_args(argv)
 
-    slopes, changes = {}, []
+    slopes, changes, figures = {}, [], {}
     for label in args.currents:
         time, col, vin, release = ramp(folder / f"{args.prefix}_{label}.dat")
         windows = slopes[units.value(label)] = window_slopes(time, col, release)
         changes.append(input_change_mv(time, col, vin, release))
         print(f"at {label}A the slopes are " + ", ".join(f"{each:.6g}" for each in windows) + " V/s")
-    return {"slope_error_pct": slope_error_pct(slopes, units.value(args.reference)),
-            "input_change_mv": max(changes)}
+        if label in args.deviation:
+            figures[f"line_deviation_{label}_mv"] = line_deviation_mv(time, col, release)
+    reference = units.value(args.reference)
+    figures = {"slope_error_pct": slope_error_pct(slopes, reference), "input_change_mv": max(changes), **figures}
+
+    # the photocurrent switched on at release, judged against the same reference slope
+    for label in args.release_step:
+        time, col, _, release = ramp(folder / f"{args.prefix}_release_{label}.dat")
+        stepped = {reference: slopes[reference], units.value(label): window_slopes(time, col, release)}
+        figures[f"release_step_{label}_slope_error_pct"] = slope_error_pct(stepped, reference)
+    return figures
 
 
 if __name__ == "__main__":

@@ -95,3 +95,30 @@ def test_core_gain_error_reads_its_own_record_and_column(tmp_path):
     assert channel.measure(tmp_path, args)["gain_error_pct"] == pytest.approx(100 * (1 / 0.97 - 1), rel=1e-3)
     with pytest.raises(MeasureError, match="no column v\\(col\\)"):
         channel.measure(tmp_path, args[:-2])
+
+
+def test_line_deviation_reads_a_known_bow():
+    # a cosine of one period over the window is orthogonal to any straight line, so the fit leaves it whole
+    rate = 10e-6 / CAPACITANCE
+    time = np.linspace(0, RELEASE + 1.8 / rate, 20001)
+    col = ramp(time, RELEASE, rate)
+    phase = np.clip((col - 0.95) / (2.30 - 0.95), 0, 1)
+    bowed = col + 5e-3 * np.where((col > 0.95) & (col < 2.30), np.cos(2 * np.pi * phase), 1)
+    assert linearity.line_deviation_mv(time, col, RELEASE) == pytest.approx(0, abs=1e-3)
+    assert linearity.line_deviation_mv(time, bowed, RELEASE) == pytest.approx(5.0, rel=0.05)
+
+
+def test_deviation_and_release_step_figures(tmp_path):
+    record(tmp_path, "1u", 1e-6)
+    record(tmp_path, "10u", 10e-6)
+    record(tmp_path, "release_10u", 10e-6 * 1.012)
+    figures = linearity.measure(tmp_path, ["--deviation", "1u", "10u", "--release-step", "10u", "--", "1u", "10u"])
+    assert figures["line_deviation_10u_mv"] == pytest.approx(0, abs=1e-3)
+    assert figures["release_step_10u_slope_error_pct"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["slope_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_a_missing_release_step_record_fails(tmp_path):
+    record(tmp_path, "1u", 1e-6)
+    with pytest.raises(MeasureError):
+        linearity.measure(tmp_path, ["--release-step", "10u", "--", "1u"])
