@@ -2,16 +2,26 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/crail.sim.channel/spec/channel/tt
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all channel test pytest signoff crossings clean
+.PHONY: all channel layout layout-png rules test pytest signoff crossings clean
 
-all: channel
+all: channel layout-png
 
 channel:
 	signoff sim signoff/crail.toml channel --corner tt
 	$(PYTHON) scripts/plot_ramp.py $(CHANNEL_RUN)/channel.dat doc/channel_ramp.png
 
-test: pytest signoff
+layout:
+	$(KLAYOUT) -r layout/crail_core.py
+
+layout-png: layout
+	$(KLAYOUT) -r scripts/plot_layout.py
+
+rules: layout
+	$(PYTHON) -m measure.layout_rules build/layout/crail_core.gds --cell crail_core
+
+test: layout rules pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

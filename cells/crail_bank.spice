@@ -3,14 +3,12 @@
 * c0, two 150 fF units for 0.3 pF
 xc0_1 x0 OUT cap_cmim w=10u l=10u mm_ok=1
 xc0_2 x0 OUT cap_cmim w=10u l=10u mm_ok=1
-xwire0 x0 VSS cparasitic c=6f ; strap estimate, 4 fF plus 1 fF a unit
 
 * c1, four 150 fF units for 0.6 pF
 xc1_1 x1 OUT cap_cmim w=10u l=10u mm_ok=1
 xc1_2 x1 OUT cap_cmim w=10u l=10u mm_ok=1
 xc1_3 x1 OUT cap_cmim w=10u l=10u mm_ok=1
 xc1_4 x1 OUT cap_cmim w=10u l=10u mm_ok=1
-xwire1 x1 VSS cparasitic c=8f ; strap estimate, 4 fF plus 1 fF a unit
 
 * c2, eight 150 fF units for 1.2 pF
 xc2_1 x2 OUT cap_cmim w=10u l=10u mm_ok=1
@@ -21,7 +19,6 @@ xc2_5 x2 OUT cap_cmim w=10u l=10u mm_ok=1
 xc2_6 x2 OUT cap_cmim w=10u l=10u mm_ok=1
 xc2_7 x2 OUT cap_cmim w=10u l=10u mm_ok=1
 xc2_8 x2 OUT cap_cmim w=10u l=10u mm_ok=1
-xwire2 x2 VSS cparasitic c=12f ; strap estimate, 4 fF plus 1 fF a unit
 
 * c3, sixteen 150 fF units for 2.4 pF
 xc3_1 x3 OUT cap_cmim w=10u l=10u mm_ok=1
@@ -40,7 +37,6 @@ xc3_13 x3 OUT cap_cmim w=10u l=10u mm_ok=1
 xc3_14 x3 OUT cap_cmim w=10u l=10u mm_ok=1
 xc3_15 x3 OUT cap_cmim w=10u l=10u mm_ok=1
 xc3_16 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xwire3 x3 VSS cparasitic c=20f ; strap estimate, 4 fF plus 1 fF a unit
 
 * range switches
 * the drain goes on IN because the inner diffusion of two fingers has the smaller junction.

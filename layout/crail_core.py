@@ -1,0 +1,821 @@
+import os
+
+import pya
+
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+M1 = (8, 0)
+VIA1 = (19, 0)
+M2 = (10, 0)
+VIA2 = (29, 0)
+M3 = (30, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+THICK_OXIDE = (44, 0)
+
+METALS = [M1, M2, M3]
+CUTS = [VIA1, VIA2]
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    layout = cell.layout()
+    cell.shapes(layout.layer(*layer)).insert(
+        pya.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(cell, x, y, low, high, bus=False):
+    # cuts from METALS[low] up to METALS[high]. On a gate bus the Metal1 pad stays inside
+    # the 0.26 um bus, so that it keeps its space to the strip ends
+    for level in range(low, high):
+        box(cell, CUTS[level], x - 95, y - 95, x + 95, y + 95)
+    for level in range(low, high + 1):
+        if level == 0 and bus:
+            box(cell, M1, x - 145, y - 105, x + 145, y + 105)
+        elif low < level < high:
+            box(cell, METALS[level], x - 200, y - 200, x + 200, y + 200)
+        else:
+            half = 155 if level == 0 else 145
+            box(cell, METALS[level], x - half, y - half, x + half, y + half)
+
+
+def reach(cell, segment, x, layer=M2):
+    if x - 200 < segment.left or x + 200 > segment.right:
+        box(cell, layer, min(segment.left, x - 200), segment.bottom,
+            max(segment.right, x + 200), segment.top)
+    return segment.center().y
+
+
+def mos(cell, kind, l, wf, ng, x, y):
+    layout = cell.layout()
+    device = layout.create_cell(kind, "SG13_dev", {
+        "w": "%gu" % (wf * ng / 1000),
+        "l": "%gu" % (l / 1000), "ng": str(ng)})
+    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(pya.Vector(x, y))))
+    pitch = l + 380
+    strips = [x + 150 + i * pitch for i in range(ng + 1)]
+    gates = [(x + 340 + i * pitch, x + 340 + i * pitch + l) for i in range(ng)]
+    return {"strips": strips, "gates": gates, "y0": y, "y1": y + wf}
+
+
+def tap(cell, kind, x, y, length, vertical=True):
+    # every tap is 1 um wide (NBL.a for ntap1), rotated when it runs along a row
+    layout = cell.layout()
+    device = layout.create_cell(kind, "SG13_dev", {"w": "1u", "l": "%gu" % (length / 1000)})
+    if vertical:
+        trans = pya.Trans(pya.Vector(x, y))
+    else:
+        trans = pya.Trans(pya.Trans.R90, pya.Vector(x + length, y))
+    cell.insert(pya.CellInstArray(device.cell_index(), trans))
+
+
+def wire(cell, layer, x1, y1, x2, y2, width):
+    half = width // 2
+    if y1 == y2:
+        box(cell, layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+    else:
+        box(cell, layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+
+
+def gate_bus(cell, dev, fingers, side):
+    # the PCell leaves its gates uncontacted
+    edge = dev["y1"] if side > 0 else dev["y0"]
+    y_low = edge + side * 200
+    y_high = edge + side * 460
+    y_cont = (y_low + y_high) // 2
+    for finger in fingers:
+        x1, x2 = dev["gates"][finger]
+        xc = (x1 + x2) // 2
+        box(cell, POLY, x1, edge, x2, y_cont + side * 150)
+        box(cell, CONT, xc - 80, y_cont - 80, xc + 80, y_cont + 80)
+    x_left = dev["gates"][min(fingers)][0]
+    x_right = dev["gates"][max(fingers)][1]
+    box(cell, M1, x_left, y_low, x_right, y_high)
+    return pya.Box(x_left, min(y_low, y_high), x_right, max(y_low, y_high))
+
+
+def strip_tracks(cell, dev, nets, tracks, width=300):
+    # Metal2 tracks over the active area, one segment for each run of a net
+    rows = {}
+    for index, net in enumerate(nets):
+        if net not in tracks:
+            continue
+        x = dev["strips"][index]
+        y = dev["y0"] + tracks[net]
+        box(cell, M1, x - 105, y - 195, x + 105, y + 195)
+        box(cell, VIA1, x - 95, y - 95, x + 95, y + 95)
+        rows.setdefault(y, []).append((x, net))
+    segments = {}
+    for y, points in rows.items():
+        runs = []
+        for x, net in points:
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = x
+            else:
+                runs.append([net, x, x])
+        for net, x1, x2 in runs:
+            segment = pya.Box(x1 - 250, y - width // 2, x2 + 250, y + width // 2)
+            box(cell, M2, segment.left, segment.bottom, segment.right, segment.top)
+            segments.setdefault(net, []).append(segment)
+    return segments
+
+
+def strip_extend(cell, dev, nets, net, y):
+    for index, name in enumerate(nets):
+        if name == net:
+            x = dev["strips"][index]
+            box(cell, M1, x - 80, min(y, dev["y0"]), x + 80, max(y, dev["y1"]))
+
+
+def alternate(units, ng, rail="VDD"):
+    nets = []
+    for index in range(ng + 1):
+        nets.append(rail if index % 2 == 0 else units[index // 2])
+    return nets
+
+
+def pair(cell, x, y):
+    # ABBA in pairs of fingers. The end dummies share the tail diffusion and sit in the
+    # tail well, so that gate, source, drain and body are all on tail
+    dev = mos(cell, "pmosHV", 500, 10000, 18, x, y)
+    units = ["fold_ref", "fold_out", "fold_out", "fold_ref"] * 2
+    nets = ["tail"] + alternate(units, 16, "tail") + ["tail"]
+    ref = [finger for finger in range(1, 17) if units[(finger - 1) // 2] == "fold_ref"]
+    out = [finger for finger in range(1, 17) if units[(finger - 1) // 2] == "fold_out"]
+    handles = strip_tracks(cell, dev, nets, {"tail": 1950, "fold_out": 5500, "fold_ref": 8500}, 600)
+    handles["VREF"] = gate_bus(cell, dev, ref, 1)
+    handles["INM"] = gate_bus(cell, dev, out, -1)
+
+    for finger, left, right in [(0, 0, 1), (17, 17, 18)]:
+        dummy = gate_bus(cell, dev, [finger], -1)
+        x1 = dev["strips"][left] - 80
+        x2 = dev["strips"][right] + 80
+        box(cell, M1, x1, dummy.bottom, x2, dummy.top)
+        for index in (left, right):
+            xs = dev["strips"][index]
+            box(cell, M1, xs - 80, dummy.bottom, xs + 80, dev["y0"])
+
+    x_tap = dev["strips"][-1] + 150 + 450
+    tap(cell, "ntap1", x_tap, y, 10000)
+    box(cell, M1, dev["strips"][-1] - 80, y + 4000, x_tap + 500, y + 4600)
+    box(cell, NWELL, x - 620, y - 620, x_tap + 1620, y + 10620)
+    return handles
+
+
+def tail_source(cell, x, y):
+    # vbp mirror in 1u/2u units, four rows on two VDD tap rails
+    middle = ["tail"] * 4 + ["IBCL", "vbp", "vnc"] + ["tail"] * 3
+    rows = [
+        (y + 7460, 21, ["tail"] * 11, 1),
+        (y + 4560, 21, middle + ["vbp"], -1),
+        (y + 2900, 21, middle + ["tail"], 1),
+        (y, 22, ["tail"] * 11, -1),
+    ]
+    rails = [y + 6010, y + 1450]
+    width = 22 * 2380 + 300
+    handles = {"tail": [], "IBCL": [], "vnc": [], "bus": []}
+    for number, (y0, ng, units, side) in enumerate(rows):
+        dev = mos(cell, "pmosHV", 2000, 1000, ng, x, y0)
+        nets = alternate(units, ng)
+        segments = strip_tracks(cell, dev, nets, {"tail": 500, "IBCL": 500, "vnc": 500})
+        for net in segments:
+            handles[net] += segments[net]
+        bus = gate_bus(cell, dev, list(range(ng)), side)
+        box(cell, M1, x - 1000, bus.bottom, x + width, bus.top)
+        handles["bus"].append(bus)
+        rail = rails[number // 2]
+        strip_extend(cell, dev, nets, "VDD", rail + 500)
+        strip_extend(cell, dev, nets, "vbp", bus.center().y)
+        handles["strips"] = dev["strips"]
+    for rail in rails:
+        tap(cell, "ntap1", x - 300, rail, width + 1400, vertical=False)
+    box(cell, NWELL, x - 920, y - 620, x + width + 1720, y + 8460 + 620)
+    handles["rails"] = rails
+    return handles
+
+
+def sinks(cell, x, y):
+    # fold sinks, interdigitated over two rows, with the ibias mirror's other outputs
+    fold = {"fold_ref": 700, "fold_out": 1800}
+    south = mos(cell, "nmosHV", 2000, 2500, 16, x, y)
+    north = mos(cell, "nmosHV", 2000, 2500, 16, x, y + 4400)
+    buffer = mos(cell, "nmosHV", 2000, 2350, 3, x + 39000, y)
+    reference = mos(cell, "nmosHV", 2000, 2500, 3, x + 39000, y + 4400)
+    rail = y + 2950
+    tap(cell, "ptap1", x - 1000, rail, 49000, vertical=False)
+
+    handles = {"rail": rail + 500}
+    for dev, units, side in [(south, ["fold_out", "fold_ref"] * 4, -1),
+                             (north, ["fold_ref", "fold_out"] * 4, 1)]:
+        nets = alternate(units, 16, "VSS")
+        for net, segments in strip_tracks(cell, dev, nets, fold, 400).items():
+            handles.setdefault(net, []).extend(segments)
+        strip_extend(cell, dev, nets, "VSS", rail + 500)
+        handles[side] = gate_bus(cell, dev, list(range(16)), side)
+
+    for dev, nets, side in [(buffer, ["VSS", "IBBUF", "VSS", "vbp"], -1),
+                            (reference, ["VSS", "IBIAS", "VSS", "vpc"], 1)]:
+        handles.update(strip_tracks(cell, dev, nets, {"IBBUF": 700, "vbp": 700, "vpc": 1800}))
+        strip_extend(cell, dev, nets, "VSS", rail + 500)
+        bus = gate_bus(cell, dev, [0, 1, 2], side)
+        strip_extend(cell, dev, nets, "IBIAS", bus.center().y)
+        wire(cell, M1, handles[side].right, bus.center().y, x + 50000, bus.center().y, 260)
+        handles[side] = pya.Box(handles[side].left, bus.bottom, x + 50000, bus.top)
+    return handles
+
+
+def cascodes(cell, x, y, x_load):
+    # fold cascodes level with the load cascodes, so that OUT and mirror run straight
+    handles = {}
+    tracks = {"fold_ref": 600, "fold_out": 1800, "mirror": 3000, "OUT": 4200,
+              "source_ref": 600, "source_out": 600}
+    left = mos(cell, "nmosHV", 1500, 5000, 6, x, y)
+    right = mos(cell, "nmosHV", 1500, 5000, 6, x + 12200, y)
+    buses = []
+    for dev, source, drain in [(left, "fold_ref", "mirror"), (right, "fold_out", "OUT")]:
+        nets = alternate([drain] * 3, 6, source)
+        for net, segments in strip_tracks(cell, dev, nets, tracks, 400).items():
+            handles.setdefault(net, []).extend(segments)
+        buses.append(gate_bus(cell, dev, list(range(6)), -1))
+    handles["vnc"] = pya.Box(buses[0].left, buses[0].bottom, buses[1].right, buses[1].top)
+    box(cell, M1, buses[0].left, buses[0].bottom, buses[1].right, buses[1].top)
+
+    islands = []
+    for index, side in enumerate(["ref", "out", "out", "ref"]):
+        dev = mos(cell, "pmosHV", 1000, 5000, 2, x_load + 700 + index * 3660, y)
+        nets = ["source_" + side, "mirror" if side == "ref" else "OUT", "source_" + side]
+        for net, segments in strip_tracks(cell, dev, nets, tracks, 400).items():
+            handles.setdefault(net, []).extend(segments)
+        islands.append(gate_bus(cell, dev, [0, 1], 1))
+
+    load = mos(cell, "pmosHV", 1000, 5000, 12, x_load, y - 6000)
+    units = ["source_ref", "source_out", "source_out", "source_ref", "source_ref", "source_out"]
+    nets = alternate(units, 12)
+    handles["load"] = strip_tracks(cell, load, nets, {"source_ref": 1500, "source_out": 3500}, 400)
+    load_bus = gate_bus(cell, load, list(range(12)), 1)
+    box(cell, M1, x_load - 800, load_bus.bottom, load_bus.right, load_bus.top)
+    handles["load_bus"] = load_bus
+    rail = y - 6000 - 1450
+    tap(cell, "ntap1", x_load - 300, rail, 17500, vertical=False)
+    strip_extend(cell, load, nets, "VDD", rail + 500)
+    handles["rail"] = rail + 500
+
+    x_bias = x_load + 700 + 4 * 3660 + 200
+    tracking = mos(cell, "pmosHV", 3500, 1000, 1, x_bias, y + 4000)
+    replica = mos(cell, "pmosHV", 1000, 2200, 1, x_bias + 4680, y + 2800)
+    bus = gate_bus(cell, replica, [0], 1)
+    gate_bus(cell, tracking, [0], 1)
+    box(cell, M1, islands[0].left, bus.bottom, replica["strips"][1] + 80, bus.top)
+    handles["vpc"] = pya.Box(islands[0].left, bus.bottom, bus.right, bus.top)
+    box(cell, M1, tracking["strips"][1] - 80, y + 4200, replica["strips"][0] + 80, y + 4600)
+    box(cell, M1, replica["strips"][1] - 80, y + 5000, replica["strips"][1] + 80, bus.center().y)
+    box(cell, M1, tracking["strips"][0] - 80, y + 2300, tracking["strips"][0] + 80, y + 5000)
+    handles["bias_vdd"] = (tracking["strips"][0], y + 2500)
+    box(cell, PSD, x_load + 520, y - 700, replica["strips"][1] + 330, y + 5400)
+    box(cell, NWELL, x_load - 920, rail - 620, replica["strips"][1] + 770, y + 5620)
+    return handles
+
+
+def bias_cascode(cell, x, y):
+    tracking = mos(cell, "nmosHV", 6000, 1000, 1, x, y + 1700)
+    replica = mos(cell, "nmosHV", 1500, 2700, 1, x + 7180, y)
+    bus = gate_bus(cell, replica, [0], 1)
+    gate_bus(cell, tracking, [0], 1)
+    box(cell, M1, tracking["gates"][0][0], bus.bottom, bus.right + 1100, bus.top)
+    box(cell, M1, tracking["strips"][1] - 80, y + 2000, replica["strips"][0] + 80, y + 2400)
+    box(cell, M1, replica["strips"][1] - 80, y + 2700, replica["strips"][1] + 80, bus.center().y)
+    box(cell, M1, tracking["strips"][0] - 80, y - 600, tracking["strips"][0] + 80, y + 1700)
+    return {"vnc": pya.Box(bus.right + 700, bus.bottom, bus.right + 1100, bus.top),
+            "VSS": (tracking["strips"][0], y - 500)}
+
+
+def join(cell, x, segments, buses=False):
+    # Metal3 riser through Metal2 segments, or through Metal1 gate buses
+    heights = []
+    for segment in segments:
+        if buses:
+            height = segment.center().y
+            via(cell, x, height, 0, 2, bus=True)
+        else:
+            height = reach(cell, segment, x)
+            via(cell, x, height, 1, 2)
+        heights.append(height)
+    wire(cell, M3, x, min(heights), x, max(heights), 300)
+    return min(heights), max(heights)
+
+
+def body(cell):
+    # the generated nBuLay keeps wells on different nets 5.2 um apart and nmos 2 um from
+    # any well
+    inputs = pair(cell, 2000, 1000)
+    source = tail_source(cell, 26800, 1000)
+    sink = sinks(cell, 2000, 13700)
+    stage = cascodes(cell, 16000, 30930, 42800)
+    bias = bias_cascode(cell, 3500, 22000)
+    ports = {}
+
+    # fold nodes
+    join(cell, 16500, inputs["fold_ref"] + sink["fold_ref"] + stage["fold_ref"])
+    join(cell, 17700, inputs["fold_out"] + sink["fold_out"] + stage["fold_out"])
+
+    # output and mirror tracks
+    out = stage["OUT"][0]
+    reach(cell, out, max(segment.right for segment in stage["OUT"]) - 200)
+    via(cell, 41200, out.center().y, 1, 2)
+    ports["OUT"] = (M3, pya.Box(41050, out.center().y, 41350, out.center().y))
+    mirror = stage["mirror"][0]
+    reach(cell, mirror, max(segment.right for segment in stage["mirror"]) - 200)
+    via(cell, 42300, mirror.center().y, 1, 2)
+    via(cell, 42300, stage["load_bus"].center().y, 0, 2, bus=True)
+    wire(cell, M3, 42300, stage["load_bus"].center().y, 42300, mirror.center().y, 300)
+
+    # load cascode sources
+    for side in ["ref", "out"]:
+        for segment in stage["source_" + side]:
+            join(cell, segment.center().x, [segment, stage["load"]["source_" + side][0]])
+
+    # cascode bias lines
+    join(cell, 49500, sink["vpc"])
+    low, high = join(cell, 49500, [stage["vpc"]], buses=True)
+    wire(cell, M3, 49500, sink["vpc"][0].center().y, 49500, high, 300)
+    low, high = join(cell, 58600, source["vnc"])
+    wire(cell, M3, 58600, low, 58600, 22000, 300)
+    via(cell, 58600, 22000, 1, 2)
+    wire(cell, M2, 13420, 22000, 58600, 22000, 300)
+    for x, bus in [(30000, stage["vnc"]), (13420, bias["vnc"])]:
+        via(cell, x, 22000, 1, 2)
+        via(cell, x, bus.center().y, 0, 2, bus=True)
+        wire(cell, M3, x, 22000, x, bus.center().y, 300)
+
+    # mirror gates and references
+    join(cell, 50800, [sink[1], sink[-1]], buses=True)
+    ports["IBIAS"] = (M3, pya.Box(50650, sink[1].center().y, 50950, sink[1].center().y))
+    join(cell, 26200, source["bus"], buses=True)
+    low, high = join(cell, 47000, sink["vbp"])
+    via(cell, 47000, source["bus"][0].center().y, 0, 2, bus=True)
+    wire(cell, M3, 47000, source["bus"][0].center().y, 47000, high, 300)
+    height = reach(cell, sink["IBBUF"][0], 44300)
+    via(cell, 44300, height, 1, 2)
+    ports["IBBUF"] = (M3, pya.Box(44150, height, 44450, height))
+    low, high = join(cell, 48900, source["IBCL"])
+    ports["IBCL"] = (M3, pya.Box(48750, high, 49050, high))
+
+    # tail
+    west = source["strips"][4]
+    east = source["strips"][16]
+    join(cell, west, [s for s in source["tail"] if s.left < west < s.right] + inputs["tail"])
+    join(cell, east, [s for s in source["tail"] if s.left < east < s.right])
+
+    # supplies
+    for rail in source["rails"]:
+        via(cell, 80000, rail + 500, 0, 2)
+    ports["VDD"] = (M3, pya.Box(79850, source["rails"][1] + 500, 80150, source["rails"][1] + 500))
+    for x, y in [(59400, stage["rail"]), stage["bias_vdd"]]:
+        via(cell, x, y, 0, 1)
+        wire(cell, M2, x, y, 80000, y, 300)
+        via(cell, 80000, y, 1, 2)
+    via(cell, 1500, sink["rail"], 0, 2)
+    ports["VSS"] = (M3, pya.Box(1350, sink["rail"], 1650, sink["rail"]))
+    via(cell, bias["VSS"][0], bias["VSS"][1], 0, 1)
+    wire(cell, M2, 1500, bias["VSS"][1], bias["VSS"][0], bias["VSS"][1], 300)
+    via(cell, 1500, bias["VSS"][1], 1, 2)
+
+    # inputs
+    inm = inputs["INM"]
+    via(cell, inm.left + 300, inm.center().y, 0, 1, bus=True)
+    ports["INM"] = (M2, pya.Box(inm.left + 450, inm.center().y - 150, inm.left + 450, inm.center().y + 150))
+    vref = inputs["VREF"]
+    ports["VREF"] = (M1, pya.Box(vref.left, vref.bottom, vref.left, vref.top))
+
+    # thick oxide over the whole block, then the ports out to the edges
+    active = pya.Region(cell.begin_shapes_rec(cell.layout().layer(*ACTIV))).bbox().enlarged(700, 700)
+    box(cell, THICK_OXIDE, active.left, active.bottom, active.right, active.top)
+    frame = cell.bbox()
+    for name, (layer, shape) in ports.items():
+        if name in ("OUT", "VDD", "VSS"):
+            shape = pya.Box(shape.left, shape.bottom, shape.right, frame.top)
+        elif name.startswith("IB"):
+            shape = pya.Box(shape.left, frame.bottom, shape.right, shape.top)
+        else:
+            shape = pya.Box(frame.left, shape.bottom, shape.right, shape.top)
+        box(cell, layer, shape.left, shape.bottom, shape.right, shape.top)
+        ports[name] = (layer, shape)
+    return ports
+
+
+def draw_ota(layout, cell, x, y):
+    draft = layout.create_cell("crail_ota_draft")
+    ports = body(draft)
+    frame = draft.bbox()
+    shift = pya.Trans(pya.Vector(x - frame.left, y - frame.bottom))
+    for instance in draft.each_inst():
+        cell.insert(instance.cell_inst.transformed(shift))
+    for index in layout.layer_indexes():
+        cell.shapes(index).insert(draft.shapes(index), shift)
+    layout.delete_cell(draft.cell_index())
+    return {name: (layer, shape.transformed(shift)) for name, (layer, shape) in ports.items()}
+
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+# array pitch and channel tracks, um
+PITCH_X = 15.0
+PITCH_Y = 19.6
+SHIELD_TRACKS = [(-2.9, -2.6), (-4.3, -4.0), (-5.7, -5.4), (-7.1, -6.8), (-8.5, -8.2)]
+BUS_TRACKS = {3: (-3.7, -3.2), 2: (-5.1, -4.6), 1: (-6.5, -6.0), 0: (-7.9, -7.4)}
+SOUTH, NORTH = -4.0, 119.0
+
+# inner array from the south row up, None marks a dummy site
+PLAN = [
+    [3, 3, 2, 3, 2, 3, 3, 2],
+    [3, 2, 1, None, 0, 1, 3, 3],
+    [3, 3, 1, 0, None, 1, 2, 3],
+    [2, 3, 3, 2, 3, 2, 3, 3],
+]
+
+
+def draw_bank(layout, cell, x, y):
+    scratch = pya.Layout()
+    scratch.technology_name = "sg13g2"
+    probe = scratch.create_cell("crail_bank")
+    _draw(scratch, probe, 0, 0)
+    box = probe.bbox()
+    return _draw(layout, cell, x - box.left, y - box.bottom)
+
+
+def _draw(layout, cell, dx, dy):
+    def rect(layer, x1, y1, x2, y2):
+        box = pya.Box(round(x1 * 1000) + dx, round(y1 * 1000) + dy, round(x2 * 1000) + dx, round(y2 * 1000) + dy)
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
+        return box
+
+    def cut(layer, cx, cy, size):
+        rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def via(lower, upper, cx, cy):
+        # one cut with square pads on both metals
+        index = METAL_NAMES.index(lower)
+        cut("Via%d" % (index + 1), cx, cy, 0.19)
+        for metal in (lower, upper):
+            rect(metal, cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
+
+    def stack(lower, upper, cx, cy):
+        for index in range(METAL_NAMES.index(lower), METAL_NAMES.index(upper)):
+            via(METAL_NAMES[index], METAL_NAMES[index + 1], cx, cy)
+
+    def place(name, params, px, py):
+        device = layout.create_cell(name, "SG13_dev", params)
+        trans = pya.Trans(pya.Point(round(px * 1000) + dx, round(py * 1000) + dy))
+        cell.insert(pya.CellInstArray(device.cell_index(), trans))
+
+    def mos(name, w, l, ng, px, py, gate=True):
+        # gates contacted above the active and joined on Metal1. The PCell takes w as the total width,
+        # so each finger is w / ng tall.
+        place(name, {"w": "%gu" % w, "l": "%gu" % l, "ng": str(ng)}, px, py)
+        step = l + 0.38
+        strips = [px + 0.15 + step * i for i in range(ng + 1)]
+        if not gate:
+            return strips, None
+        polys = [(s + 0.19, s + 0.19 + l) for s in strips[:-1]]
+        top = py + w / ng
+        yc = top + 0.45
+        for left, right in polys:
+            rect("GatPoly", left, top, right, yc + 0.2)
+            cut("Cont", (left + right) / 2, yc, 0.16)
+        gate_x = strips[0] - 0.1
+        rect("Metal1", gate_x - 0.2, yc - 0.2, polys[-1][1], yc + 0.2)
+        via("Metal1", "Metal2", gate_x, yc)
+        return strips, (gate_x, yc)
+
+    def strip(sx, y1, y2):
+        # Metal1 strip of a device widened for a row of Via1 cuts, with Metal2 over it
+        rect("Metal1", sx - 0.15, y1, sx + 0.15, y2)
+        rect("Metal2", sx - 0.15, y1, sx + 0.15, y2)
+        count = max(1, int((y2 - y1 - 0.1) // 0.41))
+        start = (y1 + y2) / 2 - (count - 1) * 0.41 / 2
+        for i in range(count):
+            cut("Via1", sx, start + i * 0.41, 0.19)
+
+    ports = {}
+
+    def port(name, layer, box):
+        ports[name] = (LAYERS[layer][0], LAYERS[layer][1]), box
+
+    # capacitor units, with a ring of dummies
+    unit = layout.create_cell("cmim", "SG13_dev", {"w": "10u", "l": "10u"})
+    columns, rows = 10, 6
+    for row in range(rows):
+        for column in range(columns):
+            ux, uy = column * PITCH_X, row * PITCH_Y
+            cell.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(pya.Point(round(ux * 1000) + dx, round(uy * 1000) + dy))))
+            inner = 1 <= column <= 8 and 1 <= row <= 4
+            plate = PLAN[row - 1][column - 1] if inner else None
+            xc = ux + 5.0
+
+            # the same TopMetal1 strap on every unit, down into the channel below
+            rect("TopMetal1", xc - 1.0, uy - 2.4, xc + 1.0, uy + 0.5)
+            cut("TopVia1", xc, uy - 1.7, 0.42)
+            rect("Metal5", xc - 0.5, uy - 2.2, xc + 0.5, uy - 1.2)
+            if plate is None:
+                rect("Metal5", xc - 0.5, uy - 1.2, xc + 0.5, uy - 0.6)
+            else:
+                bottom, top = BUS_TRACKS[plate]
+                cut("Via4", xc, uy - 1.7, 0.19)
+                rect("Metal4", xc - 0.25, uy + bottom, xc + 0.25, uy - 1.45)
+                cut("Via3", xc, uy + (bottom + top) / 2, 0.19)
+
+        # bottom plates of a row joined on Metal4, under VSS Metal5 between the units
+        uy = row * PITCH_Y
+        rect("Metal4", -0.6, uy + 3.6, (columns - 1) * PITCH_X + 10.6, uy + 6.6)
+        for column in range(columns):
+            for vx in (-0.3, 10.3):
+                for vy in (4.1, 5.1, 6.1):
+                    cut("Via4", column * PITCH_X + vx, uy + vy, 0.19)
+
+    # VSS mesh on TopMetal1 between the top plates, tied down to the channel shields
+    edge = (columns - 1) * PITCH_X + 10.6
+    for column in range(columns - 1):
+        gx = column * PITCH_X + 12.5
+        rect("TopMetal1", gx - 0.82, -0.6, gx + 0.82, (rows - 1) * PITCH_Y + 10.6)
+        for row in range(rows):
+            uy = row * PITCH_Y
+            rect("Metal5", gx - 1.3, uy - 0.6, gx + 1.3, uy + 10.6)
+            for vy in (1.0, 5.0, 9.0):
+                cut("TopVia1", gx, uy + vy, 0.42)
+        for row in range(1, rows - 1):
+            uy = row * PITCH_Y
+            cut("TopVia1", gx, uy - 4.15, 0.42)
+            rect("Metal5", gx - 0.5, uy - 4.65, gx + 0.5, uy - 3.65)
+            stack("Metal3", "Metal5", gx, uy - 4.15)
+    for row in range(1, rows):
+        uy = row * PITCH_Y
+        rect("TopMetal1", -0.6, uy - 5.7, edge, uy - 4.06)
+
+    # OUT straps across the channels at the east ring column
+    east_x = 9 * PITCH_X + 5.0
+    for row in range(1, rows):
+        uy = row * PITCH_Y
+        rect("Metal5", east_x - 0.5, uy - 9.0, east_x + 0.5, uy - 0.6)
+
+    # X buses and VSS shields in the channels
+    riser_x = {3: -5.0, 2: -9.0, 1: -13.0, 0: -17.0}
+    shield_x = [-3.0, -7.0, -11.0, -15.0, -19.0]
+    drop_x = {plate: edge + 2.9 + 3.5 * plate for plate in range(4)}
+    drop_shield_x = [drop_x[0] - 1.75] + [drop_x[plate] + 1.75 for plate in range(4)]
+    inner_end = 8 * PITCH_X + 5.5
+    west = shield_x[-1] - 0.15
+    for row in range(1, 5):
+        uy = row * PITCH_Y
+        planes = sorted({plate for plate in PLAN[row - 1] if plate is not None}, reverse=True)
+        east = row == 3
+        count = 5 if len(planes) == 4 else 3
+        for bottom, top in SHIELD_TRACKS[:count]:
+            rect("Metal3", west, uy + bottom, drop_shield_x[-1] + 0.15 if east else inner_end, uy + top)
+            for sx in shield_x:
+                via("Metal2", "Metal3", sx, uy + (bottom + top) / 2)
+            if east:
+                for sx in drop_shield_x:
+                    via("Metal2", "Metal3", sx, uy + (bottom + top) / 2)
+                via("Metal3", "Metal4", east_x, uy + (bottom + top) / 2)
+        for plate in planes:
+            bottom, top = BUS_TRACKS[plate]
+            rect("Metal3", riser_x[plate] - 0.25, uy + bottom, drop_x[plate] + 0.25 if east else inner_end, uy + top)
+            via("Metal2", "Metal3", riser_x[plate], uy + (bottom + top) / 2)
+            if east:
+                via("Metal2", "Metal3", drop_x[plate], uy + (bottom + top) / 2)
+
+    # VSS Metal4 over the buses, slotted for the spurs
+    slots = [column * PITCH_X + 5.0 for column in range(1, columns - 1)]
+    for row in range(1, 5):
+        uy = row * PITCH_Y
+        for left, right in zip([-0.6] + [x + 0.75 for x in slots], [x - 0.75 for x in slots] + [edge]):
+            rect("Metal4", left, uy - 9.3, right, uy - 2.5)
+
+    # VSS plate between the east OUT strap and the buses that pass under it
+    uy = 3 * PITCH_Y
+    rect("Metal4", east_x - 1.5, uy - 8.7, east_x + 1.5, uy - 2.4)
+
+    # west risers and shields
+    lowest = {3: PITCH_Y, 2: PITCH_Y, 1: 2 * PITCH_Y, 0: 2 * PITCH_Y}
+    switch_y = 5 * PITCH_Y + 1.0
+    for plate, rx in riser_x.items():
+        bottom, top = BUS_TRACKS[plate]
+        rect("Metal2", rx - 0.25, lowest[plate] + bottom, rx + 0.25, switch_y + 0.2)
+    for sx in shield_x:
+        rect("Metal2", sx - 0.15, PITCH_Y - 8.5, sx + 0.15, switch_y - 1.5)
+        place("ptap1", {"w": "1u", "l": "1u"}, sx - 0.5, switch_y - 2.4)
+        via("Metal1", "Metal2", sx, switch_y - 1.9)
+    rect("Metal2", shield_x[-1] - 0.5, SOUTH, shield_x[-1] + 0.5, PITCH_Y - 8.5)
+    port("VSS", "Metal2", rect("Metal2", shield_x[-1] - 0.5, SOUTH, shield_x[-1] + 0.5, SOUTH + 1.0))
+
+    # north tracks
+    in_y = (111.6, 112.2)
+    track_y = {"B0": 113.45, "B1": 114.45, "B2": 115.45, "B3": 116.45, "RST": 117.45}
+    route_x = {plate: drop_x[3] + 2.6 + 0.9 * (3 - plate) for plate in range(4)}
+    logic_x = route_x[0] + 1.8
+    line_x = {name: logic_x + 6.8 + 0.8 * i for i, name in enumerate(["B0", "B1", "B2", "B3", "RST"])}
+
+    # range switches, west of the array
+    sizes = {0: (1, 1), 1: (2, 1), 2: (4, 2), 3: (8, 2)}
+    for plate, rx in riser_x.items():
+        width, fingers = sizes[plate]
+        strips, (gate_x, gate_y) = mos("nmosHV", width, 0.6, fingers, rx - 0.15, switch_y)
+        # plate side taken out at the bottom of the fingers, IN at the top, so the two never run side by side
+        height = width / fingers
+        for sx in strips[::2]:
+            strip(sx, switch_y + 0.05, switch_y + 0.5)
+        strip(strips[1], switch_y + height - 0.5, switch_y + height - 0.05)
+        rect("Metal2", strips[1] - 0.15, switch_y + height - 0.5, strips[1] + 0.15, in_y[1])
+        if fingers == 2:
+            rect("Metal2", strips[0] - 0.15, switch_y - 0.7, strips[2] + 0.15, switch_y - 0.3)
+            rect("Metal2", strips[2] - 0.15, switch_y - 0.7, strips[2] + 0.15, switch_y + 0.05)
+        name = "B%d" % plate
+        via("Metal2", "Metal3", gate_x, gate_y)
+        rect("Metal3", gate_x - 0.2, gate_y, gate_x + 0.2, track_y[name])
+        via("Metal3", "Metal4", gate_x, track_y[name])
+        rect("Metal4", gate_x - 0.2, track_y[name] - 0.25, line_x[name] + 0.2, track_y[name] + 0.25)
+    port("IN", "Metal2", rect("Metal2", west - 1.1, in_y[0], west - 0.1, in_y[1]))
+
+    # VSS guard between IN and the top row of bottom plates
+    for gx in (12.5, 8 * PITCH_X + 12.5):
+        rect("TopMetal1", gx - 0.82, 108.0, gx + 0.82, 111.0)
+        cut("TopVia1", gx, 110.1, 0.42)
+        rect("Metal5", gx - 0.5, 109.6, gx + 0.5, 110.6)
+        stack("Metal2", "Metal5", gx, 110.1)
+    for metal in ("Metal2", "Metal4"):
+        rect(metal, -2.0, 109.8, edge + 1.2, 110.4)
+
+    # plate-reset switches, east of the array under the extended channel
+    switch_y = 2 * PITCH_Y + 4.0
+    out_y = (39.6, 40.1)
+    band_y = {0: 58.0, 1: 66.0, 2: 74.0, 3: 82.0}
+    rect("Metal5", edge - 0.2, 39.0, edge + 1.4, 40.8)
+    stack("Metal2", "Metal5", edge + 0.9, 39.85)
+    rect("Metal2", edge + 0.7, out_y[0], drop_x[3] - 0.83, out_y[1])
+    rect("Metal1", drop_shield_x[0] - 0.5, 42.0, logic_x - 1.3, 42.5)
+    for sx in drop_shield_x:
+        rect("Metal2", sx - 0.15, 42.0, sx + 0.15, 3 * PITCH_Y - 2.6)
+        via("Metal1", "Metal2", sx, 42.25)
+    place("ptap1", {"w": "1u", "l": "1u"}, drop_shield_x[-1] - 0.5, switch_y)
+    rect("Metal1", drop_shield_x[-1] - 0.42, 42.0, drop_shield_x[-1] + 0.42, switch_y + 0.5)
+    for plate, xd in drop_x.items():
+        strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, xd - 1.13, switch_y)
+        strip(strips[0], switch_y + 0.05, switch_y + 0.5)
+        strip(strips[1], switch_y + 0.5, switch_y + 0.95)
+        bottom, top = BUS_TRACKS[plate]
+        rect("Metal2", xd - 0.15, switch_y + 0.5, xd + 0.15, 3 * PITCH_Y + (bottom + top) / 2)
+        rect("Metal2", strips[0] - 0.15, out_y[0], strips[0] + 0.15, switch_y + 0.05)
+        route_y = 46.0 + plate
+        rect("Metal2", gate_x - 0.2, gate_y, gate_x + 0.2, route_y)
+        via("Metal2", "Metal3", gate_x, route_y)
+        rect("Metal3", gate_x - 0.2, route_y - 0.2, route_x[plate] + 0.2, route_y + 0.2)
+        rect("Metal3", route_x[plate] - 0.2, route_y - 0.2, route_x[plate] + 0.2, band_y[plate] + 1.7)
+        rect("Metal3", route_x[plate] - 0.2, band_y[plate] + 1.3, logic_x + 2.55, band_y[plate] + 1.7)
+
+    # NOR gating and the rst_n inverter, one band each
+    bx = logic_x
+    spine_x = bx - 1.5
+    supply_x = bx + 11.0
+    rect("Metal2", spine_x - 0.15, 42.0, spine_x + 0.15, 100.3)
+    via("Metal1", "Metal2", spine_x, 42.25)
+    rect("Metal2", supply_x - 0.5, SOUTH, supply_x + 0.5, 96.5)
+    port("VDD", "Metal2", rect("Metal2", supply_x - 0.5, SOUTH, supply_x + 0.5, SOUTH + 1.0))
+    rect("Metal4", bx + 0.39, band_y[0] + 2.6, bx + 0.79, 90.0 + 1.7)
+    bands = [(plate, band_y[plate]) for plate in range(4)] + [(None, 90.0)]
+    for plate, by in bands:
+        rect("Metal1", bx - 2.2, by, bx + 4.5, by + 0.5)
+        rect("Metal1", bx - 0.5, by + 6.0, supply_x + 0.3, by + 6.5)
+        via("Metal1", "Metal2", spine_x, by + 0.25)
+        via("Metal1", "Metal2", supply_x, by + 6.25)
+        place("ptap1", {"w": "1u", "l": "1u"}, bx - 2.0, by - 0.25)
+        place("ntap1", {"w": "1u", "l": "1u"}, bx + 5.0, by + 4.5)
+        rect("Metal1", bx + 5.08, by + 5.4, bx + 5.92, by + 6.1)
+        rect("NWell", bx - 0.62, by + 2.98, bx + 6.3, by + 6.3)
+        rect("ThickGateOx", bx - 0.62, by + 0.48, bx + 4.0, by + 6.22)
+        for side in ([1] if plate is None else [0, 1]):
+            cx = bx + 2.2 * side
+            mos("nmosHV", 1, 0.6, 1, cx, by + 1.0, gate=False)
+            mos("pmosHV", 2, 0.5, 1, cx, by + 3.6, gate=False)
+            rect("GatPoly", cx + 0.34, by + 2.1, cx + 0.84, by + 3.5)
+            cut("Cont", cx + 0.59, by + 2.8, 0.16)
+            rect("Metal1", cx + 0.29, by + 2.6, cx + 0.89 if side == 0 else bx + 4.4, by + 3.0)
+        name = "RST" if plate is None else "B%d" % plate
+        via("Metal1", "Metal2", bx + 4.2, by + 2.8)
+        rect("Metal2", bx + 4.0, by + 2.6, line_x[name] + 0.2, by + 3.0)
+        via("Metal2", "Metal3", line_x[name], by + 2.8)
+        rect("Metal3", line_x[name] - 0.2, by + 2.6, line_x[name] + 0.2, NORTH)
+        via("Metal3", "Metal4", line_x[name], track_y[name])
+        port(name, "Metal3", rect("Metal3", line_x[name] - 0.2, NORTH - 0.5, line_x[name] + 0.2, NORTH))
+        if plate is None:
+            # inverter: drains to rst_n, which runs down the first column on Metal4
+            strip(bx + 2.35, by + 1.05, by + 1.95)
+            strip(bx + 2.35, by + 3.65, by + 5.55)
+            rect("Metal2", bx + 2.2, by + 1.05, bx + 2.5, by + 5.55)
+            rect("Metal2", bx + 0.39, by + 1.3, bx + 2.5, by + 1.7)
+            stack("Metal2", "Metal4", bx + 0.59, by + 1.5)
+            rect("Metal1", bx + 3.25, by + 0.25, bx + 3.41, by + 1.1)
+            rect("Metal1", bx + 3.15, by + 5.5, bx + 3.31, by + 6.1)
+            continue
+        stack("Metal1", "Metal4", bx + 0.59, by + 2.8)
+        rect("Metal1", bx + 0.07, by + 0.25, bx + 0.23, by + 1.1)
+        rect("Metal1", bx + 3.25, by + 0.25, bx + 3.41, by + 1.1)
+        rect("Metal1", bx + 0.07, by + 5.5, bx + 0.23, by + 6.1)
+        rect("Metal1", bx + 1.05, by + 1.3, bx + 2.43, by + 1.7)
+        rect("Metal1", bx + 0.95, by + 4.4, bx + 2.43, by + 4.8)
+        stack("Metal1", "Metal3", bx + 2.35, by + 1.5)
+        rect("Metal2", bx + 2.35, by + 1.3, bx + 3.38, by + 1.7)
+        rect("Metal2", bx + 3.08, by + 1.3, bx + 3.38, by + 4.8)
+        strip(bx + 3.23, by + 3.65, by + 5.55)
+
+    # reset switch, north-east, between IN and the top row of bottom plates
+    strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, edge + 1.9, 99.5)
+    strip(strips[0], 99.55, 100.0)
+    strip(strips[1], 100.0, 100.45)
+    rect("Metal2", strips[1] - 0.15, 100.0, strips[1] + 0.15, in_y[1])
+    rect("Metal2", west - 1.1, in_y[0], strips[1] + 0.15, in_y[1])
+    via("Metal2", "Metal3", gate_x, gate_y)
+    rect("Metal3", gate_x - 0.2, gate_y, gate_x + 0.2, track_y["RST"])
+    via("Metal3", "Metal4", gate_x, track_y["RST"])
+    rect("Metal4", gate_x - 0.2, track_y["RST"] - 0.25, line_x["RST"] + 0.2, track_y["RST"] + 0.25)
+    rect("Metal5", edge - 0.2, 97.4, edge + 2.4, 98.4)
+    stack("Metal2", "Metal5", strips[0], 97.9)
+    rect("Metal2", strips[0] - 0.15, 97.9, strips[0] + 0.15, 99.6)
+    place("ptap1", {"w": "1u", "l": "1u"}, edge + 4.4, 99.5)
+    rect("Metal1", edge + 4.48, 99.7, spine_x + 0.15, 100.3)
+    via("Metal1", "Metal2", spine_x, 100.0)
+
+    # OUT down to the south edge
+    middle = 5 * PITCH_X + 8.0
+    rect("Metal5", middle - 1.0, -3.0, middle + 1.0, -0.6)
+    rect("Metal4", middle - 1.0, SOUTH, middle + 1.0, -1.0)
+    for vx in (-0.5, 0.0, 0.5):
+        for vy in (-2.6, -2.0, -1.4):
+            cut("Via4", middle + vx, vy, 0.19)
+    port("OUT", "Metal4", rect("Metal4", middle - 1.0, SOUTH, middle + 1.0, SOUTH + 1.0))
+
+    return ports
+
+
+# core: the ota below the bank, outputs in line
+GAP = 5000
+
+
+def child(layout, name, draw):
+    cell = layout.create_cell(name)
+    return cell, draw(layout, cell, 0, 0)
+
+
+def place(core, cell, ports, x, y):
+    shift = pya.Trans(pya.Vector(x, y))
+    core.insert(pya.CellInstArray(cell.cell_index(), shift))
+    return {name: (layer, shape.transformed(shift)) for name, (layer, shape) in ports.items()}
+
+
+def draw_core(layout, core):
+    ota_cell, ota = child(layout, "crail_core_ota", draw_ota)
+    bank_cell, bank = child(layout, "crail_core_bank", draw_bank)
+    ota_top = ota_cell.bbox().top
+    bank_x = ota["OUT"][1].center().x - bank["OUT"][1].center().x
+    bank_y = ota_top + GAP - bank_cell.bbox().bottom
+    ota = place(core, ota_cell, ota, 0, 0)
+    bank = place(core, bank_cell, bank, bank_x, bank_y)
+    ports = {name: ota[name] for name in ("INM", "VREF", "IBIAS", "IBBUF", "IBCL")}
+    ports.update({name: bank[name] for name in ("IN", "RST", "B0", "B1", "B2", "B3")})
+
+    # output, bank Metal4 down onto the ota's Metal3
+    x = ota["OUT"][1].center().x
+    y = ota_top + 600
+    box(core, M3, x - 200, ota_top - 400, x + 200, y + 200)
+    cut = (49, 0)
+    box(core, cut, x - 95, y - 95, x + 95, y + 95)
+    box(core, (50, 0), x - 1000, y - 300, x + 1000, bank["OUT"][1].bottom)
+    ports["OUT"] = ((50, 0), pya.Box(x - 1000, y - 300, x + 1000, y + 300))
+
+    # supplies across the gap on Metal2
+    strap = ota_top + GAP // 2
+    for name in ("VSS", "VDD"):
+        low, high = ota[name][1], bank[name][1]
+        box(core, M2, min(low.left, high.left), strap - 500, max(low.right, high.right), strap + 500)
+        box(core, M2, high.left, strap, high.right, high.bottom)
+        box(core, M3, low.left, ota_top - 400, low.right, strap + 200)
+        via(core, low.center().x, strap, 1, 2)
+        ports[name] = (M2, pya.Box(high.left, strap - 500, high.right, strap + 500))
+    return ports
+
+
+if __name__ == "__main__":
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    core = layout.create_cell("crail_core")
+    for name, ((number, datatype), shape) in draw_core(layout, core).items():
+        core.shapes(layout.layer(number, 25)).insert(pya.Text(name, pya.Trans(shape.center())))
+    os.makedirs("build/layout", exist_ok=True)
+    layout.write("build/layout/crail_core.gds")
+    print("crail_core", core.bbox().width() / 1000, "x", core.bbox().height() / 1000, "um")
