@@ -5,7 +5,7 @@ XMPB IB IB VDD VDD sg13_hv_pmos w=10u l=2u ng=1 ; 5 uA diode, long l for mirror 
 XMPT tail_p IB VDD VDD sg13_hv_pmos w=10.8u l=2u ng=1 ; 5.4 uA summed tail sets the slew on the larger miller caps
 XMP3 fold_p1 IB VDD VDD sg13_hv_pmos w=11u l=2u ng=1 ; 5.5 uA, above the summed tail so slew is not clipped in the fold
 XMP4 fold_p2 IB VDD VDD sg13_hv_pmos w=11u l=2u ng=1 ; matches XMP3
-XMPB1 switch_ref IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ; 0.5 uA reference branch
+XMPB1 switch_ref IB VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 ; about 0.1 uA, only a level
 XMPB2 cascode_n IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ; 0.5 uA reference branch
 XMPB3 ab_n IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ; 0.5 uA into the nmos class-ab stack
 * keep the steer mirror conducting while the switch is off. without it the nmos tail floats at the
@@ -13,14 +13,15 @@ XMPB3 ab_n IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ; 0.5 uA into the nmos class-a
 XMPB4 steer IB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 ; 0.15 uA trickle through the off nmos pair
 
 * reference diodes
-XMNSW2 switch_ref switch_ref switch_mid VSS sg13_hv_nmos w=4u l=2u ng=1 ; two vgs put the hand-over near 1.5 V at tt
-XMNSW1 switch_mid switch_mid VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; same as XMNSW2
+* one weak-inversion vgs puts the pair hand-over at 0.55 to 0.75 V, below VREF at every corner, so the
+* signal range sees the nmos pair alone and the lag has no hand-over step in it
+XMNSW switch_ref switch_ref VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ; tracks the nmos pair vgs over the corners
 XMNC cascode_n cascode_n VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ; weak w/l gives vgs of the cascode plus the mirror headroom
 XMNS2 ab_n ab_n stack_n VSS sg13_hv_nmos w=2u l=1u ng=1 ; XMN8 replica at 0.5 uA
-XMNS1 stack_n stack_n VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1 ; 1/36 of XMNO, about 14 uA quiescent output current at tt
-XMNB1 ab_p stack_n VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1 ; copies the stack current into the pmos stack
-XMNB2 cascode_p stack_n VSS VSS sg13_hv_nmos w=1.4u l=0.6u ng=1 ; copies the stack current into XMPC
-XMPS1 stack_p stack_p VDD VDD sg13_hv_pmos w=2.2u l=0.5u ng=1 ; 1/39 of XMPO, matches the nmos side quiescent current
+XMNS1 stack_n stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; 1/43 of XMNO, about 17 uA quiescent output current for the output pole
+XMNB1 ab_p stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; copies the stack current into the pmos stack
+XMNB2 cascode_p stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; copies the stack current into XMPC
+XMPS1 stack_p stack_p VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1 ; 1/47 of XMPO, matches the nmos side quiescent current
 XMPS2 ab_p ab_p stack_p VDD sg13_hv_pmos w=4u l=1u ng=1 ; XMP8 replica at 0.5 uA
 XMPC cascode_p cascode_p VDD VDD sg13_hv_pmos w=1u l=8u ng=1 ; weak w/l gives vsg of the cascode plus the source headroom
 
@@ -31,7 +32,7 @@ XMP2 fold_n2 INP source_p2 VDD sg13_hv_pmos w=50u l=1u ng=2 ; matches XMP1
 * light degeneration only. heavy degeneration fixes gm near 1/R per pair, and gm then doubles where both pairs conduct
 XRP1 source_p1 tail_p VSS rppd w=0.5u l=9u b=0 ; about 4.7 kohm, a third of 1/gm, sets the loop near 15 MHz
 XRP2 source_p2 tail_p VSS rppd w=0.5u l=9u b=0 ; matches XRP1
-XMSW steer switch_ref tail_p VDD sg13_hv_pmos w=20u l=1u ng=1 ; wide enough to take the whole tail within about 0.35 V
+XMSW steer switch_ref tail_p VDD sg13_hv_pmos w=80u l=1u ng=4 ; low vsg finishes the hand-over before 0.8 V at ss_cold
 XMNM1 steer steer VSS VSS sg13_hv_nmos w=10u l=2u ng=1 ; mirror input for the steered tail
 XMNM2 tail_n steer VSS VSS sg13_hv_nmos w=8.2u l=2u ng=1 ; 0.82 ratio, the lowest that keeps the rising slew in the nmos region
 * the nmos pair lowers the current in both summing branches, and the class-ab loop would raise the
@@ -60,7 +61,7 @@ XMN8 gate_p ab_n gate_n VSS sg13_hv_nmos w=5u l=1u ng=1 ; weak inversion at 1 to
 XMPO OUT gate_p VDD VDD sg13_hv_pmos w=85u l=0.5u ng=9 ; moderate inversion at 14 to 16 uA, small gate for the output pole
 XMNO OUT gate_n VSS VSS sg13_hv_nmos w=50u l=0.6u ng=5 ; moderate inversion at 14 to 16 uA, small gate for the output pole
 XCP gate_p miller_p cap_cmim w=12.4u l=12.4u ; 235 fF, large against the output gates for pole splitting
-XRP miller_p OUT VSS rppd w=1u l=130u b=0 ; about 34 kohm, left-half-plane zero above the loop crossover
+XRP miller_p OUT VSS rppd w=1u l=155u b=0 ; about 40 kohm, zero near the output pole, margin at ff_hot
 XCN gate_n miller_n cap_cmim w=12.4u l=12.4u ; matches XCP
-XRN miller_n OUT VSS rppd w=1u l=130u b=0 ; matches XRP
+XRN miller_n OUT VSS rppd w=1u l=155u b=0 ; matches XRP
 .ends
