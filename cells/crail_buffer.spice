@@ -13,7 +13,7 @@ XMPB3 ab_n IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ; 0.5 uA into the nmos class-a
 XMPB4 steer IB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 ; 0.15 uA trickle through the off nmos pair
 
 * reference diodes
-* one weak-inversion vgs puts the pair hand-over at 0.55 to 0.75 V, below VREF at every corner, so the
+* one weak-inversion vgs puts the pair hand-over at 0.3 to 0.65 V, below VREF at every corner, so the
 * signal range sees the nmos pair alone and the lag has no hand-over step in it
 XMNSW switch_ref switch_ref VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ; tracks the nmos pair vgs over the corners
 XMNC cascode_n cascode_n VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ; weak w/l gives vgs of the cascode plus the mirror headroom
@@ -27,10 +27,9 @@ XMPC cascode_p cascode_p VDD VDD sg13_hv_pmos w=1u l=8u ng=1 ; weak w/l gives vs
 
 * input pairs and current switch
 * the pmos pair bulk sits on VDD because a well tied to the tail loads it and costs a third of the rising slew
-XMP1 fold_n1 INN source_p1 VDD sg13_hv_pmos w=50u l=1u ng=2 ; weak inversion at 2.7 uA, gm close to linear in current
+XMP1 fold_n1 INN source_p1 VDD sg13_hv_pmos w=50u l=1u ng=2 ; weak inversion at 2.7 uA, carries the tail only below the hand-over
 XMP2 fold_n2 INP source_p2 VDD sg13_hv_pmos w=50u l=1u ng=2 ; matches XMP1
-* light degeneration only. heavy degeneration fixes gm near 1/R per pair, and gm then doubles where both pairs conduct
-XRP1 source_p1 tail_p VSS rppd w=0.5u l=9u b=0 ; about 4.7 kohm, a third of 1/gm, sets the loop near 15 MHz
+XRP1 source_p1 tail_p VSS rppd w=0.5u l=9u b=0 ; about 4.7 kohm, a third of 1/gm
 XRP2 source_p2 tail_p VSS rppd w=0.5u l=9u b=0 ; matches XRP1
 XMSW steer switch_ref tail_p VDD sg13_hv_pmos w=80u l=1u ng=4 ; low vsg finishes the hand-over before 0.8 V at ss_cold
 XMNM1 steer steer VSS VSS sg13_hv_nmos w=10u l=2u ng=1 ; mirror input for the steered tail
@@ -38,9 +37,9 @@ XMNM2 tail_n steer VSS VSS sg13_hv_nmos w=8.2u l=2u ng=1 ; 0.82 ratio, the lowes
 * the nmos pair lowers the current in both summing branches, and the class-ab loop would raise the
 * output current by as much. taking a little of the nmos stack current at the same time keeps it flat
 XMNM3 ab_n steer VSS VSS sg13_hv_nmos w=0.5u l=4.5u ng=1 ; 2.2 percent of the steered tail
-XMN1 fold_p1 INN source_n1 VSS sg13_hv_nmos w=20u l=1u ng=1 ; weak inversion at 2.2 uA
+XMN1 fold_p1 INN source_n1 VSS sg13_hv_nmos w=20u l=1u ng=1 ; weak inversion at 2.2 uA, the only pair from VREF up
 XMN2 fold_p2 INP source_n2 VSS sg13_hv_nmos w=20u l=1u ng=1 ; matches XMN1
-XRN1 source_n1 tail_n VSS rppd w=0.5u l=12u b=0 ; about 6.2 kohm, brings the nmos gm down to the pmos side
+XRN1 source_n1 tail_n VSS rppd w=0.5u l=12u b=0 ; about 6.2 kohm, holds the loop at 15 to 18 MHz at tt
 XRN2 source_n2 tail_n VSS rppd w=0.5u l=12u b=0 ; matches XRN1
 
 * folded cascode summing
@@ -58,8 +57,8 @@ XMP8 gate_n ab_p gate_p VDD sg13_hv_pmos w=10u l=1u ng=1 ; weak inversion at 1.5
 XMN8 gate_p ab_n gate_n VSS sg13_hv_nmos w=5u l=1u ng=1 ; weak inversion at 1 to 1.5 uA
 
 * output and compensation
-XMPO OUT gate_p VDD VDD sg13_hv_pmos w=85u l=0.5u ng=9 ; moderate inversion at 14 to 16 uA, small gate for the output pole
-XMNO OUT gate_n VSS VSS sg13_hv_nmos w=50u l=0.6u ng=5 ; moderate inversion at 14 to 16 uA, small gate for the output pole
+XMPO OUT gate_p VDD VDD sg13_hv_pmos w=85u l=0.5u ng=9 ; moderate inversion at about 17 uA, small gate for the output pole
+XMNO OUT gate_n VSS VSS sg13_hv_nmos w=50u l=0.6u ng=5 ; moderate inversion at about 17 uA, small gate for the output pole
 XCP gate_p miller_p cap_cmim w=12.4u l=12.4u ; 235 fF, large against the output gates for pole splitting
 XRP miller_p OUT VSS rppd w=1u l=155u b=0 ; about 40 kohm, zero near the output pole, margin at ff_hot
 XCN gate_n miller_n cap_cmim w=12.4u l=12.4u ; matches XCP
