@@ -17,7 +17,7 @@ No change was made for this row alone. With the hand-over below VREF (see crail_
 | corner, 3.0 V | before | after |
 |---|---|---|
 | tt | 1.54 % | 0.687 % |
-| ss_cold | | 0.666 % |
+| ss_cold | not recorded | 0.666 % |
 | ff_hot | 4.60 % | 0.498 % |
 
 The command was `signoff sim signoff/crail.toml linearity20 --corner C --at vdd=3.0` for each corner C, on the circuits of commit f03f9e9.
