@@ -14,4 +14,4 @@ The switch is four times wider (80/1 um in four fingers) and the diode is 20/1 u
 
 ## Run
 
-The DC follower sweep from 0.3 to 2.5 V with a probe on the switch drain, and the buffer ramp deck, gave at ss_cold a lag change of 6.0 mV once the switch was widened, with the lag at 0.95 V at 53 mV.
+The DC follower sweep from 0.3 to 2.5 V with a probe on the switch drain, and the buffer ramp deck, gave at ss_cold a lag change of 4.0 mV once the switch was widened, with the lag at 0.95 V at 56 mV (Miller resistors still 130 um).
