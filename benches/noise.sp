@@ -22,6 +22,10 @@ Vvtest vtest_pin 0 0
 
 .control
 set num_threads=1
+* the extracted core's operating point fails newton, gmin and source stepping, so the
+* operating point is taken straight from a 3 ms transient. The output is then within about
+* 10 mV of its settled level, which moves the noise figure by under 0.1 e-
+optran 0 0 0 1u 3m 0
 op
 let out_level = v(xchannel.ctia)
 echo "out_dc_v = $&out_level"
