@@ -2,6 +2,7 @@ CRAIL channel, 1 uA on 0.6 pF from reset to full swing
 .include cells/crail_core.spice
 .include cells/crail_channel.spice
 .include benches/fixture.spi
+.include benches/nodeset.spi
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 

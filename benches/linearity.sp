@@ -2,6 +2,7 @@ CRAIL linearity, 20 nA to 10 uA on 2.4 pF
 .include cells/crail_core.spice
 .include cells/crail_channel.spice
 .include benches/fixture.spi
+.include benches/nodeset.spi
 .include benches/ramp_fixture.spi
 
 * a second source that switches the photocurrent on at release

@@ -5,6 +5,7 @@ CRAIL input-referred noise on 0.3 pF, 10 kHz to 1 MHz
 .include cells/crail_core.spice
 .include cells/crail_channel.spice
 .include benches/fixture.spi
+.include benches/nodeset.spi
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 

@@ -2,6 +2,7 @@ CRAIL overload, 20 uA for 5 us on 2.4 pF between two 1 uA cycles
 .include cells/crail_core.spice
 .include cells/crail_channel.spice
 .include benches/fixture.spi
+.include benches/nodeset.spi
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 

@@ -31,6 +31,15 @@ Vvtest vtest 0 0
 Iapd apd 0 dc {hold}
 Rhold in ctia 1g noisy=0
 .nodeset v(ctia)={0.8 + hold * 1g} v(col)={0.8 + hold * 1g}
+* starting guesses as in benches/nodeset.spi, for the blocks placed here without a channel
+.nodeset v(xcore.xota_tail)=1.45 v(xcore.xota_fold_out)=0.32 v(xcore.xota_fold_ref)=0.32
+.nodeset v(xcore.xota_stack_n)=0.31 v(xcore.xota_vnc)=1.14 v(xcore.xota_vbp)={vdd-0.9}
+.nodeset v(xcore.xota_stack_p)={vdd-0.4} v(xcore.xota_vpc)={vdd-1.49} v(xcore.xota_mirror)={vdd-0.84}
+.nodeset v(xcore.xota_source_out)={vdd-0.41} v(xcore.xota_source_ref)={vdd-0.41}
+.nodeset v(xbuffer.ab_n)=1.43 v(xbuffer.ab_p)={vdd-1.65} v(xbuffer.cascode_n)=0.91
+.nodeset v(xbuffer.cascode_p)={vdd-1.25} v(xbuffer.stack_n)=0.64 v(xbuffer.stack_p)={vdd-0.67}
+.nodeset v(xbuffer.switch_ref)=0.5 v(xbuffer.steer)=0.73 v(xbuffer.branch_p)={vdd-0.62}
+.nodeset v(xbuffer.gate_p)={vdd-0.64} v(xbuffer.gate_n)=0.65 v(xclamp.lift)=0.25
 
 * the channel with both loops opened
 Xcore in inm ctia vref ibias ibbuf ibcl rst b0 b1 b2 b3 vdd 0 crail_core

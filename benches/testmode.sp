@@ -2,6 +2,7 @@ CRAIL test mode, test-charge steps and integration through 10 Mohm on each range
 .include cells/crail_core.spice
 .include cells/crail_channel.spice
 .include benches/fixture.spi
+.include benches/nodeset.spi
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 
