@@ -31,7 +31,7 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
-CROSSINGS_RUN := signoff sim crossings/crossings.toml channel stability overload testmode --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+CROSSINGS_RUN := signoff sim crossings/crossings.toml channel stability overload testmode --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
 
 # a missed row must still reach the record, so the run's own status is not fatal here
 crossings:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by hand calculation of concrete cases: headroom, range, stability and start-up at the worst corner, budgets, and CPU time. Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. Findings R14 to R16 came later, the first from a channel simulation and the other two from a second reading of the plan, and were treated in the same way. No limit was eased for any of them.
+The plan of the channel was reviewed before design work by hand calculation of concrete cases: headroom, range, stability and start-up at the worst corner, budgets, and CPU time. Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. Findings R14 to R16 came later, the first from a channel simulation and the other two from a second reading of the plan, and were treated in the same way. R17 to R20 came from a reading of the built netlists and waveforms of a sign-off run, R24 and R25 from a review of the layout plan, and R26 from the first simulation of the extracted core. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,38 @@ The plan of the channel was reviewed before design work by hand calculation of c
      - row passes falsely
      - Both cycles are fitted over consecutive 0.2 us windows from exactly 1 us after release to the top of the swing, compared window by window, and the worst is reported.
      - overload, test_overload.py
+   * - R17
+     - The column buffer's lag behind a 4.2 V/us ramp changed by 16.0 mV (tt), 15.6 mV (ss_cold) and 19.4 mV (ff_hot) over 0.95 to 2.3 V, because the lag dipped where both input pairs conducted. It was nearly all of the 0.61 % linearity figure and left the 10 uA ramp 11.8 mV from a straight line at tt.
+     - linearity margin
+     - The pair hand-over moved below VREF (0.5 V at tt, 0.64 V at ss_cold, 0.3 V at ff_hot), so the NMOS pair carries the whole steered tail over the signal range. The lag now changes by 4.79, 6.47 and 4.28 mV, and the 10 uA ramp lies within 1.44 mV of a straight line at every corner. Supply power is 444.7 uW at tt, under the 450 uW allowed for this repair. See crail_buffer-handover-lag.md.
+     - stability (buffer_lag_change_mv), linearity (line_deviation_1u_mv, line_deviation_10u_mv, release_step_10u_slope_error_pct), power
+   * - R18
+     - Buffer phase margin 62.0 degrees at ff_hot with the input at 1.2 V, and about 59.7 degrees in the worst of ten mismatch samples at tt.
+     - stability margin
+     - Narrower class-AB stack devices and 155 um Miller resistors. The margin is now at least 69.97 degrees at every corner and level, and 67.6 to 86.3 degrees in the seven mismatch samples whose operating point converged (see R26).
+     - buffer_stability, buffer_stability_mismatch (ten samples)
+   * - R19
+     - The buffer's pair offsets move the hand-over and its lag, and linearity had no mismatch run (0.24 to 0.73 % over ten samples before the R17 repair).
+     - linearity margin
+     - A project row. Ten samples at tt and 3.0 V give 0.217 to 0.300 %.
+     - linearity_mismatch (ten samples)
+   * - R20
+     - Stretch linearity at 20 uA was 4.6 % at ff_hot, bound by the buffer's 9.1 V/us slew against an 8.3 V/us ramp.
+     - stretch row missed
+     - The NMOS pair alone now slews at 12.9 V/us or more, which gave 0.50 to 0.69 % on the schematic. With the extracted core the row reads 1.06 to 3.10 %, now bound by the slower CTIA loop (R26). It stays missed and gates nothing. See crail_buffer-stretch-slew.md.
+     - linearity20
+   * - R24
+     - On the selected range X_k is IN while every unselected plate follows OUT, so 100 um of X0 at minimum TopMetal1 space beside X1 adds about 8 fF, 2.7 % on 0.3 pF.
+     - gain margin
+     - A VSS TopMetal1 mesh between the top plates, VSS Metal3 shields between the X buses and VSS Metal4 over them. One channel's buses pass under a 1 um OUT strap at the east dummy column, with a VSS Metal4 plate between. The extracted capacitance between IN and OUT is 307.4, 612.8, 1223.8 and 2445.2 fF against 303.3, 606.5, 1212.9 and 2425.7 fF on the schematic (tt), and gain_typ is 1.97 %. See crail_bank-plate-coupling.md.
+     - core bench (c_in_out_ff_range0 to 3), core_gain, gain_typ
+   * - R25
+     - A dummy MIM with its top plate on VSS, or a pair dummy sharing diffusion with a fold node, is an extra device to LVS, and dummies in the schematic would put 4.5 pF on OUT.
+     - LVS fails
+     - Every dummy MIM has both plates on OUT. The input pair's end dummies share the tail diffusion and sit in the tail well, so all four terminals are on tail. LVS drops them.
+     - lvs of crail_core
+   * - R26
+     - The drawn bank loads OUT with 454 fF of wiring to VSS and, through the unselected capacitors, with the 136 to 281 fF from each X bus to its shields. The CTIA loop then crosses at 5.7 MHz on 0.3 pF and 14.0 MHz on 2.4 pF at tt (18.97 and 28.2 MHz on the schematic), under the 15 and 20 MHz of R9. The extracted core also fails Newton, gmin and source stepping.
+     - linearity margin
+     - No change to the core. Every binding row is met on the extracted core (linearity 0.314 % worst, input change 0.66 mV), and the CTIA phase margin rose to 74.7 degrees or more. The noise and stability benches take their operating point from a 3 ms transient and start from node guesses. Three of the ten mismatch samples of the stability bench still lose their operating point, so buffer_stability_mismatch stays in signoff/pending. See crail_core-out-loading.md and crail_core-extracted-operating-point.md.
+     - stability (ota_ugf_mhz_mode0 to 3), linearity, linearity20

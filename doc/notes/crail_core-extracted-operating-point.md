@@ -12,6 +12,10 @@ The extraction gives one device for each finger (for example 72 tail units, 16 i
 
 The noise and stability benches take their operating point straight from a 3 ms transient (`optran 0 0 0 1u 3m 0`), which settles the 1 Gohm hold. A 1 us step is needed, because 10 us steps stopped on "timestep too small". The channel levels of the stability bench then agree within 0.3 mV with a 10 ms transient, and the noise bench output within about 10 mV, which moves the noise figure by under 0.1 e-. The fallback notes of the transient benches remain and are expected.
 
+Even so, the 3 ms transient stopped on "timestep too small" at ss_cold and in several mismatch samples. A full set of node guesses taken from a converged solution let Newton converge at once, so every channel bench now starts from guesses for the OTA, buffer and clamp nodes (benches/nodeset.spi, and the same list in benches/stability.sp). The guesses use the extracted names of the core (x1/n becomes x1_n), and the ones under the PMOS devices are written against the supply so that they hold at 3.0 and 3.6 V. Guesses fixed at their 3.3 V values did not help at ss_cold. Note that ngspice stops on an expression guess for a node that does not exist, so `signoff sim ... --schematic` on these benches fails, while the extracted runs are unaffected. A 10 Mohm hold in place of 1 Gohm was also tried in the stability bench, and lost the operating point at ss_cold again.
+
+Three of the ten mismatch samples of the stability bench (samples 3, 6 and 7) still lose one of their eleven operating points, so the row buffer_stability_mismatch is not measured in full and stays in signoff/pending. The seven that converge give 67.6 to 86.3 degrees.
+
 ## Run
 
 `signoff sim signoff/crail.toml stability --corner tt` gives the same levels and margins with 3 ms and 10 ms (75.26 and 77.26 degrees), and takes about 4 minutes. `signoff sim signoff/crail.toml noise --corner tt` gives 241.5 e- with either.
