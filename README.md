@@ -26,10 +26,27 @@ The photocurrent leaves the integrating node IN, which the OTA holds at VREF (0.
 | crail_clamp | cells/crail_clamp.spice | clamp NMOS, its diode-connected replica on an rppd lift, gate bypass |
 | crail_ota | cells/crail_ota.spice | PMOS-input folded cascode with a wide-swing cascode bias made from IBIAS, hands bias currents to the buffer and the clamp |
 | crail_bank | cells/crail_bank.spice | 30 cap_cmim units of 150 fF, range switches, plate-reset switches and their gating, reset switch |
-| crail_core | cells/crail_core.spice | crail_ota and crail_bank, with the OTA input INM as a port of its own |
-| crail_buffer | cells/crail_buffer.spice | rail-to-rail class-AB unity-gain buffer with a common-source push-pull output, inverting input INN as a port of its own |
+| crail_core | cells/crail_core.spice, layout/crail_core.py | crail_ota and crail_bank, with the OTA input INM as a port of its own; the drawn block |
+| crail_buffer | cells/crail_buffer.spice | rail-to-rail class-AB unity-gain buffer with a common-source push-pull output, inverting input INN as a port of its own; the pair hand-over lies below VREF, so the NMOS pair follows over the whole swing |
 | crail_inject | cells/crail_inject.spice | 150 fF test unit, transmission gate to VTEST, grounding NMOS |
 | crail_channel | cells/crail_channel.spice | the five blocks and the wire loads on IN, CTIA and COL |
+
+## Layout of the core
+
+![crail_core layout](doc/crail_core_layout.png)
+
+crail_core is drawn by layout/crail_core.py with the kit's PCells, placed and wired by coordinates. The bank sits above the OTA. Its 30 units stand in a 4 x 8 array with two dummy sites and a ring of dummy units, every capacitor point-symmetric about the centre and C2 and C3 interleaved in every row. A VSS TopMetal1 mesh runs between the top plates, the X buses run in channels between the rows with VSS shields between them and over them, and the bottom plates of each row are joined on Metal4 under VSS Metal5. The range switches sit on the IN side (west), the plate-reset switches, their NOR gating and the reset switch on the east. The OTA has its input pair in ABBA order with end dummies on the tail, interdigitated fold sinks and an interdigitated load mirror. Every dummy has all its terminals on one net, so LVS drops it.
+
+| figure | value |
+|---|---|
+| size | 197.85 x 164.33 um |
+| area (crail_core.area_um2) | 32,513 um2 |
+| extracted wiring capacitance (crail_core.wiring_fF) | 1,669 fF |
+| capacitance between IN and OUT, 0.3 / 0.6 / 1.2 / 2.4 pF range, tt | 307.4 / 612.8 / 1223.8 / 2445.2 fF extracted, 303.3 / 606.5 / 1212.9 / 2425.7 fF schematic |
+| largest distance from N+ to a substrate tie (LU.b, 20 um) | 18.28 um |
+| closest space beside a wide line, Metal2 / Metal3 (0.24 um) and Metal5 (0.6 um) | 0.32 / 0.30 / 0.60 um |
+
+The figures come from `signoff run signoff/core.toml` (area, wiring, DRC clean, LVS match), the core bench at tt (the capacitances) and `make rules` (LU.b and spacing). The picture is written by `make layout-png` (scripts/plot_layout.py).
 
 ## Ports of crail_channel
 
@@ -46,33 +63,46 @@ The photocurrent leaves the integrating node IN, which the OTA holds at VREF (0.
 
 ## Results
 
-Every figure below is from the schematic (transistors and the kit's passives, with estimated wire loads), made by `signoff run signoff/crail.toml` on the circuits of commit fa62850, over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them. The rows that run at 3.0 V say so under Where. The table is the run's spec/table.md. The model, sequencer and flow rows are not built yet and stand in signoff/pending. No layout is drawn yet, so nothing here is extracted.
+The figures of the channel are from `signoff run signoff/crail.toml` at commit 23823c2, with crail_core simulated from its extracted layout (C-only, flat) and the clamp, buffer and injector from their schematics with estimated wire loads. signoff marks such a figure "on the schematic" because part of the channel is still schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them. The rows that run at 3.0 V say so under Where. The model, sequencer and flow rows are not built yet and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 0.96983 | % | tt | 0.96983 | 0.96983 | met on the schematic |
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 9.881 | % | ss_cold | 0.96983 | 9.881 | met on the schematic |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.61274 | % | ff_hot vdd=3.0 | 0.31314 | 0.61274 | met on the schematic |
-| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.51366 | mV | ff_hot vdd=3.0 | 0.34706 | 0.51366 | met on the schematic |
-| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 225.13 | e- rms | tt | 225.13 | 225.13 | met on the schematic |
-| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.21346 | % | tt | 0.1267 | 0.21346 | met on the schematic |
-| the same under mismatch | at most 1 | 0.39585 | % | tt sample 1 | 0.074299 | 0.39585 | met on the schematic |
-| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.73542 | V | ff_hot | 0.66367 | 0.73542 | met on the schematic |
-| the same under mismatch | at most 1 | 0.71639 | V | tt sample 6 | 0.67311 | 0.71639 | met on the schematic |
-| slope error from 1 us after reset release, after the overload | at most 1 | 0.0033687 | % | ss_cold | 1.1846e-05 | 0.0033687 | met on the schematic |
-| supply power at 3.3 V | at most 500 | 434.84 | uW | tt | 434.84 | 434.84 | met on the schematic |
-| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 |  | % |  |  |  | not measured |
-| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 74.855 | deg | ff_hot | 74.855 | 76.524 | met on the schematic |
-| column buffer phase margin into the 2 pF column line | at least 60 | 61.974 | deg | ff_hot | 61.974 | 69.536 | met on the schematic |
-| self-checking sequencer bench around the channel model | at most 0 |  |  |  |  |  | not measured |
-| Icarus reset test, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| stock OpenROAD flow, routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| noise_stretch | at most 250 | 225.13 | e- rms | tt | 225.13 | 225.13 | met on the schematic (stretch) |
-| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 4.5975 | % | ff_hot vdd=3.0 | 0.62464 | 4.5975 | missed on the schematic (stretch) |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 1.9691 | % | tt | 1.9691 | 1.9691 | met, core extracted |
+| the same at every corner | at most 15 | 10.7 | % | ss_cold | 1.9691 | 10.7 | met, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.31363 | % | ff_hot vdd=3.0 | 0.23708 | 0.31363 | met, core extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.66355 | mV | ff_hot vdd=3.0 | 0.24547 | 0.66355 | met, core extracted |
+| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 241.5 | e- rms | tt | 241.5 | 241.5 | met, core extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.20485 | % | ff_hot | 0.10451 | 0.20485 | met, core extracted |
+| the same under mismatch | at most 1 | 0.21066 | % | tt sample 9 | 0.033978 | 0.21066 | met, core extracted |
+| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.73523 | V | ff_hot | 0.66344 | 0.73523 | met, core extracted |
+| the same under mismatch | at most 1 | 0.70835 | V | tt sample 7 | 0.67186 | 0.70835 | met, core extracted |
+| slope error from 1 us after reset release, after the overload | at most 1 | 1.3661e-05 | % | ss_cold | 3.8021e-06 | 1.3661e-05 | met, core extracted |
+| supply power at 3.3 V | at most 500 | 444.69 | uW | tt | 444.69 | 444.69 | met, core extracted |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 74.688 | deg | ff_hot | 74.688 | 75.318 | met, core extracted |
+| column buffer phase margin into the 2 pF column line | at least 60 | 69.968 | deg | ff_hot | 69.968 | 77.259 | met, core extracted |
+| column buffer phase margin, under mismatch (project row) | at least 60 | 67.6 | deg | tt | 67.6 | 86.3 | not measured in full: 3 of 10 samples lose an operating point, pending |
+| linearity under mismatch (project row) | at most 1 | 0.30021 | % | tt vdd=3.0 sample 3 | 0.21716 | 0.30021 | met, core extracted |
+| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 |  | % |  |  |  | not built |
+| sequencer bench, reset test, flow routing, setup and hold slack |  |  |  |  |  |  | not built |
+| noise_stretch (stretch) | at most 250 | 241.5 | e- rms | tt | 241.5 | 241.5 | met, core extracted |
+| slope per unit current at 20 uA against its value at 1 uA (stretch) | at most 1 | 3.1013 | % | ff_hot vdd=3.0 | 1.0613 | 3.1013 | missed, core extracted |
 
-Other figures of the same run, printed by the benches: the CTIA loop crosses over at 15.7 MHz or more on 0.3 pF and 23.5 MHz or more on 2.4 pF, the column buffer at 12.2 MHz or more, its steepest slew is 9.1 V/us or more, and its lag behind a 4.2 V/us ramp changes by at most 19.4 mV between 0.95 and 2.3 V. The largest gate-source voltage on a switch at IN is 3.54 V, at ff_hot with a 3.6 V supply while the clamp holds IN at 0.07 V, which is above the 3.3 V that the kit rates for these lengths. Every gate that swings to VDD sees the full supply at 3.6 V in any case, and the datasheet will state this exposure.
+The drawn core alone, from `signoff run signoff/core.toml` at commit d8b3464 (the core has not changed since): DRC clean, LVS match, and core_gain (output slope at 1 uA on 0.6 pF against 1/0.6 pF, at most 15 %) of 2.09 % at tt, 10.80 % at ss_cold and 8.50 % at ff_hot. The planted layout fault (one C1 unit wired to the C2 plate) fails LVS, and the planted clamp fault fails overload_clamp.
+
+Other figures of the same channel run, printed by the benches and not rows:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| buffer lag change over 0.95 to 2.3 V at 4.2 V/us (mV) | 4.79 | 6.47 | 4.28 |
+| buffer slew, steepest (V/us) | 14.7 | 15.3 | 12.9 |
+| 1 uA ramp, largest distance from a straight line over 0.95 to 2.3 V (mV, 3.0 V) | 0.055 | 0.064 | 0.118 |
+| 10 uA ramp, the same (mV, 3.0 V) | 1.25 | 1.44 | 1.24 |
+| 10 uA slope error with the current switched on at release (%, 3.0 V) | 0.239 | 0.218 | 0.271 |
+| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 5.74 / 13.95 | 6.75 / 15.83 | 4.54 / 11.49 |
+
+The CTIA loop crosses lower than the 15 and 20 MHz planned, because the shielded bank adds about 1 pF at OUT (doc/notes/crail_core-out-loading.md). Every binding row holds with it, but the 20 uA stretch row is missed. The largest gate-source voltage on a switch at IN is 3.54 V (3.535) at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and the datasheet will state this exposure.
+
+The crossings of process, supply, temperature and passive corners outside CI are in doc/crossings.md, written by `make crossings`.
 
 ![column ramp](doc/channel_ramp.png)
 
@@ -80,11 +110,14 @@ The ramp is the channel bench at tt (1 uA on 0.6 pF), plotted by `make`.
 
 ## Use
 
-The project needs the `signoff` command of this machine, which runs the benches at every corner and judges each figure against the specification's limits (signoff/crail.limits.toml, a copy of the locked file, included by signoff/crail.toml). Only SIGNOFF PASS, the last line of `signoff run`, is a sign-off. Items still open are listed in signoff/pending, which `make test` prints.
+The project needs the `signoff` command of this machine, which runs the benches at every corner and judges each figure against the specification's limits (signoff/crail.limits.toml and signoff/core.limits.toml, copies of the locked files, included by signoff/crail.toml and signoff/core.toml). Only SIGNOFF PASS, the last line of `signoff run`, is a sign-off. Items still open are listed in signoff/pending, which `make test` prints.
 
-    make         # channel at typical, writes doc/channel_ramp.png
-    make test    # measurement tests, then signoff run on each configuration in signoff/
+    make            # channel at typical, writes doc/channel_ramp.png and doc/crail_core_layout.png
+    make layout     # draws crail_core into build/layout/crail_core.gds
+    make rules      # LU.b and wide-line spacing measured on the drawn core, fails on a violation
+    make crossings  # shortest benches at the crossing corners, writes doc/crossings.md
+    make test       # layout, rules, measurement tests, then signoff run on each configuration in signoff/
 
-Python 3 with numpy, matplotlib and pytest, ngspice with the kit's OSDI models, and the IHP SG13G2 kit under $PDK_ROOT are needed. .ci/run installs the Python packages and calls `make test`.
+Python 3 with numpy, matplotlib, pytest and klayout, KLayout with the kit's PCells, ngspice with the kit's OSDI models, and the IHP SG13G2 kit under $PDK_ROOT are needed. .ci/run installs the Python packages and calls `make test`.
 
 Design failures met on the way, with cause and fix, are kept in doc/notes/. The review of the plan is doc/design_review.rst.
