@@ -100,7 +100,7 @@ Other figures of the same channel run, printed by the benches and not rows:
 | 10 uA slope error with the current switched on at release (%, 3.0 V) | 0.239 | 0.218 | 0.271 |
 | CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 5.74 / 13.95 | 6.75 / 15.83 | 4.54 / 11.49 |
 
-The CTIA loop crosses lower than the 15 and 20 MHz planned, because the shielded bank adds about 1 pF at OUT (doc/notes/crail_core-out-loading.md). Every binding row holds with it, but the 20 uA stretch row is missed. The largest gate-source voltage on a switch at IN is 3.54 V (3.535) at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and the datasheet will state this exposure.
+The CTIA loop crosses lower than the 15 and 20 MHz planned, because the shielded bank adds about 1 pF at OUT (doc/notes/crail_core-out-loading.md). Every binding row holds with it, but the 20 uA stretch row is missed. The largest gate-source voltage on a switch at IN is 3.54 V at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and the datasheet will state this exposure.
 
 The crossings of process, supply, temperature and passive corners outside CI are in doc/crossings.md, written by `make crossings`.
 
