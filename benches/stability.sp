@@ -69,8 +69,9 @@ Xwire_slew slew_out 0 cparasitic c=20f
 set num_threads=1
 * the extracted core's operating point fails newton, gmin and source stepping, so the
 * operating point is taken straight from a 3 ms transient. Every level then lies within
-* 0.3 mV of a 10 ms one
-optran 0 0 0 1u 3m 0
+* 0.3 mV of a 10 ms one. Steps of 1 us stopped on "timestep too small" in three of the ten
+* mismatch samples
+optran 0 0 0 0.5u 3m 0
 let worst = 180
 
 * ctia loop in each configuration

@@ -100,7 +100,7 @@ The plan of the channel was reviewed before design work by hand calculation of c
    * - R18
      - Buffer phase margin 62.0 degrees at ff_hot with the input at 1.2 V, and about 59.7 degrees in the worst of ten mismatch samples at tt.
      - stability margin
-     - Narrower class-AB stack devices and 155 um Miller resistors. The margin is now at least 69.97 degrees at every corner and level, and 67.6 to 86.3 degrees in the seven mismatch samples whose operating point converged (see R26).
+     - Narrower class-AB stack devices and 155 um Miller resistors. The margin is now at least 69.97 degrees at every corner and level, and 67.6 to 89.3 degrees in the eight mismatch samples whose operating point converged (see R26).
      - buffer_stability, buffer_stability_mismatch (ten samples)
    * - R19
      - The buffer's pair offsets move the hand-over and its lag, and linearity had no mismatch run (0.24 to 0.73 % over ten samples before the R17 repair).
@@ -125,5 +125,5 @@ The plan of the channel was reviewed before design work by hand calculation of c
    * - R26
      - The drawn bank loads OUT with 454 fF of wiring to VSS and, through the unselected capacitors, with the 136 to 281 fF from each X bus to its shields. The CTIA loop then crosses at 5.7 MHz on 0.3 pF and 14.0 MHz on 2.4 pF at tt (18.97 and 28.2 MHz on the schematic), under the 15 and 20 MHz of R9. The extracted core also fails Newton, gmin and source stepping.
      - linearity margin
-     - No change to the core. Every binding row is met on the extracted core (linearity 0.314 % worst, input change 0.66 mV), and the CTIA phase margin rose to 74.7 degrees or more. The noise and stability benches take their operating point from a 3 ms transient and start from node guesses. Three of the ten mismatch samples of the stability bench still lose their operating point, so buffer_stability_mismatch stays in signoff/pending. See crail_core-out-loading.md and crail_core-extracted-operating-point.md.
+     - No change to the core. Every binding row is met on the extracted core (linearity 0.314 % worst, input change 0.66 mV), and the CTIA phase margin rose to 74.7 degrees or more. The noise and stability benches take their operating point from a 3 ms transient and start from node guesses. Two of the ten mismatch samples of the stability bench, and the ff_cold crossing, still lose an operating point, so buffer_stability_mismatch stays in signoff/pending. See crail_core-out-loading.md and crail_core-extracted-operating-point.md.
      - stability (ota_ugf_mhz_mode0 to 3), linearity, linearity20

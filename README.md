@@ -63,7 +63,7 @@ The figures come from `signoff run signoff/core.toml` (area, wiring, DRC clean, 
 
 ## Results
 
-The figures of the channel are from `signoff run signoff/crail.toml` at commit 23823c2, with crail_core simulated from its extracted layout (C-only, flat) and the clamp, buffer and injector from their schematics with estimated wire loads. signoff marks such a figure "on the schematic" because part of the channel is still schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them. The rows that run at 3.0 V say so under Where. The model, sequencer and flow rows are not built yet and stand in signoff/pending.
+The figures of the channel are from `signoff run signoff/crail.toml` at commit 23823c2 (the mismatch row of the buffer margin from `signoff sim signoff/crail.toml stability` after the stability bench's transient step was halved, which left its corner figures unchanged), with crail_core simulated from its extracted layout (C-only, flat) and the clamp, buffer and injector from their schematics with estimated wire loads. signoff marks such a figure "on the schematic" because part of the channel is still schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them. The rows that run at 3.0 V say so under Where. The model, sequencer and flow rows are not built yet and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The figures of the channel are from `signoff run signoff/crail.toml` at commit 2
 | supply power at 3.3 V | at most 500 | 444.69 | uW | tt | 444.69 | 444.69 | met, core extracted |
 | CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 74.688 | deg | ff_hot | 74.688 | 75.318 | met, core extracted |
 | column buffer phase margin into the 2 pF column line | at least 60 | 69.968 | deg | ff_hot | 69.968 | 77.259 | met, core extracted |
-| column buffer phase margin, under mismatch (project row) | at least 60 | 67.6 | deg | tt | 67.6 | 86.3 | not measured in full: 3 of 10 samples lose an operating point, pending |
+| column buffer phase margin, under mismatch (project row) | at least 60 | 67.6 | deg | tt | 67.6 | 89.3 | not measured in full: 2 of 10 samples lose an operating point, pending |
 | linearity under mismatch (project row) | at most 1 | 0.30021 | % | tt vdd=3.0 sample 3 | 0.21716 | 0.30021 | met, core extracted |
 | real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 |  | % |  |  |  | not built |
 | sequencer bench, reset test, flow routing, setup and hold slack |  |  |  |  |  |  | not built |
@@ -102,7 +102,7 @@ Other figures of the same channel run, printed by the benches and not rows:
 
 The CTIA loop crosses lower than the 15 and 20 MHz planned, because the shielded bank adds about 1 pF at OUT (doc/notes/crail_core-out-loading.md). Every binding row holds with it, but the 20 uA stretch row is missed. The largest gate-source voltage on a switch at IN is 3.54 V at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and the datasheet will state this exposure.
 
-The crossings of process, supply, temperature and passive corners outside CI are in doc/crossings.md, written by `make crossings`.
+The crossings of process, supply, temperature and passive corners outside CI are in doc/crossings.md, written by `make crossings`. Every row holds at the five crossings except the stability bench at ff -40 C 3.6 V, whose operating point is lost, so its margins there are not measured (listed in signoff/pending). The gain_typ figures above 3 % there come from the MIM corners and that row holds at tt alone.
 
 ![column ramp](doc/channel_ramp.png)
 

@@ -14,7 +14,16 @@ The noise and stability benches take their operating point straight from a 3 ms 
 
 Even so, the 3 ms transient stopped on "timestep too small" at ss_cold and in several mismatch samples. A full set of node guesses taken from a converged solution let Newton converge at once, so every channel bench now starts from guesses for the OTA, buffer and clamp nodes (benches/nodeset.spi, and the same list in benches/stability.sp). The guesses use the extracted names of the core (x1/n becomes x1_n), and the ones under the PMOS devices are written against the supply so that they hold at 3.0 and 3.6 V. Guesses fixed at their 3.3 V values did not help at ss_cold. Note that ngspice stops on an expression guess for a node that does not exist, so `signoff sim ... --schematic` on these benches fails, while the extracted runs are unaffected. A 10 Mohm hold in place of 1 Gohm was also tried in the stability bench, and lost the operating point at ss_cold again.
 
-Three of the ten mismatch samples of the stability bench (samples 3, 6 and 7) still lose one of their eleven operating points, so the row buffer_stability_mismatch is not measured in full and stays in signoff/pending. The seven that converge give 67.6 to 86.3 degrees.
+With 1 us steps, three of the ten mismatch samples of the stability bench (samples 3, 6 and 7) still lost one of their eleven operating points. With 0.5 us steps those three converge, but samples 8 and 10 fail instead, and so does the crossing ff_cold (ff, -40 C, 3.6 V). The failures move from sample to sample with the step, so the remaining cause is the marginal convergence of the extracted netlist itself. The row buffer_stability_mismatch is not measured in full and stays in signoff/pending, as does the ff_cold crossing of the stability bench. The eight samples that converge give 67.6 to 89.3 degrees.
+
+## Attempts
+
+| attempt | stability at tt, ss_cold, ff_hot | mismatch samples lost |
+|---|---|---|
+| default fallback (10 us) | not measured at any corner | not run |
+| 3 ms transient, 1 us steps | all three measured, ss_cold lost without guesses | 3, 6 and 7 with guesses |
+| 10 Mohm hold in place of 1 Gohm | ss_cold lost again | 3 at ss_cold |
+| 3 ms transient, 0.5 us steps, with guesses | all three measured | 8 and 10 |
 
 ## Run
 
