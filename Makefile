@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 all: channel layout-png
 
-channel:
+channel: layout
 	signoff sim signoff/crail.toml channel --corner tt
 	$(PYTHON) scripts/plot_ramp.py $(CHANNEL_RUN)/channel.dat doc/channel_ramp.png
 
