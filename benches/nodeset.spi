@@ -1,6 +1,6 @@
 * starting guesses for the operating point, on the extracted names of the core (x1/n becomes x1_n)
-* and the schematic names of the buffer and clamp. Newton and gmin stepping fail on the extracted
-* core from a cold start, and land from here. Levels under the pmos devices follow the supply
+* and the schematic names of the buffer and clamp. Newton, gmin stepping and the transient fallback
+* often fail on the extracted core from a cold start. Levels under the pmos devices follow the supply
 .nodeset v(xchannel.xcore.xota_tail)=1.45 v(xchannel.xcore.xota_fold_out)=0.32 v(xchannel.xcore.xota_fold_ref)=0.32
 .nodeset v(xchannel.xcore.xota_stack_n)=0.31 v(xchannel.xcore.xota_vnc)=1.14 v(xchannel.xcore.xota_vbp)={vdd-0.9}
 .nodeset v(xchannel.xcore.xota_stack_p)={vdd-0.4} v(xchannel.xcore.xota_vpc)={vdd-1.49} v(xchannel.xcore.xota_mirror)={vdd-0.84}

@@ -70,7 +70,7 @@ set num_threads=1
 * the extracted core's operating point fails newton, gmin and source stepping, so the
 * operating point is taken straight from a 3 ms transient. Every level then lies within
 * 0.3 mV of a 10 ms one. Steps of 1 us stopped on "timestep too small" in three of the ten
-* mismatch samples
+* mismatch samples, and 0.5 us steps still lose two
 optran 0 0 0 0.5u 3m 0
 let worst = 180
 
