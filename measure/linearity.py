@@ -5,7 +5,7 @@ import argparse
 import numpy as np
 
 from . import units
-from .waveform import MeasureError, column, crossing, falling_edge, main, read, slope
+from .waveform import MeasureError, column, falling_edge, main, read, slope, swing_window
 
 # the whole 1.5 V swing is judged, its top tenth on its own
 WINDOWS = ((0.95, 2.15), (2.15, 2.30))
@@ -22,8 +22,7 @@ def ramp(path, output="v(col)"):
 def window_slopes(time, col, release, windows=WINDOWS):
     slopes = []
     for low, high in windows:
-        start = crossing(time, col, low, after=release)
-        stop = crossing(time, col, high, after=start)
+        start, stop = swing_window(time, col, low, high, release)
         slopes.append(slope(time, col, start, stop))
     return slopes
 
@@ -38,8 +37,7 @@ def slope_error_pct(slopes, reference):
 
 def line_deviation_mv(time, col, release, window=(WINDOWS[0][0], WINDOWS[-1][1]), points=2000):
     """Largest distance of the ramp from its own straight-line fit over the whole swing."""
-    start = crossing(time, col, window[0], after=release)
-    stop = crossing(time, col, window[1], after=start)
+    start, stop = swing_window(time, col, *window, release)
     even = np.linspace(start, stop, points)
     levels = np.interp(even, time, col)
     line = np.polyval(np.polyfit(even, levels, 1), even)
@@ -47,8 +45,7 @@ def line_deviation_mv(time, col, release, window=(WINDOWS[0][0], WINDOWS[-1][1])
 
 
 def input_change_mv(time, col, vin, release, window=INPUT_WINDOW):
-    start = crossing(time, col, window[0], after=release)
-    stop = crossing(time, col, window[1], after=start)
+    start, stop = swing_window(time, col, *window, release)
     inside = (time >= start) & (time <= stop)
     levels = np.concatenate((np.interp([start, stop], time, vin), vin[inside]))
     return (levels.max() - levels.min()) * 1e3

@@ -5,7 +5,7 @@ import argparse
 import numpy as np
 
 from . import units
-from .waveform import MeasureError, column, crossing, cumulative, falling_edge, main, read, slope
+from .waveform import MeasureError, column, cumulative, falling_edge, main, read, slope, swing_window
 
 RANGES = (0, 1, 2, 3)
 FIT = (0.95, 2.15)
@@ -30,8 +30,7 @@ def integrated_capacitance(path, ohms, source):
     release = falling_edge(time, column(data, "v(rst)", path))
     current = (column(data, "v(apd)", path) - source) / ohms
     charge = cumulative(time, current)
-    start = crossing(time, col, FIT[0], after=release)
-    stop = crossing(time, col, FIT[1], after=start)
+    start, stop = swing_window(time, col, *FIT, release)
     volts_per_coulomb = slope(charge, col, np.interp(start, time, charge), np.interp(stop, time, charge))
     if volts_per_coulomb <= 0:
         raise MeasureError(f"{path}: the column does not rise with the integrated charge")

@@ -54,6 +54,12 @@ def crossing(time, value, level, after=None, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def swing_window(time, value, low, high, after):
+    """Times at which a rising signal first passes low after `after`, then high after that."""
+    start = crossing(time, value, low, after=after)
+    return start, crossing(time, value, high, after=start)
+
+
 def falling_edges(time, pin):
     """Every time at which a logic pin falls through half of its high level, in order."""
     level = 0.5 * np.max(pin)
