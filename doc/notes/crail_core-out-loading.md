@@ -10,7 +10,7 @@ With crail_core simulated from its extraction, the CTIA loop of the stability be
 | ss_cold | 6.75 | 15.83 | 17.05 | 18.27 |
 | ff_hot | 4.54 | 11.49 | 12.50 | 13.68 |
 
-Crossover frequencies in MHz, from the sign-off run of signoff/crail.toml at the commit that added the project's mismatch rows.
+Crossover frequencies in MHz, from `signoff run signoff/crail.toml` at commit 23823c2.
 
 ## Cause
 
