@@ -1,0 +1,129 @@
+`timescale 1ns/1ps
+
+module crail_sequencer_reset_tb;
+
+  localparam real PERIOD = 50.0;
+  localparam int SEED = 7;
+  localparam int RESETS = 20;
+
+  logic       clk;
+  logic       rst_n;
+  logic       sen;
+  logic       sdi;
+  logic       start;
+  logic       rst;
+  logic [3:0] b;
+  logic       testen;
+  logic       sample;
+  logic       busy;
+
+  bit clock_on = 1'b0;
+  int unknown = 0;
+  int checks = 0;
+  int seed = SEED;
+
+  crail_sequencer sequencer (.*);
+
+  always begin
+    wait (clock_on);
+    #(PERIOD / 2) clk = 1'b1;
+    #(PERIOD / 2) clk = 1'b0;
+  end
+
+  string names [8] = '{"busy", "sample", "testen", "b[0]", "b[1]", "b[2]", "b[3]", "rst"};
+
+  task automatic check_outputs(input string when);
+    logic [7:0] outputs;
+    outputs = {rst, b, testen, sample, busy};
+    checks++;
+    for (int i = 0; i < 8; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
+        unknown++;
+        if (unknown <= 20)
+          $display("unknown output %s at %0t ns (%s): rst=%b b=%b testen=%b sample=%b busy=%b", names[i],
+                   $realtime, when, rst, b, testen, sample, busy);
+      end
+  endtask
+
+  task automatic check_cycles(input int count, input string when);
+    repeat (count) begin
+      @(negedge clk);
+      check_outputs(when);
+    end
+  endtask
+
+  // serial load, first bit reset_cycles[7], last bit step_cycles[0]
+  task automatic load_settings(input logic [34:0] word);
+    for (int i = 34; i >= 0; i--) begin
+      @(negedge clk);
+      sen = 1'b1;
+      sdi = word[i];
+      check_outputs("load");
+    end
+    @(negedge clk);
+    sen = 1'b0;
+    sdi = 1'b0;
+  endtask
+
+  task automatic pulse_start();
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+  endtask
+
+  initial begin
+    // power-up with every input and every flop unknown
+    #7;
+    rst_n = 1'b0;
+    #1;
+    check_outputs("reset asserted, clock stopped");
+
+    clk = 1'b0;
+    clock_on = 1'b1;
+    check_cycles(4, "reset asserted, inputs unknown");
+
+    sen = 1'b0;
+    start = 1'b0;
+    sdi = $urandom(seed) % 2;
+    check_cycles(2, "reset asserted");
+
+    // release away from the clock edge
+    #(PERIOD * 0.3);
+    rst_n = 1'b1;
+    check_cycles(100, "after release");
+
+    // a test-mode run, then resets at random points of it
+    for (int i = 0; i < RESETS; i++) begin
+      load_settings({8'd20, 16'd30, 2'd2, 1'b1, 8'd3});
+      pulse_start();
+      repeat ($urandom(seed) % 300) begin
+        @(negedge clk);
+        check_outputs("during a frame");
+      end
+      #($urandom(seed) % 50);
+      rst_n = 1'b0;
+      #1;
+      check_outputs("reset asserted during a frame");
+      if (rst !== 1'b1 || busy !== 1'b0) begin
+        unknown++;
+        $display("reset during a frame left rst=%b busy=%b", rst, busy);
+      end
+      check_cycles(3, "reset asserted");
+      #(PERIOD * 0.3);
+      rst_n = 1'b1;
+      check_cycles(10, "after release");
+    end
+
+    if (checks < 1000) $fatal(1, "only %0d checks made", checks);
+    $display("checks = %0d", checks);
+    $display("unknown_outputs = %0d", unknown);
+    $finish;
+  end
+
+  initial begin
+    #(PERIOD * 200000);
+    $fatal(1, "reset test did not finish");
+  end
+
+endmodule
