@@ -1,0 +1,89 @@
+# Sequencer
+
+crail_sequencer (rtl/crail_sequencer.sv) runs the channel's reset and integration frames from a 20 MHz clock in the 1.2 V core domain. Every output comes straight from a flip-flop, so the level shifters to the 3.3 V pins see no combinational glitches. RST is high whenever no frame is integrating, so the integrator is held in reset while the sequencer is idle. SEN, SDI and START are synchronous to CLK and are sampled on its rising edge.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| clk | input | clock, 20 MHz (50 ns) |
+| rst_n | input | active-low reset, asserted asynchronously and released through a two-flop synchroniser |
+| sen | input | shift enable of the settings register |
+| sdi | input | serial data of the settings register |
+| start | input | a rising edge starts one frame, or the four frames of the test mode |
+| rst | output | channel reset, active high |
+| b[3:0] | output | range bits B3 to B0, one-hot |
+| testen | output | test capacitor enable |
+| sample | output | one-cycle strobe for the column converter |
+| busy | output | frame in progress |
+
+## Reset
+
+While rst_n is low, every output is at its idle value (rst 1, b 0001, testen 0, sample 0, busy 0) and the settings register holds its defaults. The values are set asynchronously, so they hold before the clock runs. The sequencer leaves reset on the second rising clock edge after rst_n rises. A reset asserted during a frame raises rst and sets b in the same instant, so the result of that frame is lost.
+
+## Settings register
+
+The settings register is 35 bits long. While sen is high, it shifts one bit from sdi on every rising clock edge, most significant bit first, so the first bit sent is reset_cycles[7] and the last is step_cycles[0]. The register keeps the last 35 bits shifted in, so a load sends exactly 35. Shifting is ignored while busy is high, and a frame runs on the register as it stands when start is seen, so a load must end before start rises.
+
+| field | register bits | position in the load | default | least value used | function |
+|---|---|---|---|---|---|
+| reset_cycles | [34:27] | bits 1 to 8 | 20 | 20 | reset period in clock cycles |
+| integrate_cycles | [26:11] | bits 9 to 24 | 1000 | 1, and step_cycles + 1 in test mode | integration period in clock cycles, up to 65535 (3.28 ms) |
+| range | [10:9] | bits 25 and 26 | 0 | | feedback capacitor of a normal frame, b = 1 << range |
+| test | [8] | bit 27 | 0 | | 1 selects the test mode |
+| step_cycles | [7:0] | bits 28 to 35 | 2 | 2 | delay of the test step after release, in clock cycles |
+
+A value below its least value is raised to it when the frame runs. The register keeps the value that was shifted in. The clamped values are written below as reset_length, integrate_length and step_length.
+
+For example, reset_cycles 20, integrate_cycles 40, range 1, test 1 and step_cycles 4 is the word 0x0A0014304 (binary 0001_0100 0000_0000_0010_1000 01 1 0000_0100), sent from its left end.
+
+## Normal frame
+
+A frame starts at the first rising clock edge E at which start is high after having been low. busy rises at E and rst is already high. One cycle later, b moves to 1 << range. rst falls reset_length cycles after E, which is the release R. sample is high for the one cycle that begins integrate_length cycles after release, and the column converter takes COL during that cycle, so the integration time is integrate_length × 50 ns. At the end of that cycle rst rises and busy falls. testen stays low throughout.
+
+| clock edge | rst | b | testen | sample | busy |
+|---|---|---|---|---|---|
+| E | 1 | previous | 0 | 0 | rises |
+| E + 1 | 1 | 1 << range | 0 | 0 | 1 |
+| R = E + reset_length | falls | 1 << range | 0 | 0 | 1 |
+| R + integrate_length | 0 | 1 << range | 0 | rises | 1 |
+| R + integrate_length + 1 | rises | 1 << range | 0 | falls | falls |
+
+b keeps its value after the frame and moves again only at the next start. Because it moves only one cycle after E, rst is high for at least one cycle before and reset_length − 1 cycles after every change of b.
+
+## Test mode
+
+With test set, one start runs four frames on C0, C1, C2 and C3 in that order. The tester holds VTEST at a DC level (2.0 V) for the whole sequence. Each frame begins with reset_length cycles of rst high, counted from E for the first frame and from the rising edge of rst for the others. One cycle into that reset, b selects the frame's capacitor and testen rises, so the test plate charges to VTEST while the integrator is in reset. step_length cycles after release, testen falls. The plate is then grounded and draws C_T·VTEST from IN, which steps COL up by C_T·VTEST/C_k. This fall is the only change of b or testen that occurs with rst low.
+
+sample strobes twice in each test frame: once in the cycle before testen falls and once at the end of the frame.
+
+| clock edge | rst | b | testen | sample |
+|---|---|---|---|---|
+| F (E, or rst rising) | 1 | previous | previous | 0 |
+| F + 1 | 1 | 1 << k | rises | 0 |
+| R = F + reset_length | falls | 1 << k | 1 | 0 |
+| R + step_length − 1 | 0 | 1 << k | 1 | rises |
+| R + step_length | 0 | 1 << k | falls | falls |
+| R + integrate_length | 0 | 1 << k | 0 | rises |
+| R + integrate_length + 1 | rises | 1 << k | 0 | falls |
+
+busy stays high through all four frames and falls when rst rises at the end of the C3 frame. integrate_length must leave the column time to settle after the step. The bench leaves 28 cycles (1.4 µs) or more.
+
+### Use of the two samples
+
+For each frame k, the tester takes the column step as the second sample minus the first, and the ratio of range k to the 2.4 pF range as step_3/step_k. The first sample is taken after release, so it already holds the OTA offset and the charge of the reset switch, and the difference removes both. A baseline of VREF in its place would carry the offset into every step, and an offset of 2.6 mV (1σ) would put the C0 ratio 1.8 % off (R22).
+
+## Verification
+
+The sequencer is simulated in Icarus Verilog by two benches, which scripts/logic_bench.py compiles and runs as the command bench logic (`signoff sim signoff/crail.toml logic --corner tt`).
+
+benches/logic/crail_sequencer_tb.sv runs the sequencer on the channel model (model/crail_channel_model.sv) with its built-in parameters. It loads the settings serially and checks the reset and integration lengths in clock cycles, the clamped values, the test step delay, the order C0 to C3 and the two samples of every test frame, and that b and testen move only inside the reset (the test step aside). Test runs are made with OTA offsets of 0 and ±5 mV in the model, and each step ratio step_3/step_k must equal loop_capacitance(k)/loop_capacitance(3) of the model within 0.1 %. The input current is zero in the test runs. A normal frame on the 1.2 pF range at 100 nA checks the time of sample and the column slope against the model (within 0.5 %), and is repeated after random bits are shifted in during the frame. Every wait is bounded in clock cycles, so a sequencer that stops or a model that never moves ends with failures.
+
+benches/logic/crail_sequencer_reset_tb.sv starts with every input and flip-flop unknown, asserts rst_n before the clock runs, and checks every output for x or z during reset, for 100 cycles after release, and 20 further resets asserted at random points of test-mode runs.
+
+| figure | result | limit |
+|---|---|---|
+| logic.failures | 0 | 0 |
+| logic.unknown_outputs | 0 | 0 |
+
+With an offset of ±5 mV, the ratios from the two samples differ from the model's by less than 0.0001 %, while a VREF baseline would put them 3.5 % off on C0. tests/faults/test_mode_skips_c2.patch removes the C2 frame, and the bench then reports 14 failures.
