@@ -40,7 +40,7 @@ module crail_sequencer_reset_tb;
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown++;
         if (unknown <= 20)
-          $display("unknown output %s at %0t ns (%s): rst=%b b=%b testen=%b sample=%b busy=%b", names[i],
+          $display("unknown output %s at %.0f ns (%s): rst=%b b=%b testen=%b sample=%b busy=%b", names[i],
                    $realtime, when, rst, b, testen, sample, busy);
       end
   endtask

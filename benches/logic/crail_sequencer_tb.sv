@@ -48,7 +48,7 @@ module crail_sequencer_tb;
 
   task automatic fail(input string message);
     failures++;
-    $display("FAIL at %0t ns: %s", $realtime, message);
+    $display("FAIL at %.0f ns: %s", $realtime, message);
   endtask
 
   task automatic finish_run();
