@@ -11,23 +11,25 @@ module crail_channel_model (
   output real        vin
 );
 
-  localparam int GAIN_POINTS = 32;
+  localparam int POINTS = 64;
   localparam real STEP = 1.0e-9;
 
-  // bank and input node
+  // bank, test unit and node capacitances
   real c [0:3];
   real ct;
   real cin;
+  real cout;
 
-  // ota
+  // ota: open-loop gain and transconductance against the output level
   real vref;
   real offset;
   real out_low;
   real out_high;
-  real gain_vout [0:GAIN_POINTS-1];
-  real gain_value [0:GAIN_POINTS-1];
-  integer gain_count;
-  real reset_tau;
+  real table_vout [0:POINTS-1];
+  real table_gm [0:POINTS-1];
+  real table_gain [0:POINTS-1];
+  real table_rest [0:POINTS-1];
+  integer table_count;
 
   // buffer
   real buffer_offset;
@@ -40,13 +42,14 @@ module crail_channel_model (
   real clamp_slope;
 
   real plate;
-  real dt_plate;
-  real charge;
+  real plate_step;
   real selected;
-  real target;
-  real rate;
+  real current_in;
+  real current_out;
+  real determinant;
+  real step_in;
   real step_out;
-  real edge_in;
+  real rate;
 
   initial begin
     c[0] = 0.3074e-12;
@@ -55,16 +58,18 @@ module crail_channel_model (
     c[3] = 2.4452e-12;
     ct = 0.150e-12;
     cin = 1.30e-12;
+    cout = 1.0e-12;
     vref = 0.8;
     offset = 0.0;
     out_low = 0.45;
     out_high = 2.75;
-    gain_count = 2;
-    gain_vout[0] = 0.45;
-    gain_value[0] = 3000.0;
-    gain_vout[1] = 2.75;
-    gain_value[1] = 3000.0;
-    reset_tau = 30.0e-9;
+    table_count = 2;
+    table_vout[0] = 0.45;
+    table_vout[1] = 2.75;
+    table_gm[0] = 200.0e-6;
+    table_gm[1] = 200.0e-6;
+    table_gain[0] = 3000.0;
+    table_gain[1] = 3000.0;
     buffer_offset = 0.0;
     buffer_tau = 60.0e-9;
     buffer_slew_rise = 10.0e6;
@@ -72,79 +77,105 @@ module crail_channel_model (
     clamp_onset = 0.25;
     clamp_slope = 20.0e-6 / 0.15;
     load_parameters();
+    settle_rest();
 
     ctia = vref + offset;
-    vin = vref + offset;
+    vin = ctia;
     col = ctia + buffer_offset;
-    edge_in = vin;
     plate = 0.0;
   end
 
   task automatic load_parameters();
     string path;
     string name;
+    string line;
     integer file;
     integer count;
     real value;
-    real second;
-    string line;
+    real gm;
+    real gain;
 
     if (!$value$plusargs("crail_params=%s", path)) return;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
 
-    gain_count = 0;
+    table_count = 0;
     while (!$feof(file)) begin
       line = "";
       void'($fgets(line, file));
       if (line.len() < 2) continue;
-      count = $sscanf(line, "%s %g %g", name, value, second);
+      count = $sscanf(line, "%s %g %g %g", name, value, gm, gain);
       if (count < 2) $fatal(1, "unreadable line in %s: %s", path, line);
-      case (name)
-        "c0": c[0] = value;
-        "c1": c[1] = value;
-        "c2": c[2] = value;
-        "c3": c[3] = value;
-        "ct": ct = value;
-        "cin": cin = value;
-        "vref": vref = value;
-        "offset": offset = value;
-        "out_low": out_low = value;
-        "out_high": out_high = value;
-        "reset_tau": reset_tau = value;
-        "buffer_offset": buffer_offset = value;
-        "buffer_tau": buffer_tau = value;
-        "buffer_slew_rise": buffer_slew_rise = value;
-        "buffer_slew_fall": buffer_slew_fall = value;
-        "clamp_onset": clamp_onset = value;
-        "clamp_slope": clamp_slope = value;
-        "gain": begin
-          if (count != 3 || gain_count == GAIN_POINTS) $fatal(1, "bad gain line in %s: %s", path, line);
-          gain_vout[gain_count] = value;
-          gain_value[gain_count] = second;
-          gain_count++;
-        end
-        default: $fatal(1, "unknown parameter %s in %s", name, path);
-      endcase
+      if (name == "ota") begin
+        if (count != 4 || table_count == POINTS) $fatal(1, "bad ota line in %s: %s", path, line);
+        if (table_count > 0 && value <= table_vout[table_count-1])
+          $fatal(1, "ota levels in %s do not rise: %s", path, line);
+        table_vout[table_count] = value;
+        table_gm[table_count] = gm;
+        table_gain[table_count] = gain;
+        table_count++;
+      end
+      else if (name == "c0") c[0] = value;
+      else if (name == "c1") c[1] = value;
+      else if (name == "c2") c[2] = value;
+      else if (name == "c3") c[3] = value;
+      else if (name == "ct") ct = value;
+      else if (name == "cin") cin = value;
+      else if (name == "cout") cout = value;
+      else if (name == "vref") vref = value;
+      else if (name == "offset") offset = value;
+      else if (name == "out_low") out_low = value;
+      else if (name == "out_high") out_high = value;
+      else if (name == "buffer_offset") buffer_offset = value;
+      else if (name == "buffer_tau") buffer_tau = value;
+      else if (name == "buffer_slew_rise") buffer_slew_rise = value;
+      else if (name == "buffer_slew_fall") buffer_slew_fall = value;
+      else if (name == "clamp_onset") clamp_onset = value;
+      else if (name == "clamp_slope") clamp_slope = value;
+      else $fatal(1, "unknown parameter %s in %s", name, path);
     end
     $fclose(file);
-    if (gain_count < 2) $fatal(1, "%s holds fewer than two gain points", path);
+    if (table_count < 2) $fatal(1, "%s holds fewer than two ota levels", path);
   endtask
 
   task set_offset(input real volts);
     offset = volts;
+    settle_rest();
   endtask
 
-  // open-loop gain at an output level, linear between table points
-  function automatic real gain(input real vout);
+  function automatic real lookup(input real vout, input integer which);
     integer i;
-    if (vout <= gain_vout[0]) return gain_value[0];
-    for (i = 1; i < gain_count; i++)
-      if (vout <= gain_vout[i])
-        return gain_value[i-1] + (gain_value[i] - gain_value[i-1])
-               * (vout - gain_vout[i-1]) / (gain_vout[i] - gain_vout[i-1]);
-    return gain_value[gain_count-1];
+    real fraction;
+    real low;
+    real high;
+    i = 1;
+    while (i < table_count - 1 && vout > table_vout[i]) i++;
+    fraction = (vout - table_vout[i-1]) / (table_vout[i] - table_vout[i-1]);
+    if (fraction < 0.0) fraction = 0.0;
+    if (fraction > 1.0) fraction = 1.0;
+    case (which)
+      0: begin low = table_gm[i-1]; high = table_gm[i]; end
+      1: begin low = table_gain[i-1]; high = table_gain[i]; end
+      default: begin low = table_rest[i-1]; high = table_rest[i]; end
+    endcase
+    return low + (high - low) * fraction;
   endfunction
+
+  // input level at which the ota rests at each output level, dvin = -dvout / gain from vref
+  task automatic settle_rest();
+    integer i;
+    integer start;
+    start = 0;
+    while (start < table_count - 1 && table_vout[start + 1] <= vref) start++;
+    table_rest[start] = vref + offset
+      + (table_vout[start] - vref) * (-1.0 / table_gain[start]);
+    for (i = start + 1; i < table_count; i++)
+      table_rest[i] = table_rest[i-1] - (table_vout[i] - table_vout[i-1])
+        * 0.5 * (1.0 / table_gain[i] + 1.0 / table_gain[i-1]);
+    for (i = start - 1; i >= 0; i--)
+      table_rest[i] = table_rest[i+1] + (table_vout[i+1] - table_vout[i])
+        * 0.5 * (1.0 / table_gain[i] + 1.0 / table_gain[i+1]);
+  endtask
 
   function automatic real feedback();
     integer k;
@@ -154,7 +185,7 @@ module crail_channel_model (
 
   // capacitance that constant-current integration reads on range k
   function automatic real loop_capacitance(input integer k, input real vout = 1.55);
-    return c[k] + (c[k] + cin + ct) / gain(vout);
+    return c[k] + (c[k] + cin + ct) / lookup(vout, 1);
   endfunction
 
   function automatic real clamp_current(input real node);
@@ -162,40 +193,35 @@ module crail_channel_model (
   endfunction
 
   always #(STEP * 1.0e9) begin
-    dt_plate = (testen ? vtest : 0.0) - plate;
-    plate += dt_plate;
+    plate_step = (testen ? vtest : 0.0) - plate;
+    plate += plate_step;
     selected = feedback();
 
+    // charge into IN and the ota's output current into OUT over one step
+    current_in = (clamp_current(vin) - iin) * STEP + ct * plate_step;
+    current_out = lookup(ctia, 0) * (lookup(ctia, 2) - vin) * STEP;
+
     if (rst) begin
-      // reset switch closes the ota around the node, unselected plates follow out
-      ctia += (vref + offset - ctia) * STEP / reset_tau;
+      // reset switch joins IN and OUT, unselected plates follow OUT
+      step_out = (current_in + current_out) / (cin + ct + cout);
+      ctia += step_out;
       vin = ctia;
-      edge_in = vin;
+    end else if ((ctia >= out_high && current_out > 0.0) || (ctia <= out_low && current_out < 0.0)) begin
+      // ota at the end of its range, OUT stands still
+      vin += current_in / (cin + ct + selected);
     end else begin
-      // charge leaving IN, less what the clamp returns, plus the test plate's edge
-      charge = (iin - clamp_current(vin)) * STEP - ct * dt_plate;
-      if (selected == 0.0) begin
-        vin -= charge / (cin + ct);
-      end else if ((ctia >= out_high && (charge > 0.0 || vin < edge_in))
-                   || (ctia <= out_low && (charge < 0.0 || vin > edge_in))) begin
-        // ota out of its range, IN takes the charge on its own capacitance until it returns
-        vin -= charge / (cin + ct + selected);
-        if (ctia >= out_high && charge < 0.0 && vin > edge_in) vin = edge_in;
-        if (ctia <= out_low && charge > 0.0 && vin < edge_in) vin = edge_in;
-      end else begin
-        // dq = C_k dout + (C_k + cin + ct) dout / A, since dvin = -dout / A
-        step_out = charge / (selected + (selected + cin + ct) / gain(ctia));
-        if (ctia + step_out > out_high) step_out = out_high - ctia;
-        if (ctia + step_out < out_low) step_out = out_low - ctia;
-        vin -= step_out / gain(ctia);
-        ctia += step_out;
-        edge_in = vin;
-      end
+      // [cin + ct + C, -C; -C, C + cout] [dvin; dvout] = [charge in; charge out]
+      determinant = (cin + ct + selected) * (selected + cout) - selected * selected;
+      step_in = ((selected + cout) * current_in + selected * current_out) / determinant;
+      step_out = (selected * current_in + (cin + ct + selected) * current_out) / determinant;
+      vin += step_in;
+      ctia += step_out;
+      if (ctia > out_high) ctia = out_high;
+      if (ctia < out_low) ctia = out_low;
     end
 
     // buffer, a first-order lag inside its slew limits
-    target = ctia + buffer_offset;
-    rate = (target - col) / buffer_tau;
+    rate = (ctia + buffer_offset - col) / buffer_tau;
     if (rate > buffer_slew_rise) rate = buffer_slew_rise;
     if (rate < -buffer_slew_fall) rate = -buffer_slew_fall;
     col += rate * STEP;
