@@ -8,50 +8,60 @@ from records import ramp, reset_pin, write
 RELEASE = 1e-6
 
 
-def ota_lines(levels=np.linspace(0.4, 2.8, 13), gm=2e-4, gain=3000.0, current=2e-7):
-    return [f"ota {level:.2f} {gm:.6g} {gm / gain:.6g} {current:.6g}" for level in levels]
-
-
 def bank_lines():
     return [f"bank {k} {0.3e-12 * 2 ** k:.6g} 1.4e-12 1.1e-12" for k in range(4)]
 
 
-def test_block_lines_are_read_with_their_values():
-    ota, bank = model.block_lines("\n".join(["Circuit: x", *ota_lines(), *bank_lines(), "done"]))
-    assert len(ota) == 13
+def sweeps(levels=np.linspace(0.3, 3.0, 55), gm=2e-4, gain=3000.0, current=4e-7, step=1e-3):
+    """Ota output current against its held output level at the reference input and step above it."""
+    base = current - gm / gain * (levels - 0.8)
+    return levels, base, base - gm * step
+
+
+def test_bank_lines_are_read_with_their_values():
+    bank = model.bank_lines("\n".join(["Circuit: x", *bank_lines(), "done"]))
     assert bank[2][0] == pytest.approx(1.2e-12)
     assert bank[3][2] == pytest.approx(1.1e-12)
 
 
 def test_a_missing_range_fails():
     with pytest.raises(MeasureError, match="bank ranges"):
-        model.block_lines("\n".join([*ota_lines(), *bank_lines()[:3]]))
+        model.bank_lines("\n".join(bank_lines()[:3]))
 
 
-def test_a_garbled_ota_line_fails():
-    lines = ota_lines()
-    lines[3] = "ota 1.00 nan 2e-8 1e-7"
-    with pytest.raises(MeasureError, match="unreadable ota line"):
-        model.block_lines("\n".join([*lines, *bank_lines()]))
+def test_a_garbled_bank_line_fails():
+    lines = bank_lines()
+    lines[1] = "bank 1 nan 1.4e-12 1.1e-12"
+    with pytest.raises(MeasureError, match="unreadable bank line"):
+        model.bank_lines("\n".join(lines))
 
 
-def test_too_few_ota_levels_fail():
-    with pytest.raises(MeasureError, match="ota levels"):
-        model.block_lines("\n".join([*ota_lines(levels=[0.8, 1.2]), *bank_lines()]))
+def test_sweeps_of_unequal_length_fail():
+    levels, base, raised = sweeps()
+    with pytest.raises(MeasureError, match="same levels"):
+        model.ota_rows(levels, base, raised[:-1])
 
 
 def test_gain_and_offset_come_from_gm_over_go_and_the_current_at_vref():
-    ota, _ = model.block_lines("\n".join([*ota_lines(gm=2e-4, gain=3000, current=4e-7), *bank_lines()]))
-    table, offset = model.ota_table(ota)
-    assert all(gain == pytest.approx(3000) for _, _, gain in table)
+    table, offset = model.ota_table(model.ota_rows(*sweeps(gm=2e-4, gain=3000, current=4e-7)))
+    assert all(gain == pytest.approx(3000, rel=1e-6) for _, _, gain in table)
+    assert all(gm == pytest.approx(2e-4, rel=1e-6) for _, gm, _ in table)
     # 0.4 uA at 200 uS is 2 mV, and a factor of 2 in gm would read 1 mV
-    assert offset == pytest.approx(2e-3)
+    assert offset == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_a_negative_current_gives_a_negative_offset():
+    _, offset = model.ota_table(model.ota_rows(*sweeps(current=-4e-7)))
+    assert offset == pytest.approx(-2e-3, rel=1e-6)
 
 
 def test_levels_without_gain_are_left_out():
-    rows = [(level, 2e-4, 2e-4 / (3000 if level < 2.5 else 0.5), 0.0) for level in np.linspace(0.4, 2.8, 13)]
-    table, _ = model.ota_table(rows)
-    assert table[-1][0] < 2.5
+    levels, base, raised = sweeps()
+    # above 2.5 V the output conductance rises a thousandfold
+    base = np.where(levels > 2.5, base - 2e-4 * (levels - 2.5), base)
+    raised = base - 2e-4 * 1e-3
+    table, _ = model.ota_table(model.ota_rows(levels, base, raised))
+    assert table[-1][0] <= 2.5 + 1e-9
 
 
 def test_clamp_line_gives_onset_and_slope():
@@ -94,7 +104,7 @@ def test_buffer_lag_offset_and_slews_are_read_back():
 
 def test_test_charge_reads_the_capacitance():
     time = np.linspace(0, 7e-6, 14001)
-    current = np.where((time > 5.0e-6) & (time < 5.02e-6), -0.3e-12 / 20e-9, 0.0)
+    current = np.where((time > 6.0e-6) & (time < 6.02e-6), -0.3e-12 / 20e-9, 0.0)
     assert model.test_charge(time, current) == pytest.approx(0.15e-12, rel=1e-2)
 
 
