@@ -86,4 +86,4 @@ benches/logic/crail_sequencer_reset_tb.sv starts with every input and flip-flop 
 | logic.failures | 0 | 0 |
 | logic.unknown_outputs | 0 | 0 |
 
-With an offset of ±5 mV, the ratios from the two samples differ from the model's by less than 0.0001 %, while a VREF baseline would put them 3.5 % off on C0. tests/faults/test_mode_skips_c2.patch removes the C2 frame, and the bench then reports 14 failures.
+With the model's built-in parameters and an offset of ±5 mV, the ratios from the two samples differ from the model's by less than 0.0001 %, while a VREF baseline would put them 3.5 % off on C0. The script also takes a parameter file of the model bench (`python3 scripts/logic_bench.py --params FILE`). With the files that the model bench wrote at tt, ss_cold and ff_hot, the bench passes with ratio errors of 0.003 % or less and slope errors of 0.006 % or less. tests/faults/test_mode_skips_c2.patch removes the C2 frame, and the bench then reports 14 failures.
