@@ -1,6 +1,6 @@
 # Sequencer
 
-crail_sequencer (rtl/crail_sequencer.sv) runs the channel's reset and integration frames from a 20 MHz clock in the 1.2 V core domain. Every output comes straight from a flip-flop, so the level shifters to the 3.3 V pins see no combinational glitches. RST is high whenever no frame is integrating, so the integrator is held in reset while the sequencer is idle. SEN, SDI and START are synchronous to CLK and are sampled on its rising edge.
+crail_sequencer (rtl/crail_sequencer.sv) runs the channel's reset and integration frames from a 20 MHz clock in the 1.2 V core domain. Every output comes straight from a flip-flop, so the level shifters to the 3.3 V pins see no combinational glitches. rst is high whenever no frame is integrating, so the integrator is held in reset while the sequencer is idle. sen, sdi and start are synchronous to clk and are sampled on its rising edge.
 
 ## Ports
 
@@ -39,7 +39,7 @@ For example, reset_cycles 20, integrate_cycles 40, range 1, test 1 and step_cycl
 
 ## Normal frame
 
-A frame starts at the first rising clock edge E at which start is high after having been low. busy rises at E and rst is already high. One cycle later, b moves to 1 << range. rst falls reset_length cycles after E, which is the release R. sample is high for the one cycle that begins integrate_length cycles after release, and the column converter takes COL during that cycle, so the integration time is integrate_length × 50 ns. At the end of that cycle rst rises and busy falls. testen stays low throughout.
+A frame starts at the first rising clock edge E at which start is high after having been low. start is ignored while busy is high. busy rises at E and rst is already high. One cycle later, b moves to 1 << range. rst falls reset_length cycles after E, which is the release R. sample is high for the one cycle that begins integrate_length cycles after release, and the column converter takes COL during that cycle, so the integration time is integrate_length × 50 ns. At the end of that cycle rst rises and busy falls. testen stays low throughout.
 
 | clock edge | rst | b | testen | sample | busy |
 |---|---|---|---|---|---|
