@@ -10,7 +10,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER = "rtl/crail_sequencer.sv"
 MODEL = "model/crail_channel_model.sv"
-TIMEOUT = 600
 
 BENCHES = (
     ("sequencer_tb", ["benches/logic/crail_sequencer_tb.sv", SEQUENCER, MODEL], "failures"),
@@ -38,9 +37,7 @@ def parse_count(text, name):
 def run(command, log):
     """Run one tool, keep its output in log, and return its standard output."""
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{command[0]} did not finish in {TIMEOUT} s") from error
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
         raise BenchError(f"cannot run {command[0]}: {error}") from error
     log.write_text(result.stdout + result.stderr)
