@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/crail.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all channel layout layout-png rules test pytest signoff crossings clean
+.PHONY: all channel layout layout-png rules test pytest signoff crossings model-sweep clean
 
 all: channel layout-png
 
@@ -37,6 +37,13 @@ CROSSINGS_RUN := signoff sim crossings/crossings.toml channel stability overload
 crossings:
 	-$(CROSSINGS_RUN)
 	$(PYTHON) scripts/crossings_doc.py build/crossings doc/crossings.md "$(CROSSINGS_RUN)"
+
+MODEL_RUN := build/model_sweep/spec/model/tt
+
+# the model's parameters come from its own bench at tt, so the sweep follows the extracted core
+model-sweep: layout
+	signoff sim signoff/crail.toml model --corner tt --out build/model_sweep
+	$(PYTHON) scripts/model_sweep.py $(MODEL_RUN)/model_params.txt doc/model_linearity.png | tee doc/model_linearity.txt
 
 clean:
 	rm -rf build

@@ -112,6 +112,21 @@ The plan of the channel was reviewed before design work by hand calculation of c
      - stretch row missed
      - The NMOS pair alone now slews at 12.9 V/us or more, which gave 0.50 to 0.69 % on the schematic. With the extracted core the row reads 1.06 to 3.10 %, now bound by the slower CTIA loop (R26). It stays missed and gates nothing. See crail_buffer-stretch-slew.md.
      - linearity20
+   * - R21
+     - Once the core is drawn the channel simulates the extracted core, so a C1 slip in the bank schematic alone fails only LVS, and the model's C1 (from the extraction) stays right.
+     - planted fault not caught
+     - The planted fault builds C1 from three units in crail_bank and in layout/crail_core.py alike, so LVS still matches. With it the channel's gain error is 30.6 % and the model's own slope error 30.3 % at tt, against 3 % (signoff sim of channel and model on a patched copy).
+     - faults bank_c1_three_units_channel (gain_typ) and bank_c1_three_units_model (model_gain_typ)
+   * - R22
+     - With SAMPLE only at the end of a test frame the tester's baseline is VREF, and 2.6 mV of OTA offset puts the C0 ratio 1.8 % off for a 1 sigma part.
+     - test ratio missed on real parts
+     - crail_sequencer strobes SAMPLE one cycle before TESTEN falls and at the end of the frame, and the ratios come from the differences. With +5 and -5 mV of offset in the model the ratios hold within 0.003 % (0.1 % allowed), where a VREF baseline would be about 3.5 % off on C0.
+     - sequencer_bench (logic.failures), sequence bench (column steps with the transistors)
+   * - R23
+     - The model row at 1 uA on 0.6 pF barely sees the OTA gain (50 dB instead of 70 dB moves it by 1 %), and C_T cannot come from the core, which holds no injector.
+     - model unverified where it is used
+     - The model bench takes C_k and the node capacitances from an ac run of the extracted core on each range, C_T from a run of crail_inject, and the OTA's gm and gain as tables against its output level. Model and transistors differ by 0.079 to 0.090 mV in the input change at 10 uA on 2.4 pF (0.3 mV allowed) and by 0.150 to 0.220 % in the slope over 2.15 to 2.30 V (0.5 % allowed).
+     - model, model_input_change, model_top_slope
    * - R24
      - On the selected range X_k is IN while every unselected plate follows OUT, so 100 um of X0 at minimum TopMetal1 space beside X1 adds about 8 fF, 2.7 % on 0.3 pF.
      - gain margin
