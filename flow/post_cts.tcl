@@ -1,0 +1,8 @@
+# port budgets against the built tree, then the repair that the flow skipped
+set ::clock_tree_built 1
+source $::env(CRAIL_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
