@@ -20,7 +20,7 @@ xup_bar latch latch_bar VDD VDD sg13_hv_pmos w=0.3u l=3u ; weak, so a 1.08 V pul
 * conducts while in is high (about 17 nA at ff_hot), starved by the diode drop and the long gate.
 xstart_diode start start VDD VDD sg13_hv_pmos w=0.3u l=20u ; one drop, two left 0.5 nA of pull at ss, -40 C, 3.0 V
 xstart latch_bar VDDD start VDD sg13_hv_pmos w=0.3u l=80u ; long, since vddd can only partly turn it off
-xstart_hold latch latch_bar VSS VSS sg13_hv_nmos w=0.3u l=0.6u ; pulls latch low once latch_bar is high
+xstart_hold latch latch_bar VSS VSS sg13_hv_nmos w=0.3u l=0.6u ; small, it only holds latch low while vddd is off
 
 * output
 xdrivep drive latch VDD VDD sg13_hv_pmos w=0.3u l=1u ; weak, evens out the rise and fall delays
