@@ -4,11 +4,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/crail.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all channel layout layout-png rules test pytest signoff crossings model-sweep clean
+.PHONY: all channel layout layout-png logic rules test pytest signoff crossings model-sweep clean
 
 all: channel layout-png
 
-channel: layout
+channel: layout logic
 	signoff sim signoff/crail.toml channel --corner tt
 	$(PYTHON) scripts/plot_ramp.py $(CHANNEL_RUN)/channel.dat doc/channel_ramp.png
 
@@ -18,10 +18,17 @@ layout:
 layout-png: layout
 	$(KLAYOUT) -r scripts/plot_layout.py
 
+# the channel benches run the sequencer in icarus inside ngspice
+logic: build/logic/crail_sequencer_cosim.vvp
+
+build/logic/crail_sequencer_cosim.vvp: rtl/crail_sequencer.sv benches/logic/crail_sequencer_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
 rules: layout
 	$(PYTHON) -m measure.layout_rules build/layout/crail_core.gds --cell crail_core
 
-test: layout rules pytest signoff
+test: layout logic rules pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

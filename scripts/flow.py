@@ -16,8 +16,6 @@ CONFIG = Path("flow/config.mk")
 SDC = Path("flow/constraint.sdc")
 TIMING_TCL = Path("flow/timing.tcl")
 CORES = 3
-FLOW_MINUTES = 20
-STA_MINUTES = 5
 
 # each corner reads the final SPEF with its capacitance scaled by the spread
 # that signoff gives IHP's extraction rules, up for slow and down for fast
@@ -87,13 +85,11 @@ def cell_summary(path):
     return count, area
 
 
-def run(command, log, cwd=".", env=None, minutes=5):
+def run(command, log, cwd=".", env=None):
     with open(log, "w") as output:
         try:
             result = subprocess.run(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired as error:
-            raise FlowError(f"{command[0]} ran over {minutes} minutes, see {log}") from error
+                                    stderr=subprocess.STDOUT)
         except OSError as error:
             raise FlowError(f"cannot run {command[0]}: {error.strerror}") from error
     if result.returncode != 0:
@@ -127,7 +123,7 @@ def main():
     started = time.monotonic()
     run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG.resolve()}",
          f"WORK_HOME={RUN.resolve()}", f"NUM_CORES={CORES}"],
-        RUN / "flow.log", cwd=RUN, env=env, minutes=FLOW_MINUTES)
+        RUN / "flow.log", cwd=RUN, env=env)
     flow_seconds = time.monotonic() - started
 
     results = RUN / "results" / PLATFORM / DESIGN / "base"
@@ -155,7 +151,7 @@ def main():
         }
         log = timing / f"{corner}.log"
         run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(TIMING_TCL.resolve())],
-            log, env=corner_env, minutes=STA_MINUTES)
+            log, env=corner_env)
         text = read_text(log)
         setup[corner] = worst_slack(text, "max", log)
         hold[corner] = worst_slack(text, "min", log)
