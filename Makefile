@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/crail.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all channel layout layout-png logic rules test pytest signoff crossings model-sweep clean
+.PHONY: all channel layout layout-png logic rules test pytest signoff crossings levelup-crossing model-sweep clean
 
 all: channel layout-png
 
@@ -44,6 +44,14 @@ CROSSINGS_RUN := signoff sim crossings/crossings.toml channel stability overload
 crossings:
 	-$(CROSSINGS_RUN)
 	$(PYTHON) scripts/crossings_doc.py build/crossings doc/crossings.md "$(CROSSINGS_RUN)"
+
+LEVELUP_CORNERS := ss_cold_hv,ss_hot,tt,ss_cold,ff_hot
+LEVELUP_RUN := signoff sim crossings/crossings.toml levelup --corner $(LEVELUP_CORNERS) --samples 0 -j 1 --out build/levelup_crossing
+
+# a stuck shifter must still reach the record, so the run's own status is not fatal here
+levelup-crossing: layout
+	-$(LEVELUP_RUN)
+	$(PYTHON) scripts/levelup_doc.py build/levelup_crossing doc/levelup_crossing.md "$(LEVELUP_RUN)" $(LEVELUP_CORNERS)
 
 MODEL_RUN := build/model_sweep/spec/model/tt
 

@@ -16,6 +16,8 @@ Vvtest vtest_pin 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the shifters' latches stop newton and gmin stepping, so the operating point comes from a transient
+optran 0 0 0 10n 20u 0
 save v(col) v(in) v(rst) v(b1) v(sample)
 tran 1n 4.4u 0 2n
 wrdata channel.dat v(col) v(in) v(rst) v(b1) v(sample)
