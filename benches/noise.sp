@@ -47,5 +47,11 @@ let input_noise_e = onoise_total * ac1.feedback / 1.602176634e-19
 let output_noise_uv = onoise_total * 1e6
 echo "output_noise_uv = $&output_noise_uv"
 echo "input_noise_e = $&input_noise_e"
+
+* output density for the datasheet curve
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_spectrum.dat onoise_spectrum
 .endc
 .end
