@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/crail.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all channel layout layout-png logic rules test pytest signoff crossings levelup-crossing model-sweep clean
+.PHONY: all channel layout layout-png logic rules test pytest signoff crossings levelup-crossing model-sweep datasheet-plots clean
 
 all: channel layout-png
 
@@ -59,6 +59,10 @@ MODEL_RUN := build/model_sweep/spec/model/tt
 model-sweep: layout
 	signoff sim signoff/crail.toml model --corner tt --out build/model_sweep
 	$(PYTHON) scripts/model_sweep.py $(MODEL_RUN)/model_params.txt doc/model_linearity.png | tee doc/model_linearity.txt
+
+# curves of the datasheet, from the tt runs of the last signoff run of signoff/crail.toml
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/crail/spec doc
 
 clean:
 	rm -rf build

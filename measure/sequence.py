@@ -18,6 +18,11 @@ def column_steps(time, col, sample):
     return [levels[2 * frame + 1] - levels[2 * frame] for frame in range(FRAMES)]
 
 
+def unit_ratio_error_pct(steps):
+    """Worst distance of the step ratios to the 2.4 pF range from the unit counts 2, 4, 8 and 16."""
+    return max(abs(steps[3] / step / (2 ** frame / 8) - 1) for frame, step in enumerate(steps[:3])) * 100
+
+
 def measure(folder, argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--record", default="sequence.dat")
@@ -27,6 +32,7 @@ def measure(folder, argv):
     steps = column_steps(column(data, "time", path), column(data, "v(col)", path), column(data, "v(sample)", path))
     figures = {f"step_c{frame}_mv": step * 1e3 for frame, step in enumerate(steps)}
     figures.update({f"ratio_c{frame}_pct": steps[3] / step * 100 for frame, step in enumerate(steps)})
+    figures["ratio_error_pct"] = unit_ratio_error_pct(steps)
     return figures
 
 

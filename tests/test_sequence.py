@@ -51,3 +51,11 @@ def test_a_frame_with_one_strobe_fails(tmp_path):
 def test_a_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         sequence.measure(tmp_path, [])
+
+
+def test_the_unit_ratio_error_is_the_worst_range(tmp_path):
+    # c1 one percent large reads one percent, whichever way round
+    record(tmp_path, steps=(1.0, 0.5 / 1.01, 0.25, 0.125))
+    assert sequence.measure(tmp_path, [])["ratio_error_pct"] == pytest.approx(1.0, rel=1e-3)
+    record(tmp_path, steps=(1.0 / 0.98, 0.5, 0.25, 0.125))
+    assert sequence.measure(tmp_path, [])["ratio_error_pct"] == pytest.approx(2.0, rel=1e-3)
