@@ -26,7 +26,7 @@ With 1 us steps, three of the ten mismatch samples of the stability bench (sampl
 | 3 ms transient, 0.5 us steps, with guesses | all three measured | 8 and 10 (2, 3 and others in later runs) |
 | buffer levels set by a bench source with the core held in reset | all three measured | 5 at a buffer level, 7 at a CTIA mode |
 
-The fourth attempt asked whether the integrating state of the core was the trouble. The buffer's runs held the core in reset and fed the buffer input from a bench level, so that its loop was measured away from the 1 Gohm hold. Sample 5 then lost an operating point in reset too, and sample 7 lost one of the CTIA modes, which had converged before. The change was not kept. The failing operating points move between samples with every change to the deck, so the row stays unmeasured in part and in signoff/pending, with the converged samples at 67.3 degrees or more.
+The fourth attempt asked whether the integrating state of the core was the trouble. The buffer's runs held the core in reset and fed the buffer input from a bench level, so that its loop was measured away from the 1 Gohm hold. Sample 5 then lost an operating point in reset too, and sample 7 lost one of the CTIA modes, which had converged before. The change was not kept. The failing operating points move between samples with every change to the deck, so the row stays unmeasured in part and in signoff/pending, with the levels that converge at 67.6 degrees or more in the stock deck.
 
 ## Run
 
