@@ -30,6 +30,11 @@ The photocurrent leaves the integrating node IN, which the OTA holds at VREF (0.
 | crail_buffer | cells/crail_buffer.spice | rail-to-rail class-AB unity-gain buffer with a common-source push-pull output, inverting input INN as a port of its own; the pair hand-over lies below VREF, so the NMOS pair follows over the whole swing |
 | crail_inject | cells/crail_inject.spice | 150 fF test unit, transmission gate to VTEST, grounding NMOS |
 | crail_channel | cells/crail_channel.spice | the five blocks and the wire loads on IN, CTIA and COL |
+| crail_levelup | cells/crail_levelup.spice | level shifter from the 1.2 V core to a 3.3 V pin, sg13_lv input stage and sg13_hv cross-coupled latch, output low while the core supply is absent |
+| crail_sequencer | rtl/crail_sequencer.sv | reset and integration periods in clock cycles, serial settings register, the four-frame test mode with two SAMPLE strobes in each frame |
+| crail_channel_model | model/crail_channel_model.sv | real-number model of the channel, with parameters written by the model bench at each corner |
+
+The datasheet, with the pins, operating conditions, results, curves, sequencer timing and the tester's procedure, is doc/datasheet.md. The sequencer is described in doc/sequencer.md and its implementation through the OpenROAD flow in doc/flow.md.
 
 ## Layout of the core
 
@@ -112,12 +117,16 @@ The ramp is the channel bench at tt (1 uA on 0.6 pF), plotted by `make`.
 
 The project needs the `signoff` command of this machine, which runs the benches at every corner and judges each figure against the specification's limits (signoff/crail.limits.toml and signoff/core.limits.toml, copies of the locked files, included by signoff/crail.toml and signoff/core.toml). Only SIGNOFF PASS, the last line of `signoff run`, is a sign-off. Items still open are listed in signoff/pending, which `make test` prints.
 
-    make            # channel at typical, writes doc/channel_ramp.png and doc/crail_core_layout.png
-    make layout     # draws crail_core into build/layout/crail_core.gds
-    make rules      # LU.b and wide-line spacing measured on the drawn core, fails on a violation
-    make crossings  # shortest benches at the crossing corners, writes doc/crossings.md
-    make test       # layout, rules, measurement tests, then signoff run on each configuration in signoff/
+    make                   # channel at typical, writes doc/channel_ramp.png and doc/crail_core_layout.png
+    make layout            # draws crail_core into build/layout/crail_core.gds
+    make logic             # compiles the sequencer for d_cosim into build/logic
+    make rules             # LU.b and wide-line spacing measured on the drawn core, fails on a violation
+    make test              # layout, logic, rules, script tests, then signoff run on each configuration in signoff/
+    make crossings         # shortest benches at the crossing corners, writes doc/crossings.md
+    make levelup-crossing  # level shifter at ss -40 C with a 1.08 V core and 3.6 V pins, writes doc/levelup_crossing.md
+    make model-sweep       # model slope error from 20 nA to 20 uA on every range, writes doc/model_linearity.png
+    make datasheet-plots   # datasheet curves from the tt runs of the last signoff run
 
-Python 3 with numpy, matplotlib, pytest and klayout, KLayout with the kit's PCells, ngspice with the kit's OSDI models, and the IHP SG13G2 kit under $PDK_ROOT are needed. .ci/run installs the Python packages and calls `make test`.
+Python 3 with numpy, matplotlib, pytest and klayout, KLayout with the kit's PCells, ngspice with the kit's OSDI models and XSPICE's d_cosim, Icarus Verilog, OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT are needed. .ci/run installs the Python packages and calls `make test`.
 
 Design failures met on the way, with cause and fix, are kept in doc/notes/. The review of the plan is doc/design_review.rst.

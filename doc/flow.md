@@ -8,7 +8,7 @@ The sequencer (rtl/crail_sequencer.sv) is taken from RTL to GDS by the stock Ope
 | setup_slack_ns | worst setup or recovery slack over both corners | at least 0 |
 | hold_slack_ns | worst hold or removal slack over both corners | at least 0 |
 
-The script exits non-zero when make or OpenROAD fails or runs over its time limit, when a result or report is missing, and when a figure can't be read. It also prints the flow's run time, cell count and area on lines without an equals sign, so signoff does not take them as figures.
+The script exits non-zero when make or OpenROAD fails, when a result or report is missing, and when a figure can't be read. It also prints the flow's run time, cell count and area on lines without an equals sign, so signoff does not take them as figures.
 
 ## Steps
 
