@@ -60,18 +60,18 @@ The plan of the channel was reviewed before design work by hand calculation of c
    * - R10
      - The level shifters' worst case (ss, -40 C, 1.08 V core, 3.6 V pins) lies in no CI corner.
      - breaks a function
-     - Not built yet. The shifters will be sized for that crossing and the case kept as a listed run.
-     - pending (sequencer)
+     - crail_levelup has pull-downs of 6 um at L 0.45 um against 0.3/3 um cross-coupled PMOS, a current ratio of about 15 at that crossing. It switches there in 3.36 ns rising and 2.80 ns falling, and still switches with a 0.80 V core. It holds its output low while the core supply is absent. See crail_levelup-sizing.md and doc/levelup_crossing.md.
+     - make levelup-crossing (benches/levelup.sp at ss_cold_hv, ss_hot and the three CI corners), channel and sequence benches through the shifters
    * - R11
      - Neither planted circuit fault moved a figure of the model.
      - requirement unmet
-     - The second circuit fault builds C1 from three units in crail_bank.
-     - pending (fault-bank)
+     - The second circuit fault builds C1 from three units in crail_bank and in the layout script (R21).
+     - faults bank_c1_three_units_channel and bank_c1_three_units_model
    * - R12
      - Switch and enable gates see up to 3.6 V at ff_hot, above the 3.3 V rating of short HV devices.
      - reliability margin
-     - L of 0.6 um (NMOS) and 0.5 um (PMOS) wherever a gate swings to VDD. The overload bench prints the largest switch gate-source voltage.
-     - overload (switch_vgs_max_v)
+     - L of 0.6 um (NMOS) and 0.5 um (PMOS) wherever a gate swings to VDD. The overload bench prints the largest switch gate-source voltage, 3.54 V at ff_hot, and the datasheet states the exposure.
+     - overload (switch_vgs_max_v), doc/datasheet.md
    * - R13
      - Reset was to bring IN within 1 mV of VREF, but the untrimmed OTA offset is about 2.6 mV sigma.
      - budget cannot hold as written
