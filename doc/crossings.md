@@ -11,8 +11,8 @@ The rows gain_typ, noise and power hold at tt alone in the specification. They a
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 10.726 | % | ff_hot_wcs | 1.9744 | 10.726 | missed on the schematic |
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.726 | % | ff_hot_wcs | 1.9744 | 10.726 | met on the schematic |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 10.726 | % | ff_hot_wcs | 1.9761 | 10.726 | missed on the schematic |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.726 | % | ff_hot_wcs | 1.9761 | 10.726 | met on the schematic |
 | test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.27363 | % | ff_hot_low | 0.083131 | 0.27363 | met on the schematic |
 | integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.74216 | V | ff_hot_low | 0.68366 | 0.74216 | met on the schematic |
 | slope error from 1 us after reset release, after the overload | at most 1 | 9.9206e-05 | % | ff_hot_low | 1.0835e-06 | 9.9206e-05 | met on the schematic |
@@ -23,8 +23,8 @@ The rows gain_typ, noise and power hold at tt alone in the specification. They a
 
 | row | netlist | ss_hot | ff_cold | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| gain_typ | schematic | 1.974 | 8.667 | 8.641 | 8.68 | 10.73 |
-| gain | schematic | 1.974 | 8.667 | 8.641 | 8.68 | 10.73 |
+| gain_typ | schematic | 1.976 | 8.666 | 8.64 | 8.679 | 10.73 |
+| gain | schematic | 1.976 | 8.666 | 8.64 | 8.679 | 10.73 |
 | test_ratio | schematic | 0.1297 | 0.08313 | 0.2736 | 0.0994 | 0.1208 |
 | overload_clamp | schematic | 0.7257 | 0.6959 | 0.7422 | 0.7126 | 0.6837 |
 | overload_recovery | schematic | 9.566e-05 | 1.083e-06 | 9.921e-05 | 5.342e-06 | 2.093e-05 |
