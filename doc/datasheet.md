@@ -54,7 +54,48 @@ The OTA and the bank switches need VDD of 3.0 V or more for their headroom. On a
 
 ## Results
 
-RESULTS_TABLE
+All figures are from `make test` at commit 1d1f155, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report, and its last column says what each figure was simulated on. "Transistors, core extracted" means crail_core from its extracted layout (C-only) with the other blocks from their schematics and estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt.
+
+| row | limit | worst | unit | where | range | status | from |
+|---|---|---|---|---|---|---|---|
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 1.9705 | % | tt |  | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.7008 | % | ss_cold | 1.9705 to 10.701 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.313632 | % | ff_hot vdd=3.0 | 0.23708 to 0.31363 | met | transistors, core extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.663549 | mV | ff_hot vdd=3.0 | 0.24547 to 0.66355 | met | transistors, core extracted |
+| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 241.5 | e- rms | tt |  | met | transistors, core extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.204849 | % | ff_hot | 0.10451 to 0.20485 | met | transistors, core extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.210656 | % | tt sample 9 | 0.033978 to 0.21066 | met | transistors, core extracted |
+| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735228 | V | ff_hot | 0.66344 to 0.73523 | met | transistors, core extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.708352 | V | tt sample 7 | 0.67186 to 0.70835 | met | transistors, core extracted |
+| slope error from 1 us after reset release, after the overload | at most 1 | 1.36611e-05 | % | ss_cold | 3.8021e-06 to 1.3661e-05 | met | transistors, core extracted |
+| supply power at 3.3 V | at most 500 | 444.695 | uW | tt |  | met | transistors, core extracted |
+| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.156494 | % | ff_hot | 0.12505 to 0.15649 | met | model against transistors, core extracted |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 74.6879 | deg | ff_hot | 74.688 to 75.318 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line | at least 60 | 69.9675 | deg | ff_hot | 69.968 to 77.259 | met | transistors, core extracted |
+| self-checking sequencer bench around the channel model | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
+| Icarus reset test, unknown outputs after reset | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
+| stock OpenROAD flow, routed sequencer | at most 0 | 0 |  | tt |  | met | routed netlist, OpenSTA |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 35.4758 | ns | tt |  | met | routed netlist, OpenSTA |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0929 | ns | tt |  | met | routed netlist, OpenSTA |
+| noise_stretch | at most 250 | 241.5 | e- rms | tt |  | met (stretch) | transistors, core extracted |
+| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 3.10134 | % | ff_hot vdd=3.0 | 1.0613 to 3.1013 | missed (stretch) | transistors, core extracted |
+| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.680337 | % | ff_hot | 0.57611 to 0.68034 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line, under mismatch, 10 mismatch samples | at least 60 |  | deg |  |  | not measured | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.300208 | % | tt vdd=3.0 sample 3 | 0.21716 to 0.30021 | met | transistors, core extracted |
+| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.090162 | mV | ss_cold | 0.078553 to 0.090162 | met | model against transistors, core extracted |
+| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.220148 | % | ff_hot | 0.14967 to 0.22015 | met | model against transistors, core extracted |
+| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.13078 | % | tt |  | met | model alone, parameters from the extracted core |
+
+The buffer margin under mismatch is not measured in full, because two of the ten samples lose an operating point of the stability bench on the extracted core. The levels that converge give 67.6 to 89.3 degrees. The stretch row at 20 uA is missed (1.06 to 3.10 %). The drawn core alone meets core_gain (at most 15 %) with 2.09 % at tt, 10.80 % at ss_cold and 8.50 % at ff_hot, with DRC clean and LVS matched.
+
+| other figure, same run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply power at 3.3 V (uW) | 444.7 | | |
+| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 5.74 / 13.95 | 6.75 / 15.83 | 4.54 / 11.49 |
+| buffer slew, steepest (V/us) | 14.7 | 15.3 | 12.9 |
+| 10 uA ramp, largest distance from a straight line (mV, 3.0 V) | 1.25 | 1.44 | 1.24 |
+| model parameters: C0 / C1 / C2 / C3 from the extracted core (fF) | 307.4 / 612.8 / 1223.8 / 2445.2 | | |
+| model parameters: C_T from crail_inject (fF), OTA gain at 1.55 V | 150.3, 78 dB | | |
 
 ## Curves
 
@@ -108,7 +149,7 @@ The test mode with the sequencer acting in ngspice, through XSPICE bridges at th
 
 ## Switch gate exposure
 
-Every gate that swings to VDD has a length of 0.6 um (NMOS) or 0.5 um (PMOS), the lengths at which the kit rates VGS to 3.3 V. At 3.6 V the range and reset switches at IN see more: the largest gate-source voltage printed by the overload bench is GATE_EXPOSURE at ff_hot (3.6 V, 125 C), when the clamp holds IN near 0.1 V with RST high. At 3.3 V the exposure stays within the rating. A part that must run at 3.6 V for long periods needs this stress accepted against the kit's reliability data, which this project has not assessed.
+Every gate that swings to VDD has a length of 0.6 um (NMOS) or 0.5 um (PMOS), the lengths at which the kit rates VGS to 3.3 V. At 3.6 V the range and reset switches at IN see more: the largest gate-source voltage printed by the overload bench is 3.54 V at ff_hot (3.6 V, 125 C). It is reached on the selected range switch, whose gate sits at VDD while the clamp holds IN near 0.1 V during an overload. At tt (3.3 V) the same figure is 3.19 V. A part that must run at 3.6 V for long periods needs this stress accepted against the kit's reliability data, which this project has not assessed.
 
 ## Test procedure
 
@@ -119,13 +160,16 @@ The feedback capacitances are checked in test mode, and the resistor method serv
 3. In each frame, take COL at the first SAMPLE strobe (before the step) and at the second (end of the frame). The step of frame k is the second value less the first. The OTA offset and the reset pedestal are in both values and drop out of the difference.
 4. The ratio of range k to the 2.4 pF range is step_3 / step_k.
 
-| range | expected step at VTEST 2.0 V (mV) | expected ratio to 2.4 pF |
-|---|---|---|
-STEP_TABLE
+| range | step at tt (mV) | step over the corners (mV) | ratio to 2.4 pF at tt (%) | ratio over the corners (%) | unit count (%) |
+|---|---|---|---|---|---|
+| C0, 0.3 pF | 985.6 | 984.1 to 986.8 | 12.58 | 12.57 to 12.59 | 12.5 |
+| C1, 0.6 pF | 494.5 | 493.9 to 495.0 | 25.07 | 25.06 to 25.07 | 25 |
+| C2, 1.2 pF | 247.7 | 247.4 to 247.9 | 50.05 | 50.05 to 50.06 | 50 |
+| C3, 2.4 pF | 124.0 | 123.8 to 124.1 | 100 |  | 100 |
 
-The step scales as C_T·VTEST/C_k, so the absolute steps follow the MIM corner (about 10 % between cap_bcs and cap_wcs), while the ratios depend only on the matching of the units. A part passes when each ratio lies within 1 % of the ratio found by the resistor method below, the limit of the specification. The channel meets that with TEST_RATIO worst over the corners and TEST_RATIO_MISMATCH worst over ten mismatch samples (the testmode bench).
+The steps come from the sequence bench, with the sequencer acting and VTEST at 2.0 V, at tt, ss_cold and ff_hot. C_T is the same 150 fF MIM unit as the bank, so the steps hardly move with the MIM corner, and the ratios depend on the matching of the units and on the wiring of each range. A part passes when each ratio lies within 1 % of the ratio found by the resistor method below, the limit of the specification. The channel meets that with 0.205 % worst over the corners and 0.211 % worst over ten mismatch samples (the testmode bench, which steps VTEST from the bench). The ratios also lie within 0.68 % of the unit counts 2, 4, 8 and 16 at every corner, because the extracted wiring adds most to the smallest capacitor. A step missing or near zero on one range points to a broken range switch or plate.
 
-Resistor method: with RST released and the range selected, force about 1 uA into IN through 10 Mohm from -9.2 V, measure V(IN), and take the current as (V(IN) + 9.2 V) / 10 Mohm. The column slope over 0.95 to 2.15 V then gives C_k as current over slope. The ratio of each C_k to C_3 from this method is the reference for the test-mode ratios. It needs an external resistor and a precise source, which is why the test mode is used in production and the resistor method only on sample parts.
+Resistor method: with RST released and the range selected, draw about 1 uA from IN through 10 Mohm to -9.2 V, measure V(IN), and take the current as (V(IN) + 9.2 V) / 10 Mohm. The column slope over 0.95 to 2.15 V then gives C_k as current over slope. The ratio of each C_k to C_3 from this method is the reference for the test-mode ratios. It needs an external resistor and a precise source, which is why the test mode is used in production and the resistor method only on sample parts.
 
 ## Model
 
