@@ -45,12 +45,12 @@ RST, B0 to B3 and TESTEN are driven from crail_sequencer through crail_levelup. 
 | VDD | 3.0 | 3.3 | 3.6 | V |
 | VDDD | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 27 | 125 | C |
-| input current, linear | 0.02 | | 10 | uA |
+| input current, linear, 2.4 pF range | 0.02 | | 10 | uA |
 | output swing, linear | 0.8 | | 2.3 | V |
 | column load | | 2 | | pF |
 | clock | | 20 | | MHz |
 
-The OTA and the bank switches need VDD of 3.0 V or more for their headroom. On a pin-supply-first power-up the level shifters hold RST, B0 to B3 and TESTEN low until VDDD is present (doc/levelup_crossing.md).
+The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The smaller ranges leave 1 % of slope error at lower currents, as the model curve under Curves shows (about 1.5 uA on 0.3 pF, 3.5 uA on 0.6 pF and 11 uA on 1.2 pF). On a pin-supply-first power-up the level shifters hold RST, B0 to B3 and TESTEN low until VDDD is present (doc/levelup_crossing.md).
 
 ## Results
 
