@@ -50,7 +50,7 @@ RST, B0 to B3 and TESTEN are driven from crail_sequencer through crail_levelup. 
 | column load | | 2 | | pF |
 | clock | | 20 | | MHz |
 
-The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The smaller ranges leave 1 % of slope error at lower currents, as the model curve under Curves shows (about 1.5 uA on 0.3 pF, 3.5 uA on 0.6 pF and 11 uA on 1.2 pF). On a pin-supply-first power-up the level shifters hold RST, B0 to B3 and TESTEN low until VDDD is present (doc/levelup_crossing.md).
+The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The smaller ranges leave 1 % of slope error at lower currents, as the model curve under Curves shows (about 1.5 uA on 0.3 pF, 4 uA on 0.6 pF and 11 uA on 1.2 pF). On a pin-supply-first power-up the level shifters hold RST, B0 to B3 and TESTEN low until VDDD is present (doc/levelup_crossing.md).
 
 ## Results
 
