@@ -133,7 +133,7 @@ def main():
     violations = route_violations(required(logs / "5_2_route.json"))
     count, area = cell_summary(required(logs / "6_report.json"))
 
-    # sign-off timing, one corner a session
+    # sign-off timing, one corner in each openroad run
     timing = RUN / "timing"
     timing.mkdir()
     setup, hold = {}, {}

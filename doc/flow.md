@@ -18,7 +18,7 @@ The script exits non-zero when make or OpenROAD fails, when a result or report i
 
 ## Constraints
 
-flow/constraint.sdc is read by the flow at synthesis and again after clock tree synthesis (POST_CTS_TCL, flow/post_cts.tcl), and by each timing session.
+flow/constraint.sdc is read by the flow at synthesis and again after clock tree synthesis (POST_CTS_TCL, flow/post_cts.tcl), and by each timing run.
 
 | item | value |
 |---|---|
@@ -39,7 +39,7 @@ rst_n is timed like the other inputs, against the two-stage release synchroniser
 | slow | sg13g2_stdcell_slow_1p08V_125C | × 1.12 |
 | fast | sg13g2_stdcell_fast_1p32V_m40C | × 0.88 |
 
-The flow repairs both corners in one session (CORNERS = slow fast). The timing that gives the figures loads one corner a session, as signoff does. The capacitance is scaled by the spread that signoff applies to IHP's extraction rules, which are the same rules as the flow's.
+The flow repairs both corners in one OpenROAD run (CORNERS = slow fast). The timing that gives the figures loads one corner in each OpenROAD run, as signoff does. The capacitance is scaled by the spread that signoff applies to IHP's extraction rules, which are the same rules as the flow's.
 
 ## Flow settings
 
@@ -76,4 +76,4 @@ The figures below are from `signoff sim signoff/crail.toml flow --corner tt`, ru
 | flow run time | 220 s on 3 cores |
 | whole bench | 3 min 43 s |
 
-Detailed routing takes about two thirds of the flow's time and needed four iterations to reach zero violations. The flow took 199 s and 220 s in two runs of this configuration, while two other workers shared the eight-core machine. The slow and fast corners report no slew, capacitance or fanout violation. The repair after clock tree synthesis, which aims at 0.1 ns of hold slack at both corners, inserted 81 hold buffers.
+Detailed routing takes about two thirds of the flow's time and needed four iterations to reach zero violations. The flow took 199 s and 220 s in two runs of this configuration, while other simulations shared the eight-core machine. The slow and fast corners report no slew, capacitance or fanout violation. The repair after clock tree synthesis, which aims at 0.1 ns of hold slack at both corners, inserted 81 hold buffers.
