@@ -7,7 +7,7 @@ XMP3 fold_p1 IB VDD VDD sg13_hv_pmos w=11u l=2u ng=1 ; 5.5 uA, above the summed 
 XMP4 fold_p2 IB VDD VDD sg13_hv_pmos w=11u l=2u ng=1 ; matches XMP3
 XMPB1 switch_ref IB VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 ; about 0.1 uA, only a level
 XMPB2 cascode_n IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ; 0.5 uA reference branch
-XMPB3 ab_n IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ; 0.5 uA into the nmos class-ab stack
+XMPB3 ab_n IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 ; 2 uA into the nmos class-ab stack; the output current goes with its square
 * keep the steer mirror conducting while the switch is off. without it the nmos tail floats at the
 * level it reached during an overload and the pair turns on late at the hand-over
 XMPB4 steer IB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 ; 0.15 uA trickle through the off nmos pair
@@ -17,12 +17,12 @@ XMPB4 steer IB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 ; 0.15 uA trickle through t
 * signal range sees the nmos pair alone and the lag has no hand-over step in it
 XMNSW switch_ref switch_ref VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ; tracks the nmos pair vgs over the corners
 XMNC cascode_n cascode_n VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ; weak w/l gives vgs of the cascode plus the mirror headroom
-XMNS2 ab_n ab_n stack_n VSS sg13_hv_nmos w=2u l=1u ng=1 ; XMN8 replica at 0.5 uA
-XMNS1 stack_n stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; 1/43 of XMNO, about 17 uA quiescent output current for the output pole
-XMNB1 ab_p stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; copies the stack current into the pmos stack
-XMNB2 cascode_p stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; copies the stack current into XMPC
-XMPS1 stack_p stack_p VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1 ; 1/47 of XMPO, matches the nmos side quiescent current
-XMPS2 ab_p ab_p stack_p VDD sg13_hv_pmos w=4u l=1u ng=1 ; XMP8 replica at 0.5 uA
+XMNS2 ab_n ab_n stack_n VSS sg13_hv_nmos w=8u l=1u ng=1 ; XMN8 replica at 2 uA
+XMNS1 stack_n stack_n VSS VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; 1/11 of XMNO at 2 uA, about 17 uA quiescent output current; 4x the area of a 0.5 uA stack halves the vt mismatch that spread the output current and the buffer margin
+XMNB1 ab_p stack_n VSS VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; copies the stack current into the pmos stack, as large as XMNS1 for matching
+XMNB2 cascode_p stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; a quarter of the stack current into XMPC, only a bias level
+XMPS1 stack_p stack_p VDD VDD sg13_hv_pmos w=7.2u l=0.5u ng=1 ; 1/12 of XMPO at 2 uA, matches the nmos side quiescent current
+XMPS2 ab_p ab_p stack_p VDD sg13_hv_pmos w=16u l=1u ng=1 ; XMP8 replica at 2 uA
 XMPC cascode_p cascode_p VDD VDD sg13_hv_pmos w=1u l=8u ng=1 ; weak w/l gives vsg of the cascode plus the source headroom
 
 * input pairs and current switch
@@ -60,7 +60,7 @@ XMN8 gate_p ab_n gate_n VSS sg13_hv_nmos w=5u l=1u ng=1 ; weak inversion at 1 to
 XMPO OUT gate_p VDD VDD sg13_hv_pmos w=85u l=0.5u ng=9 ; moderate inversion at about 17 uA, small gate for the output pole
 XMNO OUT gate_n VSS VSS sg13_hv_nmos w=50u l=0.6u ng=5 ; moderate inversion at about 17 uA, small gate for the output pole
 XCP gate_p miller_p cap_cmim w=12.4u l=12.4u ; 235 fF, large against the output gates for pole splitting
-XRP miller_p OUT VSS rppd w=1u l=155u b=0 ; about 40 kohm, zero near the output pole, margin at ff_hot
+XRP miller_p OUT VSS rppd w=1u l=130u b=0 ; about 34 kohm, zero near the output pole; 40 kohm let the loop gain flatten near 0 dB at ss_cold and cross late
 XCN gate_n miller_n cap_cmim w=12.4u l=12.4u ; matches XCP
-XRN miller_n OUT VSS rppd w=1u l=155u b=0 ; matches XRP
+XRN miller_n OUT VSS rppd w=1u l=130u b=0 ; matches XRP
 .ends

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by hand calculation of concrete cases: headroom, range, stability and start-up at the worst corner, budgets, and CPU time. Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. Findings R14 to R16 came later, the first from a channel simulation and the other two from a second reading of the plan, and were treated in the same way. R17 to R20 came from a reading of the built netlists and waveforms of a sign-off run, R24 and R25 from a review of the layout plan, and R26 from the first simulation of the extracted core. No limit was eased for any of them.
+The plan of the channel was reviewed before design work by hand calculation of concrete cases: headroom, range, stability and start-up at the worst corner, budgets, and CPU time. Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. Findings R14 to R16 came later, the first from a channel simulation and the other two from a second reading of the plan, and were treated in the same way. R17 to R20 came from a reading of the built netlists and waveforms of a sign-off run, R24 and R25 from a review of the layout plan, R26 from the first simulation of the extracted core, and R27 from the first stability run with mismatch samples at every corner. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The plan of the channel was reviewed before design work by hand calculation of c
    * - R18
      - Buffer phase margin 62.0 degrees at ff_hot with the input at 1.2 V, and about 59.7 degrees in the worst of ten mismatch samples at tt.
      - stability margin
-     - Narrower class-AB stack devices and 155 um Miller resistors. The margin is now at least 69.97 degrees at every corner and level, and 67.6 to 89.3 degrees in the eight mismatch samples whose operating point converged (see R26).
+     - Narrower class-AB stack devices and 155 um Miller resistors gave at least 69.97 degrees at every corner and level. Mismatch samples at ss_cold later showed that this was not enough, and the stacks and resistors were changed again (R27).
      - buffer_stability, buffer_stability_mismatch (ten samples)
    * - R19
      - The buffer's pair offsets move the hand-over and its lag, and linearity had no mismatch run (0.24 to 0.73 % over ten samples before the R17 repair).
@@ -140,5 +140,10 @@ The plan of the channel was reviewed before design work by hand calculation of c
    * - R26
      - The drawn bank loads OUT with 454 fF of wiring to VSS and, through the unselected capacitors, with the 136 to 281 fF from each X bus to its shields. The CTIA loop then crosses at 5.7 MHz on 0.3 pF and 14.0 MHz on 2.4 pF at tt (18.97 and 28.2 MHz on the schematic), under the 15 and 20 MHz of R9. The extracted core also fails Newton, gmin and source stepping.
      - linearity margin
-     - No change to the core. Every binding row is met on the extracted core (linearity 0.314 % worst, input change 0.66 mV), and the CTIA phase margin rose to 74.7 degrees or more. The noise and stability benches take their operating point from a 3 ms transient and start from node guesses. Two of the ten mismatch samples of the stability bench, and the ff_cold crossing, still lose an operating point, so buffer_stability_mismatch stays in signoff/pending. See crail_core-out-loading.md and crail_core-extracted-operating-point.md.
+     - No change to the core. Every binding row is met on the extracted core (linearity 0.314 % worst, input change 0.66 mV), and the CTIA phase margin rose to 74.7 degrees or more. The noise and stability benches take their operating point from a 3 ms transient where stepping fails, and start from node guesses. Two of the ten mismatch samples of the stability bench, and the ff_cold crossing, lost an operating point until each point of that bench ran in its own ngspice process, with a second step where one still stops. See crail_core-out-loading.md and crail_core-extracted-operating-point.md.
      - stability (ota_ugf_mhz_mode0 to 3), linearity, linearity20
+   * - R27
+     - With every operating point converged, ten mismatch samples at ss_cold gave a buffer margin under 60 degrees in five samples, 28.7 degrees in the worst at 2.2 V, and ff_hot 61.5 degrees. The class-AB stacks of 0.7 to 0.9 um2 devices spread the output current from 7.6 to 28.1 uA, and a high one lifts the loop gain above the Miller zero to a shelf near 0 dB at ss_cold, so the loop crossed at 47.7 MHz in place of 22.4 MHz.
+     - stability margin
+     - The class-AB stacks run at 2 uA with four times the width, which halves their vt mismatch at the same current density, and the Miller resistors are 130 um (about 34 kohm). buffer_stability_mismatch now runs its ten samples at tt, ss_cold and ff_hot. See crail_buffer-mismatch-margin.md.
+     - buffer_stability_mismatch (ten samples at each corner), stability crossings
