@@ -119,6 +119,19 @@ def run(path, folder, tag, defines, names, lost, steps=STEPS):
     raise BenchError(f"{tag}: stopped on timestep too small with every step of {', '.join(steps)}")
 
 
+def sweep(path, folder, lost, loop, level_name, points, check):
+    """One run for each (suffix, defines, setting) of points, each level checked against its setting."""
+    margins = {}
+    for suffix, defines, setting in points:
+        found = run(path, folder, f"{loop}_{suffix}", defines, POINT, lost)
+        check(setting, found["level_v"])
+        margins[suffix] = found["pm_deg"]
+        print(f"{loop}_{level_name}_{suffix} = {found['level_v']:.6g}")
+        print(f"{loop}_pm_deg_{suffix} = {found['pm_deg']:.6g}")
+        print(f"{loop}_ugf_mhz_{suffix} = {found['ugf_mhz']:.6g}")
+    print(f"{loop}_pm_deg = {worst(margins)[1]:.6g}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or "")
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -127,26 +140,12 @@ def main():
     lost = []
 
     ota = deck("benches/stability_ota.sp", folder, header, netlist)
-    margins = {}
-    for mode in MODES:
-        found = run(ota, folder, f"ota_mode{mode}", [("mode", mode)], POINT, lost)
-        check_ctia(mode, found["level_v"])
-        margins[mode] = found["pm_deg"]
-        print(f"ota_out_dc_v_mode{mode} = {found['level_v']:.6g}")
-        print(f"ota_pm_deg_mode{mode} = {found['pm_deg']:.6g}")
-        print(f"ota_ugf_mhz_mode{mode} = {found['ugf_mhz']:.6g}")
-    print(f"ota_pm_deg = {worst(margins)[1]:.6g}")
-
+    sweep(ota, folder, lost, "ota", "out_dc_v", [(f"mode{mode}", [("mode", mode)], mode) for mode in MODES],
+          check_ctia)
     buffer = deck("benches/stability_buffer.sp", folder, header, netlist)
-    margins = {}
-    for level, hold in enumerate(HOLDS, start=1):
-        found = run(buffer, folder, f"buffer_level{level}", [("hold", f"{hold:.4g}")], POINT, lost)
-        check_buffer(hold, found["level_v"])
-        margins[level] = found["pm_deg"]
-        print(f"buffer_in_dc_v_level{level} = {found['level_v']:.6g}")
-        print(f"buffer_pm_deg_level{level} = {found['pm_deg']:.6g}")
-        print(f"buffer_ugf_mhz_level{level} = {found['ugf_mhz']:.6g}")
-    print(f"buffer_pm_deg = {worst(margins)[1]:.6g}")
+    sweep(buffer, folder, lost, "buffer", "in_dc_v",
+          [(f"level{level}", [("hold", f"{hold:.4g}")], hold) for level, hold in enumerate(HOLDS, start=1)],
+          check_buffer)
 
     slew = deck("benches/stability_slew.sp", folder, header, netlist)
     for name, value in run(slew, folder, "slew", [], SLEW, lost, steps=(None,)).items():

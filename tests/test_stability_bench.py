@@ -132,3 +132,21 @@ def test_the_bench_fails_outside_signoff():
     result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 1
     assert "must be set" in result.stderr
+
+
+def test_a_sweep_prints_each_point_and_the_worst_margin(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, [RUN.replace("79.0873", "80.3"), RUN.replace("79.0873", "67.6")])
+    points = [("level3", [("hold", "5.5e-10")], 0.55e-9), ("level4", [("hold", "5.5e-10")], 0.55e-9)]
+    stability_bench.sweep(tmp_path / "deck.sp", tmp_path, [], "buffer", "in_dc_v", points, check_buffer)
+    out = capsys.readouterr().out
+    assert "buffer_in_dc_v_level3 = 1.39821" in out
+    assert "buffer_pm_deg_level4 = 67.6" in out
+    assert out.rstrip().endswith("buffer_pm_deg = 67.6")
+
+
+def test_a_sweep_fails_on_a_level_away_from_its_setting(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, [RUN])
+    # the run sits at 1.398 V, where a 0.35 nA hold puts the column at 1.15 V
+    with pytest.raises(BenchError, match="hold puts it at 1.15"):
+        stability_bench.sweep(tmp_path / "deck.sp", tmp_path, [], "buffer", "in_dc_v",
+                              [("level2", [], 0.35e-9)], check_buffer)
