@@ -9,11 +9,14 @@ Ibias vdd ibias 5u
 .param rate={10u / 2.4p}
 Vin in 0 dc 0.8 ac 0
 Vout out 0 dc 1.55 ac 0 pwl(0 0.95 1u 0.95 {1u + 1.35 / rate} 2.3 3u 2.3 3.001u 0.9 5u 0.9 5.001u 2.3 7u 2.3)
-.param range=3
-Vb0 b0 0 {range == 0 ? vdd : 0}
-Vb1 b1 0 {range == 1 ? vdd : 0}
-Vb2 b2 0 {range == 2 ? vdd : 0}
-Vb3 b3 0 {range == 3 ? vdd : 0}
+* range 4 closes all four range switches, so that no plate floats in the ota and clamp sweeps, where
+* a floating plate once put a 24 nA step into one level of the ota current; the bank runs below
+* select one range at a time
+.param range=4
+Vb0 b0 0 {range == 0 || range == 4 ? vdd : 0}
+Vb1 b1 0 {range == 1 || range == 4 ? vdd : 0}
+Vb2 b2 0 {range == 2 || range == 4 ? vdd : 0}
+Vb3 b3 0 {range == 3 || range == 4 ? vdd : 0}
 Xcore in in out vref ibias ibbuf ibcl 0 b0 b1 b2 b3 vdd 0 crail_core
 Xclamp in ibcl vdd 0 crail_clamp
 Xbuffer out col col ibbuf vdd 0 crail_buffer
