@@ -18,7 +18,7 @@ XMPB4 steer IB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 ; 0.15 uA trickle through t
 XMNSW switch_ref switch_ref VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ; tracks the nmos pair vgs over the corners
 XMNC cascode_n cascode_n VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ; weak w/l gives vgs of the cascode plus the mirror headroom
 XMNS2 ab_n ab_n stack_n VSS sg13_hv_nmos w=8u l=1u ng=1 ; XMN8 replica at 2 uA
-XMNS1 stack_n stack_n VSS VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; 1/11 of XMNO at 2 uA, about 17 uA quiescent output current; 4x the area of a 0.5 uA stack halves the vt mismatch that spread the output current and the buffer margin
+XMNS1 stack_n stack_n VSS VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; 1/11 of XMNO at 2 uA, about 27 uA quiescent output current at tt; 4x the area of a 0.5 uA stack halves the vt mismatch that spread the output current and the buffer margin
 XMNB1 ab_p stack_n VSS VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; copies the stack current into the pmos stack, as large as XMNS1 for matching
 XMNB2 cascode_p stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; a quarter of the stack current into XMPC, only a bias level
 XMPS1 stack_p stack_p VDD VDD sg13_hv_pmos w=7.2u l=0.5u ng=1 ; 1/12 of XMPO at 2 uA, matches the nmos side quiescent current
@@ -57,8 +57,8 @@ XMP8 gate_n ab_p gate_p VDD sg13_hv_pmos w=10u l=1u ng=1 ; weak inversion at 1.5
 XMN8 gate_p ab_n gate_n VSS sg13_hv_nmos w=5u l=1u ng=1 ; weak inversion at 1 to 1.5 uA
 
 * output and compensation
-XMPO OUT gate_p VDD VDD sg13_hv_pmos w=85u l=0.5u ng=9 ; moderate inversion at about 17 uA, small gate for the output pole
-XMNO OUT gate_n VSS VSS sg13_hv_nmos w=50u l=0.6u ng=5 ; moderate inversion at about 17 uA, small gate for the output pole
+XMPO OUT gate_p VDD VDD sg13_hv_pmos w=85u l=0.5u ng=9 ; moderate inversion at about 27 uA at tt, small gate for the output pole
+XMNO OUT gate_n VSS VSS sg13_hv_nmos w=50u l=0.6u ng=5 ; moderate inversion at about 27 uA at tt, small gate for the output pole
 XCP gate_p miller_p cap_cmim w=12.4u l=12.4u ; 235 fF, large against the output gates for pole splitting
 XRP miller_p OUT VSS rppd w=1u l=130u b=0 ; about 34 kohm, zero near the output pole; 40 kohm let the loop gain flatten near 0 dB at ss_cold and cross late
 XCN gate_n miller_n cap_cmim w=12.4u l=12.4u ; matches XCP

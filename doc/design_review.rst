@@ -145,5 +145,5 @@ The plan of the channel was reviewed before design work by hand calculation of c
    * - R27
      - With every operating point converged, ten mismatch samples at ss_cold gave a buffer margin under 60 degrees in five samples, 28.7 degrees in the worst at 2.2 V, and ff_hot 61.5 degrees. The class-AB stacks of 0.7 to 0.9 um2 devices spread the output current from 7.6 to 28.1 uA, and a high one lifts the loop gain above the Miller zero to a shelf near 0 dB at ss_cold, so the loop crossed at 47.7 MHz in place of 22.4 MHz.
      - stability margin
-     - The class-AB stacks run at 2 uA with four times the width, which halves their vt mismatch at the same current density, and the Miller resistors are 130 um (about 34 kohm). buffer_stability_mismatch now runs its ten samples at tt, ss_cold and ff_hot. See crail_buffer-mismatch-margin.md.
+     - The class-AB stacks run at 2 uA with four times the width, which halves their vt mismatch, and the Miller resistors are 130 um (about 34 kohm). The quiescent output current rose from 17.8 to 26.7 uA at tt, and the supply power to 485.0 uW. buffer_stability_mismatch now runs its ten samples at tt, ss_cold and ff_hot. See crail_buffer-mismatch-margin.md.
      - buffer_stability_mismatch (ten samples at each corner), stability crossings

@@ -10,7 +10,7 @@ Sample 7 at ss_cold crossed at 47.7 MHz in place of 22.4 MHz. Its loop gain stay
 
 ## Fix
 
-The class-AB stacks run at 2 uA in place of 0.5 uA with four times the width, so the current density and the nominal output current stay the same while the vt mismatch of the stack devices halves: XMPB3 4 um, XMNS2 8 um, XMNS1 and XMNB1 4.6 um, XMPS1 7.2 um and XMPS2 16 um. XMNB2 keeps 1.15 um and gives XMPC a quarter of the stack current, as before. The Miller resistors are 130 um (about 34 kohm) in place of 155 um, which had been chosen for ff_hot before the stack change. The stacks add 3 uA from the supply. The row buffer_stability_mismatch now runs its ten samples at tt, ss_cold and ff_hot.
+The class-AB stacks run at 2 uA in place of 0.5 uA with four times the width, the same current per unit width, so the vt mismatch of the stack devices halves: XMPB3 4 um, XMNS2 8 um, XMNS1 and XMNB1 4.6 um, XMPS1 7.2 um and XMPS2 16 um. XMNB2 keeps 1.15 um and gives XMPC a quarter of the stack current, as before. The Miller resistors are 130 um (about 34 kohm) in place of 155 um, which had been chosen for ff_hot before the stack change. The nominal output current still rose, from 17.8 to 26.7 uA at tt and 1.6 V, because the 1.15 um stack devices had run at a higher threshold than the wide output devices. With the 3 uA of the stacks, the supply power at tt rose from 444.7 to 485.0 uW in the sign-off run of commit c199740, under the 500 uW limit. The row buffer_stability_mismatch now runs its ten samples at tt, ss_cold and ff_hot.
 
 ## Run
 
