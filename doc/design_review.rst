@@ -95,7 +95,7 @@ The plan of the channel was reviewed before design work by hand calculation of c
    * - R17
      - The column buffer's lag behind a 4.2 V/us ramp changed by 16.0 mV (tt), 15.6 mV (ss_cold) and 19.4 mV (ff_hot) over 0.95 to 2.3 V, because the lag dipped where both input pairs conducted. It was nearly all of the 0.61 % linearity figure and left the 10 uA ramp 11.8 mV from a straight line at tt.
      - linearity margin
-     - The pair hand-over moved below VREF (0.5 V at tt, 0.64 V at ss_cold, 0.3 V at ff_hot), so the NMOS pair carries the whole steered tail over the signal range. The lag now changes by 4.79, 6.47 and 4.28 mV, and the 10 uA ramp lies within 1.44 mV of a straight line at every corner. Supply power is 444.7 uW at tt, under the 450 uW allowed for this repair. See crail_buffer-handover-lag.md.
+     - The pair hand-over moved below VREF (0.5 V at tt, 0.64 V at ss_cold, 0.3 V at ff_hot), so the NMOS pair carries the whole steered tail over the signal range. The lag changed by 4.79, 6.47 and 4.28 mV, and the 10 uA ramp lay within 1.44 mV of a straight line at every corner, with 444.7 uW at tt, under the 450 uW allowed for this repair. After R27 the lag changes by 3.82, 5.05 and 4.13 mV, the 10 uA ramp lies within 1.56 mV, and the supply power is 485.0 uW. See crail_buffer-handover-lag.md.
      - stability (buffer_lag_change_mv), linearity (line_deviation_1u_mv, line_deviation_10u_mv, release_step_10u_slope_error_pct), power
    * - R18
      - Buffer phase margin 62.0 degrees at ff_hot with the input at 1.2 V, and about 59.7 degrees in the worst of ten mismatch samples at tt.
@@ -110,7 +110,7 @@ The plan of the channel was reviewed before design work by hand calculation of c
    * - R20
      - Stretch linearity at 20 uA was 4.6 % at ff_hot, bound by the buffer's 9.1 V/us slew against an 8.3 V/us ramp.
      - stretch row missed
-     - The NMOS pair alone now slews at 12.9 V/us or more, which gave 0.50 to 0.69 % on the schematic. With the extracted core the row reads 1.06 to 3.10 %, now bound by the slower CTIA loop (R26). It stays missed and gates nothing. See crail_buffer-stretch-slew.md.
+     - The NMOS pair alone slewed at 12.9 V/us or more, which gave 0.50 to 0.69 % on the schematic (11.3 V/us or more after R27). With the extracted core the row reads 1.01 to 3.27 %, now bound by the slower CTIA loop (R26). It stays missed and gates nothing. See crail_buffer-stretch-slew.md.
      - linearity20
    * - R21
      - Once the core is drawn the channel simulates the extracted core, so a C1 slip in the bank schematic alone fails only LVS, and the model's C1 (from the extraction) stays right.

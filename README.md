@@ -68,39 +68,39 @@ The figures come from `signoff run signoff/core.toml` (area, wiring, DRC clean, 
 
 ## Results
 
-The figures below are from `make test` at commit 1d1f155, the same command that .ci/run calls, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report. In every transistor figure crail_core is simulated from its extracted layout (C-only, flat), while the clamp, buffer, injector and level shifters are simulated from their schematics with estimated wire loads. signoff calls such a figure "on the schematic" because part of the channel is still schematic. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
+The figures below are from `make test` at commit d1996e3, run by .ci/run in a clean clone with an empty HOME in 17.9 minutes on 8 cores, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report. In every transistor figure crail_core is simulated from its extracted layout (C-only, flat), while the clamp, buffer, injector and level shifters are simulated from their schematics with estimated wire loads. signoff calls such a figure "on the schematic" because part of the channel is still schematic. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 1.9705 | % | tt |  | met | transistors, core extracted |
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.7008 | % | ss_cold | 1.9705 to 10.701 | met | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.313632 | % | ff_hot vdd=3.0 | 0.23708 to 0.31363 | met | transistors, core extracted |
-| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.663549 | mV | ff_hot vdd=3.0 | 0.24547 to 0.66355 | met | transistors, core extracted |
-| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 241.5 | e- rms | tt |  | met | transistors, core extracted |
-| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.204849 | % | ff_hot | 0.10451 to 0.20485 | met | transistors, core extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.210656 | % | tt sample 9 | 0.033978 to 0.21066 | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 1.96985 | % | tt |  | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.7006 | % | ss_cold | 1.9699 to 10.701 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.301478 | % | ff_hot vdd=3.0 | 0.25018 to 0.30148 | met | transistors, core extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.661873 | mV | ff_hot vdd=3.0 | 0.24536 to 0.66187 | met | transistors, core extracted |
+| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 241.543 | e- rms | tt |  | met | transistors, core extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.209278 | % | ff_hot | 0.10489 to 0.20928 | met | transistors, core extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.213026 | % | tt sample 9 | 0.033721 to 0.21303 | met | transistors, core extracted |
 | integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735228 | V | ff_hot | 0.66344 to 0.73523 | met | transistors, core extracted |
 | the same under mismatch, 10 mismatch samples | at most 1 | 0.708352 | V | tt sample 7 | 0.67186 to 0.70835 | met | transistors, core extracted |
-| slope error from 1 us after reset release, after the overload | at most 1 | 1.36611e-05 | % | ss_cold | 3.8021e-06 to 1.3661e-05 | met | transistors, core extracted |
-| supply power at 3.3 V | at most 500 | 444.695 | uW | tt |  | met | transistors, core extracted |
-| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.156494 | % | ff_hot | 0.12505 to 0.15649 | met | model against transistors, core extracted |
-| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 74.6879 | deg | ff_hot | 74.688 to 75.318 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line | at least 60 | 69.9675 | deg | ff_hot | 69.968 to 77.259 | met | transistors, core extracted |
+| slope error from 1 us after reset release, after the overload | at most 1 | 1.60628e-05 | % | ss_cold | 2.9002e-06 to 1.6063e-05 | met | transistors, core extracted |
+| supply power at 3.3 V | at most 500 | 484.99 | uW | tt |  | met | transistors, core extracted |
+| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.157349 | % | ff_hot | 0.12532 to 0.15735 | met | model against transistors, core extracted |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 74.7061 | deg | ff_hot | 74.706 to 75.336 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line | at least 60 | 72.8612 | deg | ff_hot | 72.861 to 86.389 | met | transistors, core extracted |
 | self-checking sequencer bench around the channel model | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | Icarus reset test, unknown outputs after reset | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | stock OpenROAD flow, routed sequencer | at most 0 | 0 |  | tt |  | met | routed netlist, OpenSTA |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 35.4758 | ns | tt |  | met | routed netlist, OpenSTA |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0929 | ns | tt |  | met | routed netlist, OpenSTA |
-| noise_stretch | at most 250 | 241.5 | e- rms | tt |  | met (stretch) | transistors, core extracted |
-| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 3.10134 | % | ff_hot vdd=3.0 | 1.0613 to 3.1013 | missed (stretch) | transistors, core extracted |
-| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.680337 | % | ff_hot | 0.57611 to 0.68034 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line, under mismatch, 10 mismatch samples | at least 60 |  | deg |  |  | not measured | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.300208 | % | tt vdd=3.0 sample 3 | 0.21716 to 0.30021 | met | transistors, core extracted |
-| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.090162 | mV | ss_cold | 0.078553 to 0.090162 | met | model against transistors, core extracted |
-| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.220148 | % | ff_hot | 0.14967 to 0.22015 | met | model against transistors, core extracted |
-| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.13078 | % | tt |  | met | model alone, parameters from the extracted core |
+| noise_stretch | at most 250 | 241.543 | e- rms | tt |  | met (stretch) | transistors, core extracted |
+| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 3.2746 | % | ff_hot vdd=3.0 | 1.0101 to 3.2746 | missed (stretch) | transistors, core extracted |
+| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.681115 | % | ff_hot | 0.57488 to 0.68112 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 69.1547 | deg | ff_hot sample 1 | 69.155 to 92.153 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.283542 | % | tt vdd=3.0 sample 3 | 0.22867 to 0.28354 | met | transistors, core extracted |
+| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0900597 | mV | ss_cold | 0.046408 to 0.09006 | met | model against transistors, core extracted |
+| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.211728 | % | ff_hot | 0.14467 to 0.21173 | met | model against transistors, core extracted |
+| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.13079 | % | tt |  | met | model alone, parameters from the extracted core |
 
-The only row not met is the buffer margin under mismatch. Two of its ten samples (8 and 10 in this run) lose one operating point of the stability bench on the extracted core, so signoff does not take the figure, and the row stays in signoff/pending. The levels that converge give 67.6 to 89.3 degrees. Four attempts at the operating point are recorded in doc/notes/crail_core-extracted-operating-point.md. The stretch row at 20 uA is missed (1.06 to 3.10 %) and gates nothing.
+Both configurations end SIGNOFF PASS and signoff/pending is empty. The stretch row at 20 uA is missed (1.01 to 3.27 %) and gates nothing. The stability bench runs each operating point in its own ngspice process (scripts/stability_bench.py); in this run two of its 363 points (ss_cold samples 8 and 10) stopped on "timestep too small" with 0.5 us steps and converged with 0.4 us steps, as the bench prints. How this bench came to converge is recorded in doc/notes/crail_core-extracted-operating-point.md, and the buffer change that the samples at ss_cold called for in doc/notes/crail_buffer-mismatch-margin.md.
 
 The drawn core alone (signoff/core.toml, same run): DRC clean, LVS match, core_gain 2.09 % at tt, 10.80 % at ss_cold and 8.50 % at ff_hot (at most 15 %), area 32,513 um2. signoff's fault check caught every planted fault in the same run:
 
@@ -115,22 +115,22 @@ Other figures of the same run, printed by the benches and not rows:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| buffer lag change over 0.95 to 2.3 V at 4.2 V/us (mV) | 4.79 | 6.47 | 4.28 |
-| buffer slew, steepest (V/us) | 14.7 | 15.3 | 12.9 |
-| 1 uA ramp, largest distance from a straight line over 0.95 to 2.3 V (mV, 3.0 V) | 0.055 | 0.064 | 0.118 |
-| 10 uA ramp, the same (mV, 3.0 V) | 1.25 | 1.44 | 1.24 |
-| 10 uA slope error with the current switched on at release (%, 3.0 V) | 0.239 | 0.218 | 0.271 |
-| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 5.74 / 13.95 | 6.75 / 15.83 | 4.54 / 11.49 |
+| buffer lag change over 0.95 to 2.3 V at 4.2 V/us (mV) | 3.82 | 5.05 | 4.13 |
+| buffer slew, steepest (V/us) | 12.1 | 12.5 | 11.3 |
+| 1 uA ramp, largest distance from a straight line over 0.95 to 2.3 V (mV, 3.0 V) | 0.056 | 0.065 | 0.121 |
+| 10 uA ramp, the same (mV, 3.0 V) | 1.44 | 1.26 | 1.56 |
+| 10 uA slope error with the current switched on at release (%, 3.0 V) | 0.240 | 0.230 | 0.251 |
+| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 5.74 / 13.95 | 6.75 / 15.82 | 4.54 / 11.49 |
 | test-mode column steps with the sequencer, C0 / C1 / C2 / C3 (mV) | 985.6 / 494.5 / 247.7 / 124.0 | 986.8 / 495.0 / 247.9 / 124.1 | 984.1 / 493.9 / 247.4 / 123.8 |
 | largest switch gate-source voltage (V) | 3.19 | 2.86 | 3.54 |
 
 The CTIA loop crosses lower than the 15 and 20 MHz planned, because the shielded bank adds about 1 pF at OUT (doc/notes/crail_core-out-loading.md). Every binding row holds with it, but the 20 uA stretch row is missed. The largest gate-source voltage on a switch at IN is 3.54 V at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and doc/datasheet.md states this exposure.
 
-The level shifter's own crossing (ss, -40 C, 1.08 V core, 3.6 V pins) is run outside CI by `make levelup-crossing` and kept in doc/levelup_crossing.md. The crossings of process, supply, temperature and passive corners outside CI are in doc/crossings.md, written by `make crossings` on the tree of commit 1d1f155, with the channel bench driven by the sequencer. Every row holds at the five crossings except the stability bench at ff -40 C 3.6 V, whose operating point is lost, so its margins there are not measured (listed in signoff/pending). The gain_typ figures above 3 % there come from the MIM corners and that row holds at tt alone.
+The level shifter's own crossing (ss, -40 C, 1.08 V core, 3.6 V pins) is run outside CI by `make levelup-crossing` and kept in doc/levelup_crossing.md. The crossings of process, supply, temperature and passive corners outside CI are in doc/crossings.md, written by `make crossings` on the tree of commit c199740 (the buffer and benches of this run), with the channel bench driven by the sequencer. Every row holds at the five crossings, with phase margins of 72.4 degrees or more (CTIA) and 70.6 degrees or more (buffer). The gain_typ figures above 3 % there come from the MIM corners and that row holds at tt alone.
 
 ![column ramp](doc/channel_ramp.png)
 
-The ramp is the channel bench at tt (1 uA on 0.6 pF, with the sequencer setting reset and range) of the same run, plotted by `make`.
+The ramp is the channel bench at tt (1 uA on 0.6 pF, with the sequencer setting reset and range) of the same run, plotted by scripts/plot_ramp.py, which `make` also runs on its own channel run.
 
 ## Use
 

@@ -54,50 +54,52 @@ The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The 
 
 ## Results
 
-All figures are from `make test` at commit 1d1f155, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report, and its last column says what each figure was simulated on. "Transistors, core extracted" means crail_core from its extracted layout (C-only) with the other blocks from their schematics and estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt.
+All figures are from `make test` at commit d1996e3, run by .ci/run in a clean clone with an empty HOME in 17.9 minutes on 8 cores, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report, and its last column says what each figure was simulated on. "Transistors, core extracted" means crail_core from its extracted layout (C-only) with the other blocks from their schematics and estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt, the buffer margin at all three corners.
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 1.9705 | % | tt |  | met | transistors, core extracted |
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.7008 | % | ss_cold | 1.9705 to 10.701 | met | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.313632 | % | ff_hot vdd=3.0 | 0.23708 to 0.31363 | met | transistors, core extracted |
-| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.663549 | mV | ff_hot vdd=3.0 | 0.24547 to 0.66355 | met | transistors, core extracted |
-| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 241.5 | e- rms | tt |  | met | transistors, core extracted |
-| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.204849 | % | ff_hot | 0.10451 to 0.20485 | met | transistors, core extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.210656 | % | tt sample 9 | 0.033978 to 0.21066 | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 1.96985 | % | tt |  | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.7006 | % | ss_cold | 1.9699 to 10.701 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.301478 | % | ff_hot vdd=3.0 | 0.25018 to 0.30148 | met | transistors, core extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.661873 | mV | ff_hot vdd=3.0 | 0.24536 to 0.66187 | met | transistors, core extracted |
+| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 241.543 | e- rms | tt |  | met | transistors, core extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.209278 | % | ff_hot | 0.10489 to 0.20928 | met | transistors, core extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.213026 | % | tt sample 9 | 0.033721 to 0.21303 | met | transistors, core extracted |
 | integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735228 | V | ff_hot | 0.66344 to 0.73523 | met | transistors, core extracted |
 | the same under mismatch, 10 mismatch samples | at most 1 | 0.708352 | V | tt sample 7 | 0.67186 to 0.70835 | met | transistors, core extracted |
-| slope error from 1 us after reset release, after the overload | at most 1 | 1.36611e-05 | % | ss_cold | 3.8021e-06 to 1.3661e-05 | met | transistors, core extracted |
-| supply power at 3.3 V | at most 500 | 444.695 | uW | tt |  | met | transistors, core extracted |
-| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.156494 | % | ff_hot | 0.12505 to 0.15649 | met | model against transistors, core extracted |
-| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 74.6879 | deg | ff_hot | 74.688 to 75.318 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line | at least 60 | 69.9675 | deg | ff_hot | 69.968 to 77.259 | met | transistors, core extracted |
+| slope error from 1 us after reset release, after the overload | at most 1 | 1.60628e-05 | % | ss_cold | 2.9002e-06 to 1.6063e-05 | met | transistors, core extracted |
+| supply power at 3.3 V | at most 500 | 484.99 | uW | tt |  | met | transistors, core extracted |
+| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.157349 | % | ff_hot | 0.12532 to 0.15735 | met | model against transistors, core extracted |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 74.7061 | deg | ff_hot | 74.706 to 75.336 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line | at least 60 | 72.8612 | deg | ff_hot | 72.861 to 86.389 | met | transistors, core extracted |
 | self-checking sequencer bench around the channel model | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | Icarus reset test, unknown outputs after reset | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | stock OpenROAD flow, routed sequencer | at most 0 | 0 |  | tt |  | met | routed netlist, OpenSTA |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 35.4758 | ns | tt |  | met | routed netlist, OpenSTA |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0929 | ns | tt |  | met | routed netlist, OpenSTA |
-| noise_stretch | at most 250 | 241.5 | e- rms | tt |  | met (stretch) | transistors, core extracted |
-| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 3.10134 | % | ff_hot vdd=3.0 | 1.0613 to 3.1013 | missed (stretch) | transistors, core extracted |
-| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.680337 | % | ff_hot | 0.57611 to 0.68034 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line, under mismatch, 10 mismatch samples | at least 60 |  | deg |  |  | not measured | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.300208 | % | tt vdd=3.0 sample 3 | 0.21716 to 0.30021 | met | transistors, core extracted |
-| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.090162 | mV | ss_cold | 0.078553 to 0.090162 | met | model against transistors, core extracted |
-| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.220148 | % | ff_hot | 0.14967 to 0.22015 | met | model against transistors, core extracted |
-| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.13078 | % | tt |  | met | model alone, parameters from the extracted core |
+| noise_stretch | at most 250 | 241.543 | e- rms | tt |  | met (stretch) | transistors, core extracted |
+| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 3.2746 | % | ff_hot vdd=3.0 | 1.0101 to 3.2746 | missed (stretch) | transistors, core extracted |
+| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.681115 | % | ff_hot | 0.57488 to 0.68112 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 69.1547 | deg | ff_hot sample 1 | 69.155 to 92.153 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.283542 | % | tt vdd=3.0 sample 3 | 0.22867 to 0.28354 | met | transistors, core extracted |
+| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0900597 | mV | ss_cold | 0.046408 to 0.09006 | met | model against transistors, core extracted |
+| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.211728 | % | ff_hot | 0.14467 to 0.21173 | met | model against transistors, core extracted |
+| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.13079 | % | tt |  | met | model alone, parameters from the extracted core |
 
-The buffer margin under mismatch is not measured in full, because two of the ten samples lose an operating point of the stability bench on the extracted core. The levels that converge give 67.6 to 89.3 degrees. The stretch row at 20 uA is missed (1.06 to 3.10 %). The drawn core alone meets core_gain (at most 15 %) with 2.09 % at tt, 10.80 % at ss_cold and 8.50 % at ff_hot, with DRC clean and LVS matched.
+Every binding row is met and both configurations end SIGNOFF PASS. The stretch row at 20 uA is missed (1.01 to 3.27 %). The drawn core alone meets core_gain (at most 15 %) with 2.09 % at tt, 10.80 % at ss_cold and 8.50 % at ff_hot, with DRC clean and LVS matched.
 
 | other figure, same run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply power at 3.3 V (uW) | 444.7 | | |
-| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 5.74 / 13.95 | 6.75 / 15.83 | 4.54 / 11.49 |
-| buffer slew, steepest (V/us) | 14.7 | 15.3 | 12.9 |
-| 10 uA ramp, largest distance from a straight line (mV, 3.0 V) | 1.25 | 1.44 | 1.24 |
+| supply power at 3.3 V (uW) | 485.0 | | |
+| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 5.74 / 13.95 | 6.75 / 15.82 | 4.54 / 11.49 |
+| buffer slew, steepest (V/us) | 12.1 | 12.5 | 11.3 |
+| 10 uA ramp, largest distance from a straight line (mV, 3.0 V) | 1.44 | 1.26 | 1.56 |
 | model parameters: C0 / C1 / C2 / C3 from the extracted core (fF) | 307.4 / 612.8 / 1223.8 / 2445.2 | | |
 | model parameters: C_T from crail_inject (fF), OTA gain at 1.55 V | 150.3, 78 dB | | |
 
 ## Curves
+
+The ramps, noise, overload and sequence curves are the tt runs of the sign-off run above, drawn by `make datasheet-plots`. The slope-error curve is the model sweep of `make model-sweep`, run on the tree of commit 23382b9 (the same buffer and model bench as commit d1996e3).
 
 ![ramps on each range](datasheet_ramps.png)
 
@@ -105,7 +107,7 @@ Constant-current ramps through 10 Mohm from -9.2 V on each range (the testmode b
 
 ![slope error against current](model_linearity.png)
 
-Slope error against the slope at 1 uA on the same range, from 20 nA to 20 uA, computed by the model with its tt parameters (`make model-sweep`, doc/model_linearity.txt). The model's slope agrees with the transistors within the figures of the model rows above. Above 10 uA it is not compared with the transistors, and the linearity20 bench reads 1.06 to 3.10 % at 20 uA on 2.4 pF where the model reads 0.33 %. The rise on the small ranges at high current comes from the buffer slew and, on 0.3 pF, from the settling of the loop at the start of the swing.
+Slope error against the slope at 1 uA on the same range, from 20 nA to 20 uA, computed by the model with its tt parameters (`make model-sweep`, doc/model_linearity.txt). The model's slope agrees with the transistors within the figures of the model rows above. Above 10 uA it is not compared with the transistors, and the linearity20 bench reads 1.01 to 3.27 % at 20 uA on 2.4 pF where the model reads 0.33 %. The rise on the small ranges at high current comes from the buffer slew and, on 0.3 pF, from the settling of the loop at the start of the swing.
 
 ![input noise density](datasheet_noise.png)
 
