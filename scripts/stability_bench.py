@@ -18,6 +18,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts.model_bench import deck  # noqa: E402
+
 STEPS = ("0.5u", "0.4u", "0.7u")
 MODES = (0, 1, 2, 3)
 HOLDS = tuple(0.2e-9 * level - 0.05e-9 for level in range(1, 8))
@@ -81,16 +85,6 @@ def failure(text):
         return "stopped"
     match = FAILED.search(text)
     return match.group(0).strip() if match else None
-
-
-def deck(source, folder, header, netlist):
-    """The deck with the corner's header and cells after its title line."""
-    lines = (ROOT / source).read_text().splitlines()
-    body = [lines[0], f".include {header}", f".include {netlist}"]
-    body += [line.replace(".include benches/", f".include {ROOT}/benches/") for line in lines[1:]]
-    target = folder / Path(source).name
-    target.write_text("\n".join(body) + "\n")
-    return target
 
 
 def ngspice(path, folder, log, defines=()):
