@@ -2,7 +2,7 @@
 
 ## Seen
 
-Once the stability bench converged in every mismatch sample (crail_core-extracted-operating-point.md), `signoff sim signoff/crail.toml stability --corner tt,ss_cold,ff_hot` also ran ten mismatch samples at ss_cold and at ff_hot. At tt the buffer margin stayed between 67.6 and 94.2 degrees, but five of the ten ss_cold samples fell under 60 degrees, sample 7 to 28.7 degrees at the top level (2.2 V) and 46.0 degrees at the bottom. At ff_hot the lowest sample gave 61.5 degrees. The row buffer_stability_mismatch ran its samples at tt only, so it did not show this.
+Once the stability bench converged in every mismatch sample (crail_core-extracted-operating-point.md), `signoff sim signoff/crail.toml stability --corner tt,ss_cold,ff_hot`, on the tree of commit c553e47, also ran ten mismatch samples at ss_cold and at ff_hot. At tt the buffer margin stayed between 67.6 and 94.2 degrees, but five of the ten ss_cold samples fell under 60 degrees, sample 7 to 28.7 degrees at the top level (2.2 V) and 46.0 degrees at the bottom. At ff_hot the lowest sample gave 61.5 degrees. The row buffer_stability_mismatch ran its samples at tt only, so it did not show this.
 
 ## Cause
 
@@ -24,4 +24,4 @@ Buffer margin at the top and bottom levels (b7, b1) in the channel stability ben
 | 2 uA stacks, 116 um | 91.3 / 91.9 | 89.2 / 89.8 | 84.1 / 85.4 | 86.1 / 86.2 | 81.2 / 81.8 | 71.2 / 72.5 | 67.7 / 68.9 |
 | 2 uA stacks, 130 um (kept) | 92.2 / 94.0 | 89.1 / 91.4 | 80.9 / 85.4 | 86.4 / 87.7 | 82.8 / 83.7 | 72.9 / 74.2 | 69.2 / 70.4 |
 
-With the kept buffer, `signoff sim signoff/crail.toml stability` gives 69.2 to 92.2 degrees over the thirty samples at tt, ss_cold and ff_hot, the lowest at ff_hot sample 1, and the five crossings of crossings/crossings.toml give 70.6 degrees or more. The buffer lag change falls from 4.79 to 3.82 mV at tt (6.47 to 5.05 mV at ss_cold), and the steepest slew from 14.7 to 12.1 V/us at tt and 12.9 to 11.3 V/us at ff_hot, above the 8.5 V/us budget.
+With the kept buffer, `signoff sim signoff/crail.toml stability` on the tree of commit c199740 gives 69.2 to 92.2 degrees over the thirty samples at tt, ss_cold and ff_hot, the lowest at ff_hot sample 1, and the five crossings of crossings/crossings.toml give 70.6 degrees or more. The buffer lag change falls from 4.79 to 3.82 mV at tt (6.47 to 5.05 mV at ss_cold), and the steepest slew from 14.7 to 12.1 V/us at tt and 12.9 to 11.3 V/us at ff_hot, above the 8.5 V/us budget.

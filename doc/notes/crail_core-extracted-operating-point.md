@@ -24,7 +24,7 @@ Sample 8 of the sign-off run at commit 32f28f5 lost its operating point at the b
 - Starting the transient from zero in every case (noopiter, no stepping) lost more points, not fewer: 17 of the 110 points of the ten samples at tt, and the all-capacitor configuration did not settle into the 0.95 to 2.15 V window in 3 ms. optran's supply ramp, set to the whole 3 ms, still lost a point in five of the ten samples, and left the levels up to 0.5 V short of where the hold puts them. In the ngspice source (optran.c) the ramp factor follows the cosine on past a shorter ramp time, so a shorter ramp is no remedy.
 - Replacing the rppd resistors with ideal ones, or leaving out the clamp or the second buffer, did not change the rate of lost points (3 to 6 of 33 each at tt with a cold start), so no one block causes it.
 
-The stability bench is now a command bench (scripts/stability_bench.py) that runs each operating point in its own ngspice process, from benches/stability_ota.sp and benches/stability_buffer.sp on the shared fixture benches/stability.spi, with the original optran settings (newton, gmin and source stepping, then a 3 ms transient of 0.5 us steps). The buffer's slew and lag come from benches/stability_slew.sp, the buffer alone on a bench source, as the second buffer of the old deck did. Most points now converge by newton or by stepping. In `signoff sim signoff/crail.toml stability --corner tt` every point of the nominal run and of the ten samples converged (121 points), as did those of ss_cold, ff_hot and the five crossings of crossings/crossings.toml, ff_cold included (77 points), with the same levels and margins as before where the old deck had converged (ff_hot: 74.69 and 69.97 degrees, with the buffer of that commit). With `--corner tt,ss_cold,ff_hot`, which also runs the ten samples at ss_cold and ff_hot, 2 of the 330 points stopped, both in ss_cold samples (sample 3 with all four capacitors, sample 10 at the buffer's sixth level). Each converged with 0.4 us and with 0.7 us steps to the same level and margin (1.55278 and 1.55279 V, 83.3242 degrees; 2.00412 V, 71.2738 degrees in both). The bench therefore runs a point that stops again with 0.4 us and then 0.7 us steps, prints each lost attempt and their count (stability_attempts_lost), and fails on any other error, on a point lost at every step, and on a level away from where its configuration puts it.
+The stability bench is now a command bench (scripts/stability_bench.py) that runs each operating point in its own ngspice process, from benches/stability_ota.sp and benches/stability_buffer.sp on the shared fixture benches/stability.spi, with the original optran settings (newton, gmin and source stepping, then a 3 ms transient of 0.5 us steps). The buffer's slew and lag come from benches/stability_slew.sp, the buffer alone on a bench source, as the second buffer of the old deck did. Most points now converge by newton or by stepping. With this bench, before its second step was added and with the buffer of commit 32f28f5, `signoff sim signoff/crail.toml stability --corner tt` converged every point of the nominal run and of the ten samples (121 points), as did those of ss_cold, ff_hot and the five crossings of crossings/crossings.toml, ff_cold included (77 points), with the same levels and margins as before where the old deck had converged (ff_hot: 74.69 and 69.97 degrees, with the buffer of that commit). With `--corner tt,ss_cold,ff_hot`, which also runs the ten samples at ss_cold and ff_hot, 2 of the 330 points stopped, both in ss_cold samples (sample 3 with all four capacitors, sample 10 at the buffer's sixth level). Each converged with 0.4 us and with 0.7 us steps to the same level and margin (1.55278 and 1.55279 V, 83.3242 degrees; 2.00412 V, 71.2738 degrees in both). The bench therefore runs a point that stops again with 0.4 us and then 0.7 us steps, prints each lost attempt and their count (stability_attempts_lost), and fails on any other error, on a point lost at every step, and on a level away from where its configuration puts it.
 
 ## Attempts
 
