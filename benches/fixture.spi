@@ -17,5 +17,6 @@ Rb2 b2_pin b2 1k
 Rb3 b3_pin b3 1k
 Rtesten testen_pin testen 1k
 Rvtest vtest_pin vtest 1k
+Ren en_pin en 1k
 
-Xchannel in col vref ibias rst b0 b1 b2 b3 testen vtest vdd 0 crail_channel
+Xchannel in col vref ibias rst b0 b1 b2 b3 testen vtest en vdd 0 crail_channel

@@ -20,6 +20,7 @@ Vb2 b2_pin 0 0
 Vb3 b3_pin 0 0
 Vtesten testen_pin 0 0
 Vvtest vtest_pin 0 0
+Ven en_pin 0 {vdd}
 
 .control
 set num_threads=1

@@ -15,6 +15,7 @@ Vb2 b2_pin 0 0
 Vb3 b3_pin 0 0
 Vtesten testen_pin 0 0
 Vvtest vtest_pin 0 0
+Ven en_pin 0 pwl(0 0 2u {vdd})
 
 .control
 set num_threads=1

@@ -41,9 +41,9 @@ Rhold in ctia 1g noisy=0
 .nodeset v(xbuffer.gate_p)={vdd-0.64} v(xbuffer.gate_n)=0.65 v(xclamp.lift)=0.25
 
 * the channel with both loops opened
-Xcore in inm ctia vref ibias ibbuf ibcl rst b0 b1 b2 b3 vdd 0 crail_core
-Xclamp in ibcl vdd 0 crail_clamp
-Xbuffer ctia inn col ibbuf vdd 0 crail_buffer
+Xcore in inm ctia vref ibias ibbuf ibcl rst b0 b1 b2 b3 vdd vdd 0 crail_core
+Xclamp in ibcl vdd vdd 0 crail_clamp
+Xbuffer ctia inn col ibbuf vdd vdd 0 crail_buffer
 Xinject in vtest testen vdd 0 crail_inject
 Xwire_in in 0 cparasitic c=60f
 Xwire_ctia ctia 0 cparasitic c=30f

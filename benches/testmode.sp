@@ -16,6 +16,7 @@ Vrst rst_pin 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 * step runs: the tester pin falls from 2.0 V after release
 Vtesten testen_pin 0 {reference == 1 ? 0 : vdd}
 Vvtest vtest_pin 0 pwl(0 {reference == 1 ? 0 : 2.0} 1.6u {reference == 1 ? 0 : 2.0} 1.61u 0)
+Ven en_pin 0 {vdd}
 
 * integration runs: about 1 uA through 10 Mohm, cut off in the step runs
 Vsource source 0 -9.2

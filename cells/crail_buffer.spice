@@ -1,7 +1,7 @@
-.subckt crail_buffer INP INN OUT IB VDD VSS
+.subckt crail_buffer INP INN OUT IB EN VDD VSS
 
 * bias mirror
-XMPB IB IB VDD VDD sg13_hv_pmos w=10u l=2u ng=1 ; 5 uA diode, long l for mirror accuracy
+XMPB IB IB VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ; 2.5 uA diode, long l for mirror accuracy
 XMPT tail_p IB VDD VDD sg13_hv_pmos w=10.8u l=2u ng=1 ; 5.4 uA summed tail sets the slew on the larger miller caps
 XMP3 fold_p1 IB VDD VDD sg13_hv_pmos w=11u l=2u ng=1 ; 5.5 uA, above the summed tail so slew is not clipped in the fold
 XMP4 fold_p2 IB VDD VDD sg13_hv_pmos w=11u l=2u ng=1 ; matches XMP3

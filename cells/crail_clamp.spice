@@ -1,4 +1,4 @@
-.subckt crail_clamp IN IBCL VDD VSS
+.subckt crail_clamp IN IBCL EN VDD VSS
 
 * follower and replica
 xclamp VDD IBCL IN VSS sg13_hv_nmos w=16u l=2u ng=2 ; long l against dibl with the drain at vdd

@@ -1,10 +1,23 @@
-.subckt crail_ota INM VREF OUT IBIAS IBBUF IBCL VDD VSS
+.subckt crail_ota INM VREF OUT IBIAS IBBUF IBCL EN VDD VSS
+
+* standby
+* with EN low the pin current goes to the clamp replica, and every bias gate sits on its rail
+XENP en_n EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; rated length, light load
+XENN en_n EN VSS VSS sg13_hv_nmos w=1u l=0.6u ; rated length, light load
+XPASS IBIAS EN bias VSS sg13_hv_nmos w=2u l=0.6u ; about 10 mV in series with the pin, outside the mirror
+XSTEER IBIAS en_n IBCL VSS sg13_hv_nmos w=2u l=0.6u ; pin current into the clamp replica in standby
+XOFFB bias en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; nmos mirror gates to VSS
+XOFFNC vnc en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; fold cascode gates to VSS
+XOFFP vbp EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; pmos mirror gates to VDD
+XOFFPC vpc EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; load cascode gates to VDD
+XOFFM mirror EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; load mirror gates to VDD
+XOFFO OUT en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds OUT low, under 1 fF on OUT
 
 * nmos bias from ibias
-XNREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=5u l=2u ng=2 ; two 2.5u/2u units at 2.5 ua, the finger of every nmos mirror
-XNBUF IBBUF IBIAS VSS VSS sg13_hv_nmos w=4.7u l=2u ng=2 ; 6% narrower than the reference, trims out the 1.7 v of extra drain it sees
-XNTAIL vbp IBIAS VSS VSS sg13_hv_nmos w=2.35u l=2u ng=1 ; one unit trimmed 6% for its high drain, 2.35 ua for the pmos reference
-XNCASP vpc IBIAS VSS VSS sg13_hv_nmos w=2.5u l=2u ng=1 ; one unit, 2.5 ua for the pmos cascode bias
+XNREF bias bias VSS VSS sg13_hv_nmos w=5u l=2u ng=2 ; two 2.5u/2u units at 2.5 ua, the finger of every nmos mirror
+XNBUF IBBUF bias VSS VSS sg13_hv_nmos w=2.35u l=2u ng=1 ; one unit trimmed 6% for the 1.7 v of extra drain it sees, 2.5 ua for the buffer
+XNTAIL vbp bias VSS VSS sg13_hv_nmos w=2.35u l=2u ng=1 ; one unit trimmed 6% for its high drain, 2.35 ua for the pmos reference
+XNCASP vpc bias VSS VSS sg13_hv_nmos w=2.5u l=2u ng=1 ; one unit, 2.5 ua for the pmos cascode bias
 
 * pmos bias
 XPREF vbp vbp VDD VDD sg13_hv_pmos w=5u l=2u ng=5 ; five 1u/2u units at 0.5 ua each
@@ -25,8 +38,8 @@ XPINR fold_ref VREF tail tail sg13_hv_pmos w=80u l=0.5u ng=8 ; 40 um2 for flicke
 XPINM fold_out INM tail tail sg13_hv_pmos w=80u l=0.5u ng=8 ; matched to the VREF side
 
 * fold sinks
-XNSR fold_ref IBIAS VSS VSS sg13_hv_nmos w=40u l=2u ng=16 ; 16 units for 40 ua, 80 um2 holds their flicker near 6 uv at the input
-XNSO fold_out IBIAS VSS VSS sg13_hv_nmos w=40u l=2u ng=16 ; matched sink on the output side
+XNSR fold_ref bias VSS VSS sg13_hv_nmos w=30u l=2u ng=12 ; 12 units for 30 ua, 60 um2 holds their flicker near 6 uv at the input
+XNSO fold_out bias VSS VSS sg13_hv_nmos w=30u l=2u ng=12 ; matched sink on the output side
 
 * fold cascodes
 XNCR mirror vnc fold_ref VSS sg13_hv_nmos w=30u l=1.5u ng=6 ; gm ro near 150 for the gain, small enough to keep the fold pole high

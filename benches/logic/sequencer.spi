@@ -15,3 +15,4 @@ Xshift_b1 b1_core b1_pin vddd vdd 0 crail_levelup
 Xshift_b2 b2_core b2_pin vddd vdd 0 crail_levelup
 Xshift_b3 b3_core b3_pin vddd vdd 0 crail_levelup
 Xshift_testen testen_core testen_pin vddd vdd 0 crail_levelup
+Ven en_pin 0 {vdd}
