@@ -54,6 +54,7 @@ Xwire_col col 0 cparasitic c=20f
 Eota inm ota_drive in 0 1
 Vota ota_drive 0 dc 0 ac {ota_ac}
 Ebuffer inn buffer_drive col 0 1
+Vbuffer buffer_drive 0 dc 0 ac {buffer_ac}
 
 * the input pair's gate load stays on IN: a copy of the INM device with its source and well on
 * the pair's tail and its drain on the fold node, through followers, so that its current comes
@@ -61,4 +62,3 @@ Ebuffer inn buffer_drive col 0 1
 Xpair_load pair_load_drain in pair_load_source pair_load_source sg13_hv_pmos w=80u l=0.5u ng=8
 Epair_load_source pair_load_source 0 xcore.xota_tail 0 1
 Epair_load_drain pair_load_drain 0 xcore.xota_fold_out 0 1
-Vbuffer buffer_drive 0 dc 0 ac {buffer_ac}
