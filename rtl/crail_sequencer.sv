@@ -10,14 +10,16 @@ module crail_sequencer (
   output logic [3:0] b,
   output logic       testen,
   output logic       sample,
-  output logic       busy
+  output logic       busy,
+  output logic       en
 );
 
   localparam logic [15:0] RESET_MIN = 16'd20;
   localparam logic [15:0] STEP_MIN = 16'd2;
+  localparam logic [6:0]  WAKE_CYCLES = 7'd100;
 
-  // reset_cycles 20, integrate_cycles 1000, range 0, test 0, step_cycles 2
-  localparam logic [34:0] SETTINGS_DEFAULT = {8'd20, 16'd1000, 2'd0, 1'b0, 8'd2};
+  // standby 0, cds 0, reset_cycles 20, integrate_cycles 1000, range 0, test 0, step_cycles 2
+  localparam logic [36:0] SETTINGS_DEFAULT = {1'b0, 1'b0, 8'd20, 16'd1000, 2'd0, 1'b0, 8'd2};
 
   typedef enum logic [1:0] {IDLE, RESET, INTEGRATE} state_t;
 
@@ -32,7 +34,9 @@ module crail_sequencer (
   assign reset_n = release_sync[1];
 
   // settings register
-  logic [34:0] settings;
+  logic [36:0] settings;
+  logic        standby;
+  logic        cds;
   logic [7:0]  reset_cycles;
   logic [15:0] integrate_cycles;
   logic [1:0]  range;
@@ -42,9 +46,27 @@ module crail_sequencer (
   // shifting is ignored during a frame, so a frame always runs on the settings it started with
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)          settings <= SETTINGS_DEFAULT;
-    else if (sen && !busy) settings <= {settings[33:0], sdi};
+    else if (sen && !busy) settings <= {settings[35:0], sdi};
 
-  assign {reset_cycles, integrate_cycles, range, test, step_cycles} = settings;
+  assign {standby, cds, reset_cycles, integrate_cycles, range, test, step_cycles} = settings;
+
+  // standby
+  // en follows the standby field only while sen is low, because every bit of a load passes through it
+  logic [6:0] wake;
+  logic       awake;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)  en <= 1'b1;
+    else if (!sen) en <= !standby;
+
+  // wake counts whole cycles since en rose, so a release on the edge after it is full comes WAKE_CYCLES
+  // after en rose. It starts full after reset, so the first frame after reset does not wait.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                        wake <= WAKE_CYCLES - 7'd1;
+    else if (!en)                        wake <= 7'd0;
+    else if (wake != WAKE_CYCLES - 7'd1) wake <= wake + 7'd1;
+
+  assign awake = wake == WAKE_CYCLES - 7'd1;
 
   // clamped periods
   logic [15:0] reset_length;
@@ -60,7 +82,7 @@ module crail_sequencer (
 
     integrate_length = integrate_cycles;
     if (integrate_length == 16'd0) integrate_length = 16'd1;
-    if (test && integrate_length <= step_length) integrate_length = step_length + 16'd1;
+    if ((test || cds) && integrate_length <= step_length) integrate_length = step_length + 16'd1;
   end
 
   // frame sequence
@@ -86,7 +108,7 @@ module crail_sequencer (
 
       case (state)
         IDLE: begin
-          if (start && !start_last) begin
+          if (start && !start_last && en && !standby) begin
             state <= RESET;
             count <= 16'd0;
             frame <= 2'd0;
@@ -94,14 +116,16 @@ module crail_sequencer (
           end
         end
 
-        // rst is high here for one cycle before and reset_length - 1 cycles after b and testen move
+        // rst is high here for one cycle before and reset_length - 1 cycles after b and testen move,
+        // and the release waits until the channel has been awake for WAKE_CYCLES
         RESET: begin
-          count <= count + 16'd1;
           if (count == 16'd0) begin
             b      <= test ? 4'b0001 << frame : 4'b0001 << range;
             testen <= test;
           end
-          if (count == reset_length - 16'd1) begin
+          if (count != reset_length - 16'd1) begin
+            count <= count + 16'd1;
+          end else if (awake) begin
             rst   <= 1'b0;
             count <= 16'd0;
             state <= INTEGRATE;
@@ -111,7 +135,7 @@ module crail_sequencer (
         // count is the number of whole cycles since release
         INTEGRATE: begin
           count <= count + 16'd1;
-          if (test && count == step_length - 16'd2) sample <= 1'b1;
+          if ((test || cds) && count == step_length - 16'd2) sample <= 1'b1;
           if (count == step_length - 16'd1) testen <= 1'b0;
           if (count == integrate_length - 16'd1) sample <= 1'b1;
           if (count == integrate_length) begin
