@@ -4,11 +4,13 @@ module crail_channel_model (
   input  logic       rst,
   input  logic [3:0] b,
   input  logic       testen,
+  input  logic       en,
   input  real        vtest,
   input  real        iin,
   output real        col,
   output real        ctia,
-  output real        vin
+  output real        vin,
+  output logic       driven
 );
 
   localparam int POINTS = 64;
@@ -40,6 +42,13 @@ module crail_channel_model (
   // clamp
   real clamp_onset;
   real clamp_slope;
+
+  // standby and wake
+  real wake_time;
+  real en_rise;
+  logic en_last;
+  logic rst_last;
+  integer early_releases;
 
   real plate;
   real plate_step;
@@ -76,6 +85,7 @@ module crail_channel_model (
     buffer_slew_fall = 10.0e6;
     clamp_onset = 0.25;
     clamp_slope = 20.0e-6 / 0.15;
+    wake_time = 5.0e-6;
     load_parameters();
     settle_rest();
 
@@ -132,6 +142,7 @@ module crail_channel_model (
       else if (name == "buffer_slew_fall") buffer_slew_fall = value;
       else if (name == "clamp_onset") clamp_onset = value;
       else if (name == "clamp_slope") clamp_slope = value;
+      else if (name == "wake_time") wake_time = value;
       else $fatal(1, "unknown parameter %s in %s", name, path);
     end
     $fclose(file);
@@ -192,14 +203,43 @@ module crail_channel_model (
     return node < clamp_onset ? clamp_slope * (clamp_onset - node) : 0.0;
   endfunction
 
+  // an en that is high from the start is a channel already awake, as at an operating point
+  initial begin
+    en_rise = -1.0e30;
+    en_last = 1'b1;
+    rst_last = 1'b1;
+    early_releases = 0;
+  end
+
+  // a frame released while the ota and buffer still settle from standby is counted, not modelled
+  task automatic check_wake();
+    if (en === 1'b1 && en_last === 1'b0) en_rise = $realtime;
+    if (rst === 1'b0 && rst_last === 1'b1) begin
+      if (en !== 1'b1) begin
+        early_releases++;
+        $display("crail_channel_model: reset released at %.0f ns with EN low", $realtime);
+      end else if (($realtime - en_rise) * 1.0e-9 < wake_time) begin
+        early_releases++;
+        $display("crail_channel_model: reset released at %.0f ns, %.0f ns after EN rose, within the wake time",
+                 $realtime, $realtime - en_rise);
+      end
+    end
+    en_last = en;
+    rst_last = rst;
+  endtask
+
+  // in standby the ota and buffer are off, so CTIA and COL are not driven and COL keeps its charge
+  assign driven = en === 1'b1;
+
   always #(STEP * 1.0e9) begin
+    check_wake();
     plate_step = (testen ? vtest : 0.0) - plate;
     plate += plate_step;
     selected = feedback();
 
     // charge into IN and the ota's output current into OUT over one step
     current_in = (clamp_current(vin) - iin) * STEP + ct * plate_step;
-    current_out = lookup(ctia, 0) * (lookup(ctia, 2) - vin) * STEP;
+    current_out = driven ? lookup(ctia, 0) * (lookup(ctia, 2) - vin) * STEP : 0.0;
 
     if (rst) begin
       // reset switch joins IN and OUT, unselected plates follow OUT
@@ -221,7 +261,7 @@ module crail_channel_model (
     end
 
     // buffer, a first-order lag inside its slew limits
-    rate = (ctia + buffer_offset - col) / buffer_tau;
+    rate = driven ? (ctia + buffer_offset - col) / buffer_tau : 0.0;
     if (rate > buffer_slew_rise) rate = buffer_slew_rise;
     if (rate < -buffer_slew_fall) rate = -buffer_slew_fall;
     col += rate * STEP;

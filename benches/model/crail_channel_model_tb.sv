@@ -5,6 +5,8 @@ module crail_channel_model_tb;
   logic rst = 1'b1;
   logic [3:0] b = 4'b0000;
   logic testen = 1'b0;
+  logic en = 1'b1;
+  logic driven;
   real vtest = 0.0;
   real iin = 0.0;
   real col;
