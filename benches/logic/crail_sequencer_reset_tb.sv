@@ -16,6 +16,7 @@ module crail_sequencer_reset_tb;
   logic       testen;
   logic       sample;
   logic       busy;
+  logic       en;
 
   bit clock_on = 1'b0;
   int unknown = 0;
@@ -30,18 +31,18 @@ module crail_sequencer_reset_tb;
     #(PERIOD / 2) clk = 1'b0;
   end
 
-  string names [8] = '{"busy", "sample", "testen", "b[0]", "b[1]", "b[2]", "b[3]", "rst"};
+  string names [9] = '{"en", "busy", "sample", "testen", "b[0]", "b[1]", "b[2]", "b[3]", "rst"};
 
   task automatic check_outputs(input string when);
-    logic [7:0] outputs;
-    outputs = {rst, b, testen, sample, busy};
+    logic [8:0] outputs;
+    outputs = {rst, b, testen, sample, busy, en};
     checks++;
-    for (int i = 0; i < 8; i++)
+    for (int i = 0; i < 9; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown++;
         if (unknown <= 20)
-          $display("unknown output %s at %.0f ns (%s): rst=%b b=%b testen=%b sample=%b busy=%b", names[i],
-                   $realtime, when, rst, b, testen, sample, busy);
+          $display("unknown output %s at %.0f ns (%s): rst=%b b=%b testen=%b sample=%b busy=%b en=%b", names[i],
+                   $realtime, when, rst, b, testen, sample, busy, en);
       end
   endtask
 
@@ -52,9 +53,9 @@ module crail_sequencer_reset_tb;
     end
   endtask
 
-  // serial load, first bit reset_cycles[7], last bit step_cycles[0]
-  task automatic load_settings(input logic [34:0] word);
-    for (int i = 34; i >= 0; i--) begin
+  // serial load, first bit standby, last bit step_cycles[0]
+  task automatic load_settings(input logic [36:0] word);
+    for (int i = 36; i >= 0; i--) begin
       @(negedge clk);
       sen = 1'b1;
       sdi = word[i];
@@ -93,9 +94,9 @@ module crail_sequencer_reset_tb;
     rst_n = 1'b1;
     check_cycles(100, "after release");
 
-    // a test-mode run, then resets at random points of it
+    // a test-mode run, or a standby every fourth time, then resets at random points of it
     for (int i = 0; i < RESETS; i++) begin
-      load_settings({8'd20, 16'd30, 2'd2, 1'b1, 8'd3});
+      load_settings({i % 4 == 3, i[0], 8'd20, 16'd30, 2'd2, 1'b1, 8'd3});
       pulse_start();
       repeat ($urandom(seed) % 300) begin
         @(negedge clk);
@@ -105,9 +106,9 @@ module crail_sequencer_reset_tb;
       rst_n = 1'b0;
       #1;
       check_outputs("reset asserted during a frame");
-      if (rst !== 1'b1 || busy !== 1'b0) begin
+      if (rst !== 1'b1 || busy !== 1'b0 || en !== 1'b1) begin
         unknown++;
-        $display("reset during a frame left rst=%b busy=%b", rst, busy);
+        $display("reset during a frame left rst=%b busy=%b en=%b", rst, busy, en);
       end
       check_cycles(3, "reset asserted");
       #(PERIOD * 0.3);

@@ -5,6 +5,7 @@ module crail_sequencer_tb;
   localparam real PERIOD = 50.0;
   localparam int RESET_MIN = 20;
   localparam int STEP_MIN = 2;
+  localparam int WAKE_CYCLES = 100;
   localparam int MAX_FRAMES = 8;
   localparam int MAX_SAMPLES = 4;
   localparam int RUN_TIMEOUT = 4000;
@@ -15,6 +16,8 @@ module crail_sequencer_tb;
   localparam real RATIO_TOLERANCE = 0.001;
   localparam real SLOPE_TOLERANCE = 0.005;
   localparam real STEP_FLOOR = 0.01;
+  localparam real CLAMP_TOLERANCE = 0.005;
+  localparam real OVERLOAD = 20.0e-6;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -26,18 +29,33 @@ module crail_sequencer_tb;
   logic       testen;
   logic       sample;
   logic       busy;
+  logic       en;
 
   real vtest = VTEST;
   real iin = 0.0;
   real col;
   real ctia;
   real vin;
+  logic driven;
 
   crail_sequencer sequencer (.*);
 
   crail_channel_model model (
-    .rst(rst), .b(b), .testen(testen), .vtest(vtest), .iin(iin),
-    .col(col), .ctia(ctia), .vin(vin)
+    .rst(rst), .b(b), .testen(testen), .en(en), .vtest(vtest), .iin(iin),
+    .col(col), .ctia(ctia), .vin(vin), .driven(driven)
+  );
+
+  // a second model driven by the bench alone, for the early-release flag
+  logic       probe_rst = 1'b1;
+  logic       probe_en = 1'b1;
+  real        probe_col;
+  real        probe_ctia;
+  real        probe_vin;
+  logic       probe_driven;
+
+  crail_channel_model probe (
+    .rst(probe_rst), .b(4'b0010), .testen(1'b0), .en(probe_en), .vtest(0.0), .iin(0.0),
+    .col(probe_col), .ctia(probe_ctia), .vin(probe_vin), .driven(probe_driven)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -74,6 +92,10 @@ module crail_sequencer_tb;
   logic        rst_history [0:2];
   logic [3:0]  b_history [0:2];
   logic        testen_history [0:2];
+  logic        en_last;
+  int          en_rise = -1000000;
+  int          wake_least = 1000000;
+  int          standby_cycles = 0;
   logic        busy_last;
   int          reset_start;
   int          frame_count;
@@ -111,6 +133,15 @@ module crail_sequencer_tb;
     testen_history[0] = testen;
 
     if (monitoring) begin
+      // standby holds the channel in reset with no frame
+      if (en !== 1'b0 && en !== 1'b1) fail("en unknown");
+      if (en === 1'b0) begin
+        standby_cycles++;
+        if (rst !== 1'b1 || testen !== 1'b0 || sample !== 1'b0 || busy !== 1'b0)
+          fail($sformatf("standby with rst=%b testen=%b sample=%b busy=%b", rst, testen, sample, busy));
+      end
+      if (en === 1'b1 && en_last === 1'b0) en_rise = cycle;
+
       // b and testen move only with rst high the cycle before and after
       if (b_history[1] !== b_history[2] && !(rst_history[2] && rst_history[1] && rst_history[0]))
         fail($sformatf("b moved from %b to %b with rst low nearby", b_history[2], b_history[1]));
@@ -129,6 +160,9 @@ module crail_sequencer_tb;
           finish_run();
         end
         frame_open = 1'b1;
+        if (cycle - en_rise < wake_least) wake_least = cycle - en_rise;
+        if (cycle - en_rise < WAKE_CYCLES)
+          fail($sformatf("release %0d cycles after en rose", cycle - en_rise));
         frame_release[frame_count] = cycle;
         frame_reset[frame_count] = cycle - reset_start;
         frame_b[frame_count] = b;
@@ -164,14 +198,16 @@ module crail_sequencer_tb;
       if (rst !== 1'b1 && !busy) fail("rst low while idle");
     end
     busy_last = busy;
+    en_last = en;
   end
 
-  // serial load, first bit reset_cycles[7], last bit step_cycles[0]
+  // serial load, first bit standby, last bit step_cycles[0]
   task automatic load_settings(input int reset_cycles, input int integrate_cycles, input int range,
-                               input bit test, input int step_cycles);
-    logic [34:0] word;
-    word = {reset_cycles[7:0], integrate_cycles[15:0], range[1:0], test, step_cycles[7:0]};
-    for (int i = 34; i >= 0; i--) begin
+                               input bit test, input int step_cycles, input bit cds = 1'b0,
+                               input bit standby = 1'b0);
+    logic [36:0] word;
+    word = {standby, cds, reset_cycles[7:0], integrate_cycles[15:0], range[1:0], test, step_cycles[7:0]};
+    for (int i = 36; i >= 0; i--) begin
       @(negedge clk);
       sen = 1'b1;
       sdi = word[i];
@@ -211,8 +247,10 @@ module crail_sequencer_tb;
   // timing of every recorded frame against the programmed settings
   task automatic check_frames(input string label, input int start_cycle, input int reset_cycles,
                               input int integrate_cycles, input int range, input bit test,
-                              input int step_cycles);
+                              input int step_cycles, input bit cds = 1'b0);
     int reset_length;
+    int first_reset;
+    bit twice;
     int step_length;
     int integrate_length;
     int frames;
@@ -222,8 +260,11 @@ module crail_sequencer_tb;
     reset_length = at_least(reset_cycles, RESET_MIN);
     step_length = at_least(step_cycles, STEP_MIN);
     integrate_length = at_least(integrate_cycles, 1);
-    if (test && integrate_length <= step_length) integrate_length = step_length + 1;
+    twice = test || cds;
+    if (twice && integrate_length <= step_length) integrate_length = step_length + 1;
     frames = test ? 4 : 1;
+    first_reset = en_rise + WAKE_CYCLES - start_cycle;
+    if (first_reset < reset_length) first_reset = reset_length;
 
     if (frame_count != frames) fail($sformatf("%s: %0d frames, expected %0d", label, frame_count, frames));
     if (busy_rise != start_cycle) fail($sformatf("%s: busy rose at cycle %0d, start seen at %0d", label, busy_rise,
@@ -234,8 +275,9 @@ module crail_sequencer_tb;
       expected_b = test ? 4'b0001 << k : 4'b0001 << range;
       if (frame_b[k] !== expected_b)
         fail($sformatf("%s frame %0d: b = %b, expected %b", label, k, frame_b[k], expected_b));
-      if (frame_reset[k] != reset_length)
-        fail($sformatf("%s frame %0d: reset %0d cycles, expected %0d", label, k, frame_reset[k], reset_length));
+      if (frame_reset[k] != (k == 0 ? first_reset : reset_length))
+        fail($sformatf("%s frame %0d: reset %0d cycles, expected %0d", label, k, frame_reset[k],
+                       k == 0 ? first_reset : reset_length));
       if (frame_testen[k] !== test)
         fail($sformatf("%s frame %0d: testen %b at the end of reset", label, k, frame_testen[k]));
       if (test && frame_step[k] != release_cycle + step_length)
@@ -246,9 +288,9 @@ module crail_sequencer_tb;
         fail($sformatf("%s frame %0d: rst rose %0d cycles after release, expected %0d", label, k,
                        frame_end[k] - release_cycle, integrate_length + 1));
 
-      if (frame_samples[k] != (test ? 2 : 1)) begin
+      if (frame_samples[k] != (twice ? 2 : 1)) begin
         fail($sformatf("%s frame %0d: %0d samples", label, k, frame_samples[k]));
-      end else if (test) begin
+      end else if (twice) begin
         if (sample_cycle[k][0] != release_cycle + step_length - 1)
           fail($sformatf("%s frame %0d: first sample %0d cycles after release, expected %0d", label, k,
                          sample_cycle[k][0] - release_cycle, step_length - 1));
@@ -304,30 +346,60 @@ module crail_sequencer_tb;
   endtask
 
   task automatic run_test_mode(input string label, input real offset, input int reset_cycles,
-                               input int integrate_cycles, input int step_cycles, input bit ratios);
+                               input int integrate_cycles, input int step_cycles, input bit ratios,
+                               input bit cds = 1'b0);
     int start_cycle;
     model.set_offset(offset);
     iin = 0.0;
-    load_settings(reset_cycles, integrate_cycles, 1, 1'b1, step_cycles);
+    load_settings(reset_cycles, integrate_cycles, 1, 1'b1, step_cycles, cds);
     repeat (2) @(negedge clk);
     clear_record();
     pulse_start(start_cycle);
     wait_idle(label);
-    check_frames(label, start_cycle, reset_cycles, integrate_cycles, 1, 1'b1, step_cycles);
+    check_frames(label, start_cycle, reset_cycles, integrate_cycles, 1, 1'b1, step_cycles, cds);
     if (ratios) check_ratios(label);
+  endtask
+
+  // column slope from RAMP_START cycles after release to the end sample, and with cds between the samples
+  task automatic check_slope(input string label, input int integrate_cycles, input int range, input real amps,
+                             input bit cds, input int step_cycles);
+    real slope;
+    real expected;
+    real error;
+    int last;
+    int span;
+
+    if (frame_count != 1 || frame_samples[0] != (cds ? 2 : 1) || integrate_cycles <= RAMP_START) return;
+    last = frame_samples[0] - 1;
+    expected = amps / model.loop_capacitance(range);
+    slope = (sample_col[0][last] - ramp_col[0]) / ((integrate_cycles - RAMP_START) * PERIOD * 1.0e-9);
+    error = slope / expected - 1.0;
+    $display("%s: column slope %.4e V/s, expected %.4e V/s, error %+.3f %%", label, slope, expected,
+             100.0 * error);
+    if (error > SLOPE_TOLERANCE || error < -SLOPE_TOLERANCE)
+      fail($sformatf("%s: column slope error %+.3f %%", label, 100.0 * error));
+
+    if (cds) begin
+      span = sample_cycle[0][1] - sample_cycle[0][0];
+      slope = (sample_col[0][1] - sample_col[0][0]) / (span * PERIOD * 1.0e-9);
+      error = slope / expected - 1.0;
+      $display("%s: slope between the samples %.4e V/s over %0d cycles, error %+.3f %%", label, slope, span,
+               100.0 * error);
+      if (span != integrate_cycles - at_least(step_cycles, STEP_MIN) + 1)
+        fail($sformatf("%s: samples %0d cycles apart", label, span));
+      if (error > SLOPE_TOLERANCE || error < -SLOPE_TOLERANCE)
+        fail($sformatf("%s: slope error between the samples %+.3f %%", label, 100.0 * error));
+    end
   endtask
 
   // one normal frame, then a second on the same settings after shifting garbage in during the frame
   task automatic run_normal(input string label, input int reset_cycles, input int integrate_cycles,
-                            input int range, input real amps);
+                            input int range, input real amps, input bit cds = 1'b0, input int step_cycles = 2);
     int start_cycle;
-    real slope;
-    real expected;
-    real error;
 
     model.set_offset(0.0);
     iin = amps;
-    load_settings(reset_cycles, integrate_cycles, range, 1'b0, 2);
+    load_settings(reset_cycles, integrate_cycles, range, 1'b0, step_cycles, cds);
 
     for (int pass = 0; pass < 2; pass++) begin
       repeat (2) @(negedge clk);
@@ -344,19 +416,95 @@ module crail_sequencer_tb;
         sdi = 1'b0;
       end
       wait_idle(label);
-      check_frames($sformatf("%s pass %0d", label, pass), start_cycle, reset_cycles, integrate_cycles, range, 1'b0, 2);
-
-      if (frame_count == 1 && frame_samples[0] == 1 && integrate_cycles > RAMP_START) begin
-        slope = (sample_col[0][0] - ramp_col[0]) / ((integrate_cycles - RAMP_START) * PERIOD * 1.0e-9);
-        expected = amps / model.loop_capacitance(range);
-        error = slope / expected - 1.0;
-        $display("%s pass %0d: column slope %.4e V/s, expected %.4e V/s, error %+.3f %%", label, pass, slope,
-                 expected, 100.0 * error);
-        if (error > SLOPE_TOLERANCE || error < -SLOPE_TOLERANCE)
-          fail($sformatf("%s pass %0d: column slope error %+.3f %%", label, pass, 100.0 * error));
-      end
+      check_frames($sformatf("%s pass %0d", label, pass), start_cycle, reset_cycles, integrate_cycles, range, 1'b0,
+                   step_cycles, cds);
+      check_slope($sformatf("%s pass %0d", label, pass), integrate_cycles, range, amps, cds, step_cycles);
     end
     iin = 0.0;
+  endtask
+
+  // standby under overload, a load that keeps it, then a load that clears it with start right behind
+  task automatic run_standby(input string label, input int reset_cycles, input int integrate_cycles,
+                             input int range, input real amps);
+    int start_cycle;
+    int wait_cycles;
+    real held_col;
+    real clamp_level;
+
+    model.set_offset(0.0);
+    iin = amps;
+    load_settings(reset_cycles, integrate_cycles, range, 1'b0, 2, 1'b0, 1'b1);
+    @(negedge clk);
+    if (en !== 1'b0) fail($sformatf("%s: en %b on the cycle after the load", label, en));
+    held_col = col;
+
+    // no frame while standby is set, whatever start does
+    iin = OVERLOAD;
+    clear_record();
+    pulse_start(start_cycle);
+    repeat (60) @(negedge clk);
+    pulse_start(start_cycle);
+    repeat (60) @(negedge clk);
+    if (busy_rise != -1 || frame_count != 0) fail($sformatf("%s: a frame ran in standby", label));
+
+    // the model in standby
+    clamp_level = model.clamp_onset - OVERLOAD / model.clamp_slope;
+    $display("%s: in standby COL moved %.3e V, IN at %.4f V, clamp level %.4f V", label, col - held_col, vin,
+             clamp_level);
+    if (driven !== 1'b0) fail($sformatf("%s: model driven %b in standby", label, driven));
+    if (col != held_col) fail($sformatf("%s: COL moved by %.3e V in standby", label, col - held_col));
+    if (vin < clamp_level - CLAMP_TOLERANCE || vin > clamp_level + CLAMP_TOLERANCE)
+      fail($sformatf("%s: IN at %.4f V in standby, clamp level %.4f V", label, vin, clamp_level));
+
+    // a load in standby that keeps it, with en checked on every cycle of the load
+    iin = amps;
+    fork
+      load_settings(reset_cycles, integrate_cycles, range, 1'b0, 2, 1'b0, 1'b1);
+      repeat (40) begin
+        @(negedge clk);
+        if (en !== 1'b0) fail($sformatf("%s: en %b during a load that keeps standby", label, en));
+      end
+    join
+
+    // the load that clears standby must itself be taken, and start follows it at once
+    load_settings(reset_cycles, integrate_cycles, range, 1'b0, 2, 1'b0, 1'b0);
+    clear_record();
+    pulse_start(start_cycle);
+    if (en !== 1'b1) fail($sformatf("%s: en %b after standby was cleared", label, en));
+    wait_idle(label);
+    check_frames(label, start_cycle, reset_cycles, integrate_cycles, range, 1'b0, 2);
+    if (frame_count == 1) begin
+      wait_cycles = frame_release[0] - en_rise;
+      $display("%s: en rose at cycle %0d, start at %0d, release %0d cycles after en rose", label, en_rise,
+               start_cycle, wait_cycles);
+    end
+    check_slope(label, integrate_cycles, range, amps, 1'b0, 2);
+    iin = 0.0;
+  endtask
+
+  // the model's flag on a release too soon after en rose, and on one with en low
+  task automatic run_probe();
+    int flagged;
+    flagged = probe.early_releases;
+    if (probe_driven !== 1'b1) fail("probe model not driven with en high");
+    probe_en = 1'b0;
+    #(1000.0);
+    if (probe_driven !== 1'b0) fail("probe model driven with en low");
+    probe_rst = 1'b0;
+    #(500.0);
+    probe_rst = 1'b1;
+    probe_en = 1'b1;
+    #(4000.0);
+    probe_rst = 1'b0;
+    #(500.0);
+    probe_rst = 1'b1;
+    #(1500.0);
+    probe_rst = 1'b0;
+    #(500.0);
+    probe_rst = 1'b1;
+    $display("probe: %0d early releases flagged, expected 2", probe.early_releases - flagged);
+    if (probe.early_releases - flagged != 2)
+      fail($sformatf("probe: %0d early releases flagged, expected 2", probe.early_releases - flagged));
   endtask
 
   initial begin
@@ -375,7 +523,16 @@ module crail_sequencer_tb;
     run_test_mode("test short", 0.0, 20, 1, 5, 1'b0);
     run_normal("normal", 30, 200, 2, 100.0e-9);
     run_normal("normal shortest", 0, 0, 0, 0.0);
+    run_test_mode("test cds", 0.005, 20, 40, 4, 1'b1, 1'b1);
+    run_normal("normal cds", 30, 200, 2, 100.0e-9, 1'b1, 12);
+    run_normal("normal cds shortest", 0, 0, 0, 0.0, 1'b1, 0);
+    run_standby("standby", 20, 200, 2, 100.0e-9);
+    run_standby("standby long reset", 150, 200, 1, 100.0e-9);
+    run_probe();
 
+    $display("standby cycles %0d, least release after en rose %0d cycles", standby_cycles, wake_least);
+    if (standby_cycles == 0) fail("no standby cycle seen");
+    if (model.early_releases != 0) fail($sformatf("model flagged %0d early releases", model.early_releases));
     finish_run();
   end
 
