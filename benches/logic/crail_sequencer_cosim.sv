@@ -3,7 +3,7 @@
 // d_cosim sees one input and one output vector, in declaration order from the left index
 module crail_sequencer_cosim (
   input  logic [4:0] pins_in,
-  output logic [7:0] pins_out
+  output logic [8:0] pins_out
 );
 
   crail_sequencer sequencer (
@@ -12,11 +12,12 @@ module crail_sequencer_cosim (
     .sen(pins_in[2]),
     .sdi(pins_in[1]),
     .start(pins_in[0]),
-    .rst(pins_out[7]),
-    .b(pins_out[6:3]),
-    .testen(pins_out[2]),
-    .sample(pins_out[1]),
-    .busy(pins_out[0])
+    .rst(pins_out[8]),
+    .b(pins_out[7:4]),
+    .testen(pins_out[3]),
+    .sample(pins_out[2]),
+    .busy(pins_out[1]),
+    .en(pins_out[0])
   );
 
 endmodule

@@ -6,8 +6,8 @@
 
 Vddd vddd 0 {vddd}
 asequencer_in [clk rst_n sen sdi start] [clk_d rst_n_d sen_d sdi_d start_d] core_in
-asequencer [clk_d rst_n_d sen_d sdi_d start_d] [rst_d b3_d b2_d b1_d b0_d testen_d sample_d busy_d] sequencer
-asequencer_out [rst_d b3_d b2_d b1_d b0_d testen_d sample_d busy_d] [rst_core b3_core b2_core b1_core b0_core testen_core sample busy] core_out
+asequencer [clk_d rst_n_d sen_d sdi_d start_d] [rst_d b3_d b2_d b1_d b0_d testen_d sample_d busy_d en_d] sequencer
+asequencer_out [rst_d b3_d b2_d b1_d b0_d testen_d sample_d busy_d en_d] [rst_core b3_core b2_core b1_core b0_core testen_core sample busy en_core] core_out
 
 Xshift_rst rst_core rst_pin vddd vdd 0 crail_levelup
 Xshift_b0 b0_core b0_pin vddd vdd 0 crail_levelup
@@ -15,4 +15,4 @@ Xshift_b1 b1_core b1_pin vddd vdd 0 crail_levelup
 Xshift_b2 b2_core b2_pin vddd vdd 0 crail_levelup
 Xshift_b3 b3_core b3_pin vddd vdd 0 crail_levelup
 Xshift_testen testen_core testen_pin vddd vdd 0 crail_levelup
-Ven en_pin 0 {vdd}
+Xshift_en en_core en_pin vddd vdd 0 crail_levelup
