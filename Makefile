@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/crail.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all channel layout layout-png logic rules test pytest signoff crossings levelup-crossing model-sweep datasheet-plots clean
+.PHONY: all channel layout layout-png logic rules test pytest signoff crossings levelup-crossing model-sweep ranges datasheet-plots clean
 
 all: channel layout-png
 
@@ -59,6 +59,15 @@ MODEL_RUN := build/model_sweep/spec/model/tt
 model-sweep: layout
 	signoff sim signoff/crail.toml model --corner tt --out build/model_sweep
 	$(PYTHON) scripts/model_sweep.py $(MODEL_RUN)/model_params.txt doc/model_linearity.png | tee doc/model_linearity.txt
+
+RANGES_RUN := signoff sim sweeps/ranges.toml ranges --corner tt,ss_cold,ff_hot --at vdd=3.0 --at range=0,1,2,3 --samples 0 -j 6 --out build/ranges
+RANGES_MODEL := signoff sim signoff/crail.toml model --corner tt --out build/ranges_model
+
+# linear current and input capacitance of each range, on the extracted core
+ranges: layout logic
+	$(RANGES_RUN)
+	$(RANGES_MODEL)
+	$(PYTHON) scripts/ranges_doc.py build/ranges build/ranges_model/spec/model/tt/blocks.log doc/ranges.md "$(RANGES_RUN)" "$(RANGES_MODEL)"
 
 # curves of the datasheet, from the tt runs of the last signoff run of signoff/crail.toml
 datasheet-plots:
