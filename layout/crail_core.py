@@ -197,28 +197,28 @@ def tail_source(cell, x, y):
 def sinks(cell, x, y):
     # fold sinks, interdigitated over two rows, with the ibias mirror's other outputs
     fold = {"fold_ref": 700, "fold_out": 1800}
-    south = mos(cell, "nmosHV", 2000, 2500, 16, x, y)
-    north = mos(cell, "nmosHV", 2000, 2500, 16, x, y + 4400)
-    buffer = mos(cell, "nmosHV", 2000, 2350, 3, x + 39000, y)
+    south = mos(cell, "nmosHV", 2000, 2500, 12, x, y)
+    north = mos(cell, "nmosHV", 2000, 2500, 12, x, y + 4400)
+    buffer = mos(cell, "nmosHV", 2000, 2350, 2, x + 39000, y)
     reference = mos(cell, "nmosHV", 2000, 2500, 3, x + 39000, y + 4400)
     rail = y + 2950
     tap(cell, "ptap1", x - 1000, rail, 49000, vertical=False)
 
     handles = {"rail": rail + 500}
-    for dev, units, side in [(south, ["fold_out", "fold_ref"] * 4, -1),
-                             (north, ["fold_ref", "fold_out"] * 4, 1)]:
-        nets = alternate(units, 16, "VSS")
+    for dev, units, side in [(south, ["fold_out", "fold_ref"] * 3, -1),
+                             (north, ["fold_ref", "fold_out"] * 3, 1)]:
+        nets = alternate(units, 12, "VSS")
         for net, segments in strip_tracks(cell, dev, nets, fold, 400).items():
             handles.setdefault(net, []).extend(segments)
         strip_extend(cell, dev, nets, "VSS", rail + 500)
-        handles[side] = gate_bus(cell, dev, list(range(16)), side)
+        handles[side] = gate_bus(cell, dev, list(range(12)), side)
 
-    for dev, nets, side in [(buffer, ["VSS", "IBBUF", "VSS", "vbp"], -1),
-                            (reference, ["VSS", "IBIAS", "VSS", "vpc"], 1)]:
+    for dev, nets, side in [(buffer, ["IBBUF", "VSS", "vbp"], -1),
+                            (reference, ["VSS", "bias", "VSS", "vpc"], 1)]:
         handles.update(strip_tracks(cell, dev, nets, {"IBBUF": 700, "vbp": 700, "vpc": 1800}))
         strip_extend(cell, dev, nets, "VSS", rail + 500)
-        bus = gate_bus(cell, dev, [0, 1, 2], side)
-        strip_extend(cell, dev, nets, "IBIAS", bus.center().y)
+        bus = gate_bus(cell, dev, list(range(len(nets) - 1)), side)
+        strip_extend(cell, dev, nets, "bias", bus.center().y)
         wire(cell, M1, handles[side].right, bus.center().y, x + 50000, bus.center().y, 260)
         handles[side] = pya.Box(handles[side].left, bus.bottom, x + 50000, bus.top)
     return handles
@@ -289,6 +289,60 @@ def bias_cascode(cell, x, y):
             "VSS": (tracking["strips"][0], y - 500)}
 
 
+STANDBY = [
+    ("nmosHV", 600, 1000, ("en_n", "EN", "VSS")),
+    ("nmosHV", 600, 2000, ("IBIAS", "EN", "bias")),
+    ("nmosHV", 600, 2000, ("IBIAS", "en_n", "IBCL")),
+    ("nmosHV", 600, 1000, ("bias", "en_n", "VSS")),
+    ("nmosHV", 600, 1000, ("vnc", "en_n", "VSS")),
+    ("nmosHV", 600, 1000, ("OUT", "en_n", "VSS")),
+    ("pmosHV", 500, 2000, ("en_n", "EN", "VDD")),
+    ("pmosHV", 500, 2000, ("vbp", "EN", "VDD")),
+    ("pmosHV", 500, 2000, ("vpc", "EN", "VDD")),
+    ("pmosHV", 500, 2000, ("mirror", "EN", "VDD")),
+]
+
+
+def standby(cell, x, y, routes):
+    # one finger each in a row, every terminal on a Metal3 riser of its own up or down to the
+    # Metal2 route of its net, so that no two risers meet
+    ground = (y + 2950, y + 3950)
+    supply = (y - 2200, y - 1200)
+    points = {}
+    position = x
+    for kind, length, width, (first, gate, second) in STANDBY:
+        if kind == "pmosHV" and position < x + 21000:
+            position = x + 21000
+        dev = mos(cell, kind, length, width, 1, position, y)
+        bus = gate_bus(cell, dev, [0], -1 if kind == "nmosHV" else 1)
+        box(cell, M1, position - 1100, bus.bottom, bus.right, bus.top)
+        via(cell, position - 900, bus.center().y, 0, 2, bus=True)
+        points.setdefault(gate, []).append((position - 900, bus.center().y))
+        rail = ground if kind == "nmosHV" else supply
+        for strip, net in zip(dev["strips"], (first, second)):
+            if net in ("VSS", "VDD"):
+                box(cell, M1, strip - 80, min(rail[0], y), strip + 80, max(rail[1], y + width))
+            else:
+                via(cell, strip, y + width // 2, 0, 2)
+                points.setdefault(net, []).append((strip, y + width // 2))
+        position += 3000
+
+    # taps, with the pmos well 2 um clear of the nmos
+    tap(cell, "ptap1", x - 1500, ground[0], 18000, vertical=False)
+    tap(cell, "ntap1", x + 19800, supply[0], position - x - 20500, vertical=False)
+    box(cell, NWELL, x + 19000, supply[0] - 800, position - 80, y + 2000 + 1100)
+
+    # routes west to the mirror and cascode nets, risers down or up to them
+    for net, spots in points.items():
+        height, west = routes[net]
+        east = max(spot[0] for spot in spots)
+        wire(cell, M2, min(spot[0] for spot in spots) if west is None else west, height, east, height, 300)
+        for spot_x, spot_y in spots:
+            wire(cell, M3, spot_x, spot_y, spot_x, height, 300)
+            via(cell, spot_x, height, 1, 2)
+    return {"ground": ground, "supply": supply, "east": position}
+
+
 def join(cell, x, segments, buses=False):
     # Metal3 riser through Metal2 segments, or through Metal1 gate buses
     heights = []
@@ -349,7 +403,6 @@ def body(cell):
 
     # mirror gates and references
     join(cell, 50800, [sink[1], sink[-1]], buses=True)
-    ports["IBIAS"] = (M3, pya.Box(50650, sink[1].center().y, 50950, sink[1].center().y))
     join(cell, 26200, source["bus"], buses=True)
     low, high = join(cell, 47000, sink["vbp"])
     via(cell, 47000, source["bus"][0].center().y, 0, 2, bus=True)
@@ -359,6 +412,24 @@ def body(cell):
     ports["IBBUF"] = (M3, pya.Box(44150, height, 44450, height))
     low, high = join(cell, 48900, source["IBCL"])
     ports["IBCL"] = (M3, pya.Box(48750, high, 49050, high))
+
+    # standby switches east of the tail source
+    out_y = stage["OUT"][0].center().y
+    mirror_y = stage["load_bus"].center().y
+    routes = {"IBIAS": (8600, None), "EN": (9400, None), "IBCL": (10200, 48900), "vbp": (11000, 47000),
+              "bias": (18500, 50800), "vpc": (19900, 49500), "en_n": (21000, None), "vnc": (22000, 58600),
+              "mirror": (mirror_y, 58820), "OUT": (out_y, max(s.right for s in stage["OUT"]) - 200)}
+    spare = standby(cell, 84000, 13700, routes)
+    wire(cell, M3, 48900, high, 48900, 10200, 300)
+    for x, name in [(48900, "IBCL"), (47000, "vbp"), (50800, "bias"), (58600, "vnc")]:
+        via(cell, x, routes[name][0], 1, 2)
+    via(cell, 58820, mirror_y, 0, 1, bus=True)
+    box(cell, M1, 49500, spare["ground"][0] + 100, 82600, spare["ground"][1] - 100)
+    via(cell, 80000, sum(spare["supply"]) // 2, 1, 2)
+    wire(cell, M2, 80000, sum(spare["supply"]) // 2, spare["east"] - 1500, sum(spare["supply"]) // 2, 300)
+    via(cell, spare["east"] - 1500, sum(spare["supply"]) // 2, 0, 1)
+    ports["IBIAS"] = (M3, pya.Box(87000, 8600, 87300, 8600))
+    ports["EN"] = (M3, pya.Box(83100 - 150, 9400, 83100 + 150, 9400))
 
     # tail
     west = source["strips"][4]
@@ -394,7 +465,7 @@ def body(cell):
     for name, (layer, shape) in ports.items():
         if name in ("OUT", "VDD", "VSS"):
             shape = pya.Box(shape.left, shape.bottom, shape.right, frame.top)
-        elif name.startswith("IB"):
+        elif name.startswith("IB") or name == "EN":
             shape = pya.Box(shape.left, frame.bottom, shape.right, shape.top)
         else:
             shape = pya.Box(frame.left, shape.bottom, shape.right, shape.top)
@@ -785,7 +856,7 @@ def draw_core(layout, core):
     bank_y = ota_top + GAP - bank_cell.bbox().bottom
     ota = place(core, ota_cell, ota, 0, 0)
     bank = place(core, bank_cell, bank, bank_x, bank_y)
-    ports = {name: ota[name] for name in ("INM", "VREF", "IBIAS", "IBBUF", "IBCL")}
+    ports = {name: ota[name] for name in ("INM", "VREF", "IBIAS", "IBBUF", "IBCL", "EN")}
     ports.update({name: bank[name] for name in ("IN", "RST", "B0", "B1", "B2", "B3")})
 
     # output, bank Metal4 down onto the ota's Metal3
