@@ -1,4 +1,4 @@
-CRAIL core alone, 1 uA on 0.6 pF from reset to full swing, and the capacitance between IN and OUT on each range
+CRAIL core alone, 1 uA on 0.6 pF from reset to full swing, the capacitance between IN and OUT on each range, and the loads on OUT, IN and the X buses
 * unselected plates of the second core float in its ac run, so a 1 Tohm shunt on every node gives
 * them a defined level; it leaks under 3 pA from any node
 .option rshunt=1e12
@@ -24,8 +24,9 @@ Rb0 b0_pin b0 1k
 Rb1 b1_pin b1 1k
 Rb2 b2_pin b2 1k
 Rb3 b3_pin b3 1k
+Ren vdd en 1k
 
-Xcore in in out vref ibias ibbuf ibcl rst b0 b1 b2 b3 vdd vdd 0 crail_core
+Xcore in in out vref ibias ibbuf ibcl rst b0 b1 b2 b3 en vdd 0 crail_core
 
 * next stages as they load the core
 * the buffer's bias diode, the clamp's replica with its lift and bypass, and the buffer's input
@@ -36,18 +37,27 @@ Xclamp_lift lift 0 0 rppd w=0.5u l=24u b=9
 Xclamp_bypass ibcl 0 cap_cmim w=30u l=30u
 Xwire_out out 0 cparasitic c=60f
 
-* second core for the ac run: IN and INM held at the reference level, OUT driven, the feedback
-* capacitance read from the current into IN
-.param range=0
-Vin_ac in_ac 0 dc 0.8 ac 0
-Vout_ac out_ac 0 dc 1.55 ac 1
-Ibias_ac vdd ibias_ac 5u
+* two more cores for the ac runs, each with IN, INM and OUT held apart by sources of their own.
+* in the first OUT is driven and the current into IN gives the feedback capacitance, the current
+* out of OUT the load on OUT. in the second IN is driven, its current gives the load on IN, and the
+* current into VSS, less that with no range selected, the selected X bus's capacitance to VSS.
+.param range=-1
+Ibias_out vdd ibias_out 5u
+Vin_out in_out 0 dc 0.8 ac 0
+Vinm_out inm_out 0 dc 0.8 ac 0
+Vout_out out_out 0 dc 1.55 ac 1
+Ibias_in vdd ibias_in 5u
+Vin_in in_in 0 dc 0.8 ac 1
+Vinm_in inm_in 0 dc 0.8 ac 0
+Vout_in out_in 0 dc 1.55 ac 0
+Vss_in vss_in 0 0
 Vrst_ac rst_ac 0 0
 Vb0_ac b0_ac 0 {range == 0 ? vdd : 0}
 Vb1_ac b1_ac 0 {range == 1 ? vdd : 0}
 Vb2_ac b2_ac 0 {range == 2 ? vdd : 0}
 Vb3_ac b3_ac 0 {range == 3 ? vdd : 0}
-Xcore_ac in_ac in_ac out_ac vref ibias_ac vdd 0 rst_ac b0_ac b1_ac b2_ac b3_ac vdd vdd 0 crail_core
+Xcore_out in_out inm_out out_out vref ibias_out vdd 0 rst_ac b0_ac b1_ac b2_ac b3_ac vdd vdd 0 crail_core
+Xcore_in in_in inm_in out_in vref ibias_in vdd 0 rst_ac b0_ac b1_ac b2_ac b3_ac vdd vdd vss_in crail_core
 
 .control
 set num_threads=1
@@ -58,14 +68,30 @@ tran 1n 2.6u 0 2n
 wrdata core.dat v(out) v(in) v(rst)
 destroy all
 
+save i(vin_out) i(vout_out) i(vin_in) i(vss_in)
+op
+ac lin 3 90k 110k
+let omega = 2 * pi * frequency
+let out_load = -imag(i(vout_out)) / omega * 1e15
+let in_load = -imag(i(vin_in)) / omega * 1e15
+let vss_load = imag(i(vss_in)) / omega * 1e15
+meas ac c_out_ff find out_load at=100k
+meas ac c_in_ff find in_load at=100k
+meas ac c_in_vss_ff find vss_load at=100k
+set vss_none = "$&c_in_vss_ff"
+destroy all
+
 foreach range 0 1 2 3
   alterparam range = $range
   reset
+  save i(vin_out) i(vout_out) i(vin_in) i(vss_in)
   op
-  ac lin 1 100k 100k
-  let farads = imag(i(vin_ac)) / (2 * pi * 100k)
-  let c_in_out_ff = farads * 1e15
-  echo "c_in_out_ff_range$range = $&c_in_out_ff"
+  ac lin 3 90k 110k
+  let omega = 2 * pi * frequency
+  let feedback = imag(i(vin_out)) / omega * 1e15
+  let vss_load = imag(i(vss_in)) / omega * 1e15 - $vss_none
+  meas ac c_in_out_ff_range$range find feedback at=100k
+  meas ac c_x_vss_ff_range$range find vss_load at=100k
   destroy all
 end
 .endc
