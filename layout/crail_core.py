@@ -495,12 +495,31 @@ LAYERS = {
 }
 METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
-# array pitch and channel tracks, um
+# array pitch, um
 PITCH_X = 15.0
 PITCH_Y = 19.6
-SHIELD_TRACKS = [(-2.9, -2.6), (-4.3, -4.0), (-5.7, -5.4), (-7.1, -6.8), (-8.5, -8.2)]
-BUS_TRACKS = {3: (-3.7, -3.2), 2: (-5.1, -4.6), 1: (-6.5, -6.0), 0: (-7.9, -7.4)}
 SOUTH, NORTH = -4.0, 119.0
+
+# bus tracks in each channel, named by the row above it, um. C0 and C1 have channels 2 and 4
+# to themselves, away from C2 and C3, and are joined between them through the gaps LINKS.
+TRACKS = {1: {3: 16.2, 2: 13.0}, 2: {1: 35.4, 0: 32.4}, 3: {3: 52.8, 2: 55.2},
+          4: {1: 72.4, 0: 75.8}, 5: {3: 91.8, 2: 95.0}}
+LINKS = {2: {1: 3 * PITCH_X + 12.5, 0: 4 * PITCH_X + 12.5}}
+EAST = {0: 4, 1: 4, 2: 3, 3: 3}
+
+# gaps that carry OUT across the channels, and the gap of the south ring row where OUT leaves
+OUT_LINKS = (2, 6)
+OUT_GAP = 5
+
+
+def strap_channel(row, plate):
+    # rows 0, 1 and 3 strap down, 2, 4 and 5 up, point-symmetric about the array centre. C0 and C1
+    # units in rows 2 and 3 strap the other way, into channels of their own.
+    down = row in (0, 1, 3)
+    if plate in (0, 1) and row in (2, 3):
+        down = not down
+    return row if down else row + 1
+
 
 # inner array from the south row up, None marks a dummy site
 PLAN = [
@@ -578,112 +597,116 @@ def _draw(layout, cell, dx, dy):
     def port(name, layer, box):
         ports[name] = (LAYERS[layer][0], LAYERS[layer][1]), box
 
-    # capacitor units, with a ring of dummies
+    # capacitor units, with a ring of dummies on VSS
     unit = layout.create_cell("cmim", "SG13_dev", {"w": "10u", "l": "10u"})
     columns, rows = 10, 6
+    edge = (columns - 1) * PITCH_X + 10.6
+    riser_x = {3: -5.0, 2: -10.0, 1: -15.0, 0: -20.0}
+    drop_x = {plate: edge + 2.9 + 3.5 * plate for plate in range(4)}
+    plates = {}
+    spurs = {}
+    dummies = []
     for row in range(rows):
         for column in range(columns):
             ux, uy = column * PITCH_X, row * PITCH_Y
             cell.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(pya.Point(round(ux * 1000) + dx, round(uy * 1000) + dy))))
             inner = 1 <= column <= 8 and 1 <= row <= 4
             plate = PLAN[row - 1][column - 1] if inner else None
-            xc = ux + 5.0
+            plates[row, column] = plate
 
-            # the same TopMetal1 strap on every unit, down into the channel below
-            rect("TopMetal1", xc - 1.0, uy - 2.4, xc + 1.0, uy + 0.5)
-            cut("TopVia1", xc, uy - 1.7, 0.42)
-            rect("Metal5", xc - 0.5, uy - 2.2, xc + 0.5, uy - 1.2)
-            if plate is None:
-                rect("Metal5", xc - 0.5, uy - 1.2, xc + 0.5, uy - 0.6)
+            # the same TopMetal1 strap on every unit, down or up into its channel. Up straps sit
+            # right of the unit's centre and down straps left, so that the spurs of two rows that
+            # share a channel never meet.
+            channel = strap_channel(row, plate)
+            side = -1 if channel == row else 1
+            xc = ux + 5.0 + 0.75 * side
+            edge_y = uy - 0.6 if side < 0 else uy + 10.6
+            pad_y = uy - 1.7 if side < 0 else uy + 11.7
+            if side < 0:
+                rect("TopMetal1", xc - 1.0, pad_y - 0.7, xc + 1.0, uy + 0.5)
             else:
-                bottom, top = BUS_TRACKS[plate]
-                cut("Via4", xc, uy - 1.7, 0.19)
-                rect("Metal4", xc - 0.25, uy + bottom, xc + 0.25, uy - 1.45)
-                cut("Via3", xc, uy + (bottom + top) / 2, 0.19)
+                rect("TopMetal1", xc - 1.0, uy + 9.5, xc + 1.0, pad_y + 0.7)
+            cut("TopVia1", xc, pad_y, 0.42)
+            rect("Metal5", xc - 0.5, pad_y - 0.5, xc + 0.5, pad_y + 0.5)
+            if plate is None:
+                rect("Metal5", xc - 0.5, pad_y, xc + 0.5, edge_y)
+                if inner:
+                    dummies.append((channel, xc, pad_y))
+            else:
+                track = TRACKS[channel][plate]
+                cut("Via4", xc, pad_y, 0.19)
+                rect("Metal4", xc - 0.25, pad_y - 0.25 * side, xc + 0.25, track)
+                via("Metal3", "Metal4", xc, track)
+                spurs.setdefault((channel, plate), []).append(xc)
 
-        # bottom plates of a row joined on Metal4, under VSS Metal5 between the units
+    # bottom plates joined on Metal5 across the gaps, OUT inside the ring and VSS on the ring
+    for row in range(rows):
         uy = row * PITCH_Y
-        rect("Metal4", -0.6, uy + 3.6, (columns - 1) * PITCH_X + 10.6, uy + 6.6)
-        for column in range(columns):
-            for vx in (-0.3, 10.3):
-                for vy in (4.1, 5.1, 6.1):
-                    cut("Via4", column * PITCH_X + vx, uy + vy, 0.19)
-
-    # VSS mesh on TopMetal1 between the top plates, tied down to the channel shields
-    edge = (columns - 1) * PITCH_X + 10.6
-    for column in range(columns - 1):
+        for column in range(columns - 1):
+            gx = column * PITCH_X + 12.5
+            left, right = plates[row, column], plates[row, column + 1]
+            ring = row in (0, rows - 1)
+            if ring and (row, column) != (0, OUT_GAP):
+                rect("Metal5", gx - 2.0, uy + 3.6, gx + 2.0, uy + 6.6)
+            elif not ring and left is not None and right is not None:
+                rect("Metal5", gx - 2.0, uy + 3.6, gx + 2.0, uy + 6.6)
+            elif not ring and column in OUT_LINKS and (left is not None or right is not None):
+                rect("Metal5", gx - 2.0 if left is not None else gx - 0.5, uy + 3.6,
+                     gx + 2.0 if right is not None else gx + 0.5, uy + 6.6)
+    for column in OUT_LINKS:
         gx = column * PITCH_X + 12.5
-        rect("TopMetal1", gx - 0.82, -0.6, gx + 0.82, (rows - 1) * PITCH_Y + 10.6)
-        for row in range(rows):
-            uy = row * PITCH_Y
-            rect("Metal5", gx - 1.3, uy - 0.6, gx + 1.3, uy + 10.6)
-            for vy in (1.0, 5.0, 9.0):
-                cut("TopVia1", gx, uy + vy, 0.42)
-        for row in range(1, rows - 1):
-            uy = row * PITCH_Y
-            cut("TopVia1", gx, uy - 4.15, 0.42)
-            rect("Metal5", gx - 0.5, uy - 4.65, gx + 0.5, uy - 3.65)
-            stack("Metal3", "Metal5", gx, uy - 4.15)
-    for row in range(1, rows):
-        uy = row * PITCH_Y
-        rect("TopMetal1", -0.6, uy - 5.7, edge, uy - 4.06)
+        rect("Metal5", gx - 0.5, PITCH_Y + 3.6, gx + 0.5, 4 * PITCH_Y + 6.6)
+    for x in (1.5, edge - 2.1):
+        rect("Metal5", x - 0.5, 3.6, x + 0.5, (rows - 1) * PITCH_Y + 6.6)
 
-    # OUT straps across the channels at the east ring column
-    east_x = 9 * PITCH_X + 5.0
-    for row in range(1, rows):
-        uy = row * PITCH_Y
-        rect("Metal5", east_x - 0.5, uy - 9.0, east_x + 0.5, uy - 0.6)
+    # inner dummies to the west ring column on Metal1, midway between the buses
+    for channel in sorted({channel for channel, xc, pad_y in dummies}):
+        rail = sum(TRACKS[channel].values()) / 2
+        reach = max(xc for number, xc, pad_y in dummies if number == channel)
+        rect("Metal1", 1.3, rail - 0.15, reach + 0.15, rail + 0.15)
+        stack("Metal1", "Metal5", 1.5, rail)
+        for number, xc, pad_y in dummies:
+            if number == channel:
+                stack("Metal1", "Metal5", xc, pad_y)
+                rect("Metal1", xc - 0.15, min(rail, pad_y), xc + 0.15, max(rail, pad_y))
 
-    # X buses and VSS shields in the channels
-    riser_x = {3: -5.0, 2: -9.0, 1: -13.0, 0: -17.0}
-    shield_x = [-3.0, -7.0, -11.0, -15.0, -19.0]
-    drop_x = {plate: edge + 2.9 + 3.5 * plate for plate in range(4)}
-    drop_shield_x = [drop_x[0] - 1.75] + [drop_x[plate] + 1.75 for plate in range(4)]
-    inner_end = 8 * PITCH_X + 5.5
-    west = shield_x[-1] - 0.15
-    for row in range(1, 5):
-        uy = row * PITCH_Y
-        planes = sorted({plate for plate in PLAN[row - 1] if plate is not None}, reverse=True)
-        east = row == 3
-        count = 5 if len(planes) == 4 else 3
-        for bottom, top in SHIELD_TRACKS[:count]:
-            rect("Metal3", west, uy + bottom, drop_shield_x[-1] + 0.15 if east else inner_end, uy + top)
-            for sx in shield_x:
-                via("Metal2", "Metal3", sx, uy + (bottom + top) / 2)
-            if east:
-                for sx in drop_shield_x:
-                    via("Metal2", "Metal3", sx, uy + (bottom + top) / 2)
-                via("Metal3", "Metal4", east_x, uy + (bottom + top) / 2)
-        for plate in planes:
-            bottom, top = BUS_TRACKS[plate]
-            rect("Metal3", riser_x[plate] - 0.25, uy + bottom, drop_x[plate] + 0.25 if east else inner_end, uy + top)
-            via("Metal2", "Metal3", riser_x[plate], uy + (bottom + top) / 2)
-            if east:
-                via("Metal2", "Metal3", drop_x[plate], uy + (bottom + top) / 2)
+    # X buses: west to the range switches, east to the plate switches, and the two inner
+    # channels of C0 and C1 joined through a gap on Metal2
+    for (channel, plate), xs in sorted(spurs.items()):
+        y = TRACKS[channel][plate]
+        left, right = min(xs), max(xs)
+        if channel in LINKS:
+            link = LINKS[channel][plate]
+            left, right = min(left, link), max(right, link)
+        else:
+            left = riser_x[plate]
+            via("Metal2", "Metal3", riser_x[plate], y)
+        if channel == EAST[plate]:
+            right = drop_x[plate]
+            via("Metal2", "Metal3", drop_x[plate], y)
+        rect("Metal3", left - 0.15, y - 0.15, right + 0.15, y + 0.15)
+    for plate, link in LINKS[2].items():
+        low, high = TRACKS[2][plate], TRACKS[4][plate]
+        via("Metal2", "Metal3", link, low)
+        via("Metal2", "Metal3", link, high)
+        rect("Metal2", link - 0.15, low, link + 0.15, high)
 
-    # VSS Metal4 over the buses, slotted for the spurs
-    slots = [column * PITCH_X + 5.0 for column in range(1, columns - 1)]
-    for row in range(1, 5):
-        uy = row * PITCH_Y
-        for left, right in zip([-0.6] + [x + 0.75 for x in slots], [x - 0.75 for x in slots] + [edge]):
-            rect("Metal4", left, uy - 9.3, right, uy - 2.5)
-
-    # VSS plate between the east OUT strap and the buses that pass under it
-    uy = 3 * PITCH_Y
-    rect("Metal4", east_x - 1.5, uy - 8.7, east_x + 1.5, uy - 2.4)
-
-    # west risers and shields
-    lowest = {3: PITCH_Y, 2: PITCH_Y, 1: 2 * PITCH_Y, 0: 2 * PITCH_Y}
+    # west risers, the switches' tie and the VSS port
     switch_y = 5 * PITCH_Y + 1.0
+    west = riser_x[0] - 4.5
     for plate, rx in riser_x.items():
-        bottom, top = BUS_TRACKS[plate]
-        rect("Metal2", rx - 0.25, lowest[plate] + bottom, rx + 0.25, switch_y + 0.2)
-    for sx in shield_x:
-        rect("Metal2", sx - 0.15, PITCH_Y - 8.5, sx + 0.15, switch_y - 1.5)
+        lowest = min(TRACKS[channel][plate] for channel in TRACKS if plate in TRACKS[channel] and channel != 2)
+        rect("Metal2", rx - 0.25, lowest - 0.2, rx + 0.25, switch_y + 0.2)
+    for sx in (riser_x[3] + 2.0, west):
         place("ptap1", {"w": "1u", "l": "1u"}, sx - 0.5, switch_y - 2.4)
-        via("Metal1", "Metal2", sx, switch_y - 1.9)
-    rect("Metal2", shield_x[-1] - 0.5, SOUTH, shield_x[-1] + 0.5, PITCH_Y - 8.5)
-    port("VSS", "Metal2", rect("Metal2", shield_x[-1] - 0.5, SOUTH, shield_x[-1] + 0.5, SOUTH + 1.0))
+    rect("Metal1", west - 0.4, switch_y - 2.1, riser_x[3] + 2.4, switch_y - 1.7)
+    via("Metal1", "Metal2", west, switch_y - 1.9)
+    rect("Metal2", west - 0.5, SOUTH, west + 0.5, switch_y - 1.9)
+    rect("Metal2", west - 0.5, SOUTH + 0.5, 2.9, SOUTH + 1.3)
+    stack("Metal2", "Metal5", 2.5, SOUTH + 0.9)
+    rect("Metal5", 2.0, SOUTH + 0.5, 3.0, -0.5)
+    port("VSS", "Metal2", rect("Metal2", west - 0.5, SOUTH, west + 0.5, SOUTH + 1.0))
+    west = west - 0.6
 
     # north tracks
     in_y = (111.6, 112.2)
@@ -713,34 +736,31 @@ def _draw(layout, cell, dx, dy):
         rect("Metal4", gate_x - 0.2, track_y[name] - 0.25, line_x[name] + 0.2, track_y[name] + 0.25)
     port("IN", "Metal2", rect("Metal2", west - 1.1, in_y[0], west - 0.1, in_y[1]))
 
-    # VSS guard between IN and the top row of bottom plates
-    for gx in (12.5, 8 * PITCH_X + 12.5):
-        rect("TopMetal1", gx - 0.82, 108.0, gx + 0.82, 111.0)
-        cut("TopVia1", gx, 110.1, 0.42)
-        rect("Metal5", gx - 0.5, 109.6, gx + 0.5, 110.6)
-        stack("Metal2", "Metal5", gx, 110.1)
-    for metal in ("Metal2", "Metal4"):
-        rect(metal, -2.0, 109.8, edge + 1.2, 110.4)
-
     # plate-reset switches, east of the array under the extended channel
     switch_y = 2 * PITCH_Y + 4.0
     out_y = (39.6, 40.1)
     band_y = {0: 58.0, 1: 66.0, 2: 74.0, 3: 82.0}
-    rect("Metal5", edge - 0.2, 39.0, edge + 1.4, 40.8)
-    stack("Metal2", "Metal5", edge + 0.9, 39.85)
+    tie_x = drop_x[3] + 1.75
+
+    # OUT from the nearest inner unit along the empty east end of channel 2 on Metal4
+    rect("Metal5", 128.0, 2 * PITCH_Y - 2.4, 130.0, 2 * PITCH_Y - 0.5)
+    cut("Via4", 129.0, 2 * PITCH_Y - 1.9, 0.19)
+    rect("Metal4", 128.5, 35.5, 129.5, 2 * PITCH_Y - 1.6)
+    rect("Metal4", 128.5, 35.5, edge + 1.4, 36.5)
+    stack("Metal2", "Metal4", edge + 0.9, 36.0)
+    rect("Metal2", edge + 0.75, 36.0, edge + 1.05, out_y[1])
     rect("Metal2", edge + 0.7, out_y[0], drop_x[3] - 0.83, out_y[1])
-    rect("Metal1", drop_shield_x[0] - 0.5, 42.0, logic_x - 1.3, 42.5)
-    for sx in drop_shield_x:
-        rect("Metal2", sx - 0.15, 42.0, sx + 0.15, 3 * PITCH_Y - 2.6)
-        via("Metal1", "Metal2", sx, 42.25)
-    place("ptap1", {"w": "1u", "l": "1u"}, drop_shield_x[-1] - 0.5, switch_y)
-    rect("Metal1", drop_shield_x[-1] - 0.42, 42.0, drop_shield_x[-1] + 0.42, switch_y + 0.5)
+
+    # logic ground to the east ring column
+    rect("Metal1", edge - 0.8, 42.0, logic_x - 1.3, 42.5)
+    stack("Metal1", "Metal5", edge - 0.6, 42.25)
+    place("ptap1", {"w": "1u", "l": "1u"}, tie_x - 0.5, switch_y)
+    rect("Metal1", tie_x - 0.42, 42.0, tie_x + 0.42, switch_y + 0.5)
     for plate, xd in drop_x.items():
         strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, xd - 1.13, switch_y)
         strip(strips[0], switch_y + 0.05, switch_y + 0.5)
         strip(strips[1], switch_y + 0.5, switch_y + 0.95)
-        bottom, top = BUS_TRACKS[plate]
-        rect("Metal2", xd - 0.15, switch_y + 0.5, xd + 0.15, 3 * PITCH_Y + (bottom + top) / 2)
+        rect("Metal2", xd - 0.15, switch_y + 0.5, xd + 0.15, TRACKS[EAST[plate]][plate])
         rect("Metal2", strips[0] - 0.15, out_y[0], strips[0] + 0.15, switch_y + 0.05)
         route_y = 46.0 + plate
         rect("Metal2", gate_x - 0.2, gate_y, gate_x + 0.2, route_y)
@@ -814,16 +834,19 @@ def _draw(layout, cell, dx, dy):
     rect("Metal3", gate_x - 0.2, gate_y, gate_x + 0.2, track_y["RST"])
     via("Metal3", "Metal4", gate_x, track_y["RST"])
     rect("Metal4", gate_x - 0.2, track_y["RST"] - 0.25, line_x["RST"] + 0.2, track_y["RST"] + 0.25)
-    rect("Metal5", edge - 0.2, 97.4, edge + 2.4, 98.4)
-    stack("Metal2", "Metal5", strips[0], 97.9)
-    rect("Metal2", strips[0] - 0.15, 97.9, strips[0] + 0.15, 99.6)
+    rect("Metal5", 128.0, 4 * PITCH_Y + 10.5, 130.0, 4 * PITCH_Y + 15.5)
+    cut("Via4", 129.0, 4 * PITCH_Y + 15.0, 0.19)
+    rect("Metal4", 128.5, 4 * PITCH_Y + 14.6, strips[0] + 0.5, 4 * PITCH_Y + 15.6)
+    stack("Metal2", "Metal4", strips[0], 4 * PITCH_Y + 15.1)
+    rect("Metal2", strips[0] - 0.15, 4 * PITCH_Y + 15.1, strips[0] + 0.15, 99.6)
     place("ptap1", {"w": "1u", "l": "1u"}, edge + 4.4, 99.5)
     rect("Metal1", edge + 4.48, 99.7, spine_x + 0.15, 100.3)
     via("Metal1", "Metal2", spine_x, 100.0)
 
-    # OUT down to the south edge
-    middle = 5 * PITCH_X + 8.0
+    # OUT down to the south edge through a gap of the ring
+    middle = OUT_GAP * PITCH_X + 12.5
     rect("Metal5", middle - 1.0, -3.0, middle + 1.0, -0.6)
+    rect("Metal5", middle - 0.5, -3.0, middle + 0.5, PITCH_Y + 4.1)
     rect("Metal4", middle - 1.0, SOUTH, middle + 1.0, -1.0)
     for vx in (-0.5, 0.0, 0.5):
         for vy in (-2.6, -2.0, -1.4):
