@@ -498,14 +498,20 @@ METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 # array pitch, um
 PITCH_X = 15.0
 PITCH_Y = 19.6
-SOUTH, NORTH = -4.0, 119.0
+SOUTH, NORTH = -4.0, 124.0
 
 # bus tracks in each channel, named by the row above it, um. C0 and C1 have channels 2 and 4
-# to themselves, away from C2 and C3, and are joined between them through the gaps LINKS.
-TRACKS = {1: {3: 16.2, 2: 13.0}, 2: {1: 35.4, 0: 32.4}, 3: {3: 52.8, 2: 55.2},
-          4: {1: 72.4, 0: 75.8}, 5: {3: 91.8, 2: 95.0}}
-LINKS = {2: {1: 3 * PITCH_X + 12.5, 0: 4 * PITCH_X + 12.5}}
-EAST = {0: 4, 1: 4, 2: 3, 3: 3}
+# to themselves, away from C2 and C3, and are joined between them through the gaps at LINKS.
+TRACKS = {1: {3: 16.2, 2: 13.0}, 2: {1: 35.0, 0: 32.4}, 3: {3: 52.8, 2: 55.2},
+          4: {1: 72.2, 0: 76.2}, 5: {3: 91.8, 2: 95.0}}
+LINKS = {1: 3 * PITCH_X + 12.5, 0: 4 * PITCH_X + 12.5}
+
+# where each bus meets its switches. C2 and C3 run west to their range switches and east, in
+# channel 3, to their plate-reset switches. C1 has both switches west, the plate-reset one under
+# its riser, and C0 both north of the array over its link, which keeps those two buses short.
+EAST = {0: None, 1: None, 2: 3, 3: 3}
+WEST_SWITCH_Y = {1: 63.0}
+NORTH_SWITCH_Y = 110.0
 
 # gaps that carry OUT across the channels, and the gap of the south ring row where OUT leaves
 OUT_LINKS = (2, 6)
@@ -601,7 +607,7 @@ def _draw(layout, cell, dx, dy):
     unit = layout.create_cell("cmim", "SG13_dev", {"w": "10u", "l": "10u"})
     columns, rows = 10, 6
     edge = (columns - 1) * PITCH_X + 10.6
-    riser_x = {3: -5.0, 2: -10.0, 1: -15.0, 0: -20.0}
+    riser_x = {1: -5.0, 2: -10.0, 3: -15.0}
     drop_x = {plate: edge + 2.9 + 3.5 * plate for plate in range(4)}
     plates = {}
     spurs = {}
@@ -675,31 +681,34 @@ def _draw(layout, cell, dx, dy):
     for (channel, plate), xs in sorted(spurs.items()):
         y = TRACKS[channel][plate]
         left, right = min(xs), max(xs)
-        if channel in LINKS:
-            link = LINKS[channel][plate]
-            left, right = min(left, link), max(right, link)
-        else:
+        if channel in (2, 4) and plate in LINKS:
+            left, right = min(left, LINKS[plate]), max(right, LINKS[plate])
+        if channel != 2 and plate in riser_x:
             left = riser_x[plate]
             via("Metal2", "Metal3", riser_x[plate], y)
         if channel == EAST[plate]:
             right = drop_x[plate]
             via("Metal2", "Metal3", drop_x[plate], y)
         rect("Metal3", left - 0.15, y - 0.15, right + 0.15, y + 0.15)
-    for plate, link in LINKS[2].items():
+    for plate, link in LINKS.items():
         low, high = TRACKS[2][plate], TRACKS[4][plate]
         via("Metal2", "Metal3", link, low)
         via("Metal2", "Metal3", link, high)
+        if plate not in riser_x:
+            high = NORTH_SWITCH_Y + 0.3
         rect("Metal2", link - 0.15, low, link + 0.15, high)
 
     # west risers, the switches' tie and the VSS port
     switch_y = 5 * PITCH_Y + 1.0
-    west = riser_x[0] - 4.5
+    west = min(riser_x.values()) - 4.5
     for plate, rx in riser_x.items():
         lowest = min(TRACKS[channel][plate] for channel in TRACKS if plate in TRACKS[channel] and channel != 2)
+        if EAST[plate] is None:
+            lowest = WEST_SWITCH_Y[plate] + 0.7
         rect("Metal2", rx - 0.25, lowest - 0.2, rx + 0.25, switch_y + 0.2)
-    for sx in (riser_x[3] + 2.0, west):
+    for sx in (max(riser_x.values()) + 2.0, west):
         place("ptap1", {"w": "1u", "l": "1u"}, sx - 0.5, switch_y - 2.4)
-    rect("Metal1", west - 0.4, switch_y - 2.1, riser_x[3] + 2.4, switch_y - 1.7)
+    rect("Metal1", west - 0.4, switch_y - 2.1, max(riser_x.values()) + 2.4, switch_y - 1.7)
     via("Metal1", "Metal2", west, switch_y - 1.9)
     rect("Metal2", west - 0.5, SOUTH, west + 0.5, switch_y - 1.9)
     rect("Metal2", west - 0.5, SOUTH + 0.5, 2.9, SOUTH + 1.3)
@@ -709,8 +718,8 @@ def _draw(layout, cell, dx, dy):
     west = west - 0.6
 
     # north tracks
-    in_y = (111.6, 112.2)
-    track_y = {"B0": 113.45, "B1": 114.45, "B2": 115.45, "B3": 116.45, "RST": 117.45}
+    in_y = (115.6, 116.2)
+    track_y = {"B0": 117.45, "B1": 118.45, "B2": 119.45, "B3": 120.45, "RST": 121.45}
     route_x = {plate: drop_x[3] + 2.6 + 0.9 * (3 - plate) for plate in range(4)}
     logic_x = route_x[0] + 1.8
     line_x = {name: logic_x + 6.8 + 0.8 * i for i, name in enumerate(["B0", "B1", "B2", "B3", "RST"])}
@@ -736,6 +745,42 @@ def _draw(layout, cell, dx, dy):
         rect("Metal4", gate_x - 0.2, track_y[name] - 0.25, line_x[name] + 0.2, track_y[name] + 0.25)
     port("IN", "Metal2", rect("Metal2", west - 1.1, in_y[0], west - 0.1, in_y[1]))
 
+    north_lines = []
+
+    # range and plate-reset switches of C0 north of the array, on its link through gap 4. OUT
+    # comes up through gap 3 from the bridge of row 4.
+    for plate, link in LINKS.items():
+        if plate in riser_x:
+            continue
+        sy = NORTH_SWITCH_Y
+        strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, link - 0.15, sy)
+        strip(strips[0], sy + 0.05, sy + 0.5)
+        strip(strips[1], sy + 0.5, sy + 0.95)
+        rect("Metal2", strips[1] - 0.15, sy + 0.5, strips[1] + 0.15, in_y[1])
+        name = "B%d" % plate
+        via("Metal2", "Metal3", gate_x, gate_y)
+        rect("Metal3", gate_x - 0.2, gate_y, gate_x + 0.2, track_y[name])
+        via("Metal3", "Metal4", gate_x, track_y[name])
+        rect("Metal4", gate_x - 0.2, track_y[name] - 0.25, line_x[name] + 0.2, track_y[name] + 0.25)
+
+        strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, link - 4.3, sy)
+        strip(strips[1], sy + 0.05, sy + 0.5)
+        rect("Metal2", strips[1] - 0.15, sy + 0.13, link + 0.15, sy + 0.43)
+        strip(strips[0], sy + 0.5, sy + 0.95)
+        stack("Metal2", "Metal4", strips[0], sy + 0.73)
+        out_x = link - PITCH_X
+        rect("Metal4", out_x - 0.5, sy + 0.48, strips[0] + 0.2, sy + 0.98)
+        rect("Metal4", out_x - 0.5, 4 * PITCH_Y + 4.0, out_x + 0.5, sy + 0.98)
+        cut("Via4", out_x, 4 * PITCH_Y + 5.1, 0.19)
+        via("Metal2", "Metal3", gate_x, gate_y)
+        rect("Metal3", gate_x - 0.2, gate_y, gate_x + 0.2, NORTH - 1.55)
+        via("Metal3", "Metal4", gate_x, NORTH - 1.55)
+        north_lines.append((plate, gate_x, NORTH - 1.55))
+
+        place("ptap1", {"w": "1u", "l": "1u"}, link - 11.0, sy)
+        rect("Metal1", link - 10.92, 5 * PITCH_Y + 9.5, link - 10.08, sy + 0.5)
+        stack("Metal1", "Metal5", link - 10.5, 5 * PITCH_Y + 9.8)
+
     # plate-reset switches, east of the array under the extended channel
     switch_y = 2 * PITCH_Y + 4.0
     out_y = (39.6, 40.1)
@@ -757,6 +802,8 @@ def _draw(layout, cell, dx, dy):
     place("ptap1", {"w": "1u", "l": "1u"}, tie_x - 0.5, switch_y)
     rect("Metal1", tie_x - 0.42, 42.0, tie_x + 0.42, switch_y + 0.5)
     for plate, xd in drop_x.items():
+        if EAST[plate] is None:
+            continue
         strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, xd - 1.13, switch_y)
         strip(strips[0], switch_y + 0.05, switch_y + 0.5)
         strip(strips[1], switch_y + 0.5, switch_y + 0.95)
@@ -767,6 +814,43 @@ def _draw(layout, cell, dx, dy):
         via("Metal2", "Metal3", gate_x, route_y)
         rect("Metal3", gate_x - 0.2, route_y - 0.2, route_x[plate] + 0.2, route_y + 0.2)
         rect("Metal3", route_x[plate] - 0.2, route_y - 0.2, route_x[plate] + 0.2, band_y[plate] + 1.7)
+        rect("Metal3", route_x[plate] - 0.2, band_y[plate] + 1.3, logic_x + 2.55, band_y[plate] + 1.7)
+
+    # plate-reset switches of C0 and C1 under their risers, with OUT along the empty west end of
+    # channel 2 and the gates round the north edge. The lower switch takes the outer gate riser.
+    rect("Metal5", 22.0, 2 * PITCH_Y - 2.4, 24.0, 2 * PITCH_Y - 0.5)
+    cut("Via4", 23.0, 2 * PITCH_Y - 1.9, 0.19)
+    rect("Metal4", 22.5, 35.5, 23.5, 2 * PITCH_Y - 1.6)
+    west_plates = sorted(WEST_SWITCH_Y, key=WEST_SWITCH_Y.get)
+    for order, plate in enumerate(west_plates):
+        rx, sy = riser_x[plate], WEST_SWITCH_Y[plate]
+        strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, rx - 1.13, sy)
+        strip(strips[0], sy + 0.05, sy + 0.5)
+        strip(strips[1], sy + 0.5, sy + 0.95)
+        place("ptap1", {"w": "1u", "l": "1u"}, rx + 1.0, sy)
+        rect("Metal1", rx + 1.08, sy + 0.3, 1.7, sy + 0.7)
+        stack("Metal1", "Metal5", 1.5, sy + 0.5)
+
+        rect("Metal4", strips[0] - 0.5, 35.5, 23.5, 36.5)
+        stack("Metal2", "Metal4", strips[0], 36.0)
+        rect("Metal2", strips[0] - 0.15, 36.0, strips[0] + 0.15, sy + 0.5)
+
+        gate_west = west - 1.5 - 0.8 * (len(west_plates) - 1 - order)
+        gate_north = NORTH - 0.55 - (len(west_plates) - 1 - order)
+        via("Metal2", "Metal3", gate_x, gate_y)
+        rect("Metal3", gate_west - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+        rect("Metal3", gate_west - 0.2, gate_y - 0.2, gate_west + 0.2, gate_north)
+        via("Metal3", "Metal4", gate_west, gate_north)
+        north_lines.append((plate, gate_west, gate_north))
+
+    # plate lines over the north edge, down to the NOR bands on Metal4 under the range tracks
+    for plate, x, y in north_lines:
+        rect("Metal4", x - 0.2, y - 0.25, route_x[plate] + 0.2, y + 0.25)
+        via("Metal3", "Metal4", route_x[plate], y)
+        rect("Metal3", route_x[plate] - 0.2, track_y["B0"] - 1.0, route_x[plate] + 0.2, y)
+        via("Metal3", "Metal4", route_x[plate], track_y["B0"] - 1.0)
+        rect("Metal4", route_x[plate] - 0.2, band_y[plate] + 1.5, route_x[plate] + 0.2, track_y["B0"] - 1.0)
+        via("Metal3", "Metal4", route_x[plate], band_y[plate] + 1.5)
         rect("Metal3", route_x[plate] - 0.2, band_y[plate] + 1.3, logic_x + 2.55, band_y[plate] + 1.7)
 
     # NOR gating and the rst_n inverter, one band each
