@@ -498,13 +498,14 @@ METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 # array pitch, um
 PITCH_X = 15.0
 PITCH_Y = 19.6
+GAP_X = PITCH_X / 2 + 5.0
 SOUTH, NORTH = -4.0, 124.0
 
 # bus tracks in each channel, named by the row above it, um. C0 and C1 have channels 2 and 4
 # to themselves, away from C2 and C3, and are joined between them through the gaps at LINKS.
 TRACKS = {1: {3: 16.2, 2: 13.0}, 2: {1: 35.0, 0: 32.4}, 3: {3: 52.8, 2: 55.2},
           4: {1: 72.2, 0: 76.2}, 5: {3: 91.8, 2: 95.0}}
-LINKS = {1: 3 * PITCH_X + 12.5, 0: 4 * PITCH_X + 12.5}
+LINKS = {1: 3 * PITCH_X + GAP_X, 0: 4 * PITCH_X + GAP_X}
 
 # where each bus meets its switches. C2 and C3 run west to their range switches and east, in
 # channel 3, to their plate-reset switches. C1 has both switches west, the plate-reset one under
@@ -649,18 +650,19 @@ def _draw(layout, cell, dx, dy):
     for row in range(rows):
         uy = row * PITCH_Y
         for column in range(columns - 1):
-            gx = column * PITCH_X + 12.5
+            gx = column * PITCH_X + GAP_X
+            reach = PITCH_X / 2 - 5.5
             left, right = plates[row, column], plates[row, column + 1]
             ring = row in (0, rows - 1)
             if ring and (row, column) != (0, OUT_GAP):
-                rect("Metal5", gx - 2.0, uy + 3.6, gx + 2.0, uy + 6.6)
+                rect("Metal5", gx - reach, uy + 3.6, gx + reach, uy + 6.6)
             elif not ring and left is not None and right is not None:
-                rect("Metal5", gx - 2.0, uy + 3.6, gx + 2.0, uy + 6.6)
+                rect("Metal5", gx - reach, uy + 3.6, gx + reach, uy + 6.6)
             elif not ring and column in OUT_LINKS and (left is not None or right is not None):
-                rect("Metal5", gx - 2.0 if left is not None else gx - 0.5, uy + 3.6,
-                     gx + 2.0 if right is not None else gx + 0.5, uy + 6.6)
+                rect("Metal5", gx - reach if left is not None else gx - 0.5, uy + 3.6,
+                     gx + reach if right is not None else gx + 0.5, uy + 6.6)
     for column in OUT_LINKS:
-        gx = column * PITCH_X + 12.5
+        gx = column * PITCH_X + GAP_X
         rect("Metal5", gx - 0.5, PITCH_Y + 3.6, gx + 0.5, 4 * PITCH_Y + 6.6)
     for x in (1.5, edge - 2.1):
         rect("Metal5", x - 0.5, 3.6, x + 0.5, (rows - 1) * PITCH_Y + 6.6)
@@ -788,10 +790,11 @@ def _draw(layout, cell, dx, dy):
     tie_x = drop_x[3] + 1.75
 
     # OUT from the nearest inner unit along the empty east end of channel 2 on Metal4
-    rect("Metal5", 128.0, 2 * PITCH_Y - 2.4, 130.0, 2 * PITCH_Y - 0.5)
-    cut("Via4", 129.0, 2 * PITCH_Y - 1.9, 0.19)
-    rect("Metal4", 128.5, 35.5, 129.5, 2 * PITCH_Y - 1.6)
-    rect("Metal4", 128.5, 35.5, edge + 1.4, 36.5)
+    tab_x = 8 * PITCH_X + 9.0
+    rect("Metal5", tab_x - 1.0, 2 * PITCH_Y - 2.4, tab_x + 1.0, 2 * PITCH_Y - 0.5)
+    cut("Via4", tab_x, 2 * PITCH_Y - 1.9, 0.19)
+    rect("Metal4", tab_x - 0.5, 35.5, tab_x + 0.5, 2 * PITCH_Y - 1.6)
+    rect("Metal4", tab_x - 0.5, 35.5, edge + 1.4, 36.5)
     stack("Metal2", "Metal4", edge + 0.9, 36.0)
     rect("Metal2", edge + 0.75, 36.0, edge + 1.05, out_y[1])
     rect("Metal2", edge + 0.7, out_y[0], drop_x[3] - 0.83, out_y[1])
@@ -818,9 +821,10 @@ def _draw(layout, cell, dx, dy):
 
     # plate-reset switches of C0 and C1 under their risers, with OUT along the empty west end of
     # channel 2 and the gates round the north edge. The lower switch takes the outer gate riser.
-    rect("Metal5", 22.0, 2 * PITCH_Y - 2.4, 24.0, 2 * PITCH_Y - 0.5)
-    cut("Via4", 23.0, 2 * PITCH_Y - 1.9, 0.19)
-    rect("Metal4", 22.5, 35.5, 23.5, 2 * PITCH_Y - 1.6)
+    tab_x = PITCH_X + 8.0
+    rect("Metal5", tab_x - 1.0, 2 * PITCH_Y - 2.4, tab_x + 1.0, 2 * PITCH_Y - 0.5)
+    cut("Via4", tab_x, 2 * PITCH_Y - 1.9, 0.19)
+    rect("Metal4", tab_x - 0.5, 35.5, tab_x + 0.5, 2 * PITCH_Y - 1.6)
     west_plates = sorted(WEST_SWITCH_Y, key=WEST_SWITCH_Y.get)
     for order, plate in enumerate(west_plates):
         rx, sy = riser_x[plate], WEST_SWITCH_Y[plate]
@@ -831,7 +835,7 @@ def _draw(layout, cell, dx, dy):
         rect("Metal1", rx + 1.08, sy + 0.3, 1.7, sy + 0.7)
         stack("Metal1", "Metal5", 1.5, sy + 0.5)
 
-        rect("Metal4", strips[0] - 0.5, 35.5, 23.5, 36.5)
+        rect("Metal4", strips[0] - 0.5, 35.5, tab_x + 0.5, 36.5)
         stack("Metal2", "Metal4", strips[0], 36.0)
         rect("Metal2", strips[0] - 0.15, 36.0, strips[0] + 0.15, sy + 0.5)
 
@@ -918,9 +922,10 @@ def _draw(layout, cell, dx, dy):
     rect("Metal3", gate_x - 0.2, gate_y, gate_x + 0.2, track_y["RST"])
     via("Metal3", "Metal4", gate_x, track_y["RST"])
     rect("Metal4", gate_x - 0.2, track_y["RST"] - 0.25, line_x["RST"] + 0.2, track_y["RST"] + 0.25)
-    rect("Metal5", 128.0, 4 * PITCH_Y + 10.5, 130.0, 4 * PITCH_Y + 15.5)
-    cut("Via4", 129.0, 4 * PITCH_Y + 15.0, 0.19)
-    rect("Metal4", 128.5, 4 * PITCH_Y + 14.6, strips[0] + 0.5, 4 * PITCH_Y + 15.6)
+    tab_x = 8 * PITCH_X + 9.0
+    rect("Metal5", tab_x - 1.0, 4 * PITCH_Y + 10.5, tab_x + 1.0, 4 * PITCH_Y + 15.5)
+    cut("Via4", tab_x, 4 * PITCH_Y + 15.0, 0.19)
+    rect("Metal4", tab_x - 0.5, 4 * PITCH_Y + 14.6, strips[0] + 0.5, 4 * PITCH_Y + 15.6)
     stack("Metal2", "Metal4", strips[0], 4 * PITCH_Y + 15.1)
     rect("Metal2", strips[0] - 0.15, 4 * PITCH_Y + 15.1, strips[0] + 0.15, 99.6)
     place("ptap1", {"w": "1u", "l": "1u"}, edge + 4.4, 99.5)
@@ -928,7 +933,7 @@ def _draw(layout, cell, dx, dy):
     via("Metal1", "Metal2", spine_x, 100.0)
 
     # OUT down to the south edge through a gap of the ring
-    middle = OUT_GAP * PITCH_X + 12.5
+    middle = OUT_GAP * PITCH_X + GAP_X
     rect("Metal5", middle - 1.0, -3.0, middle + 1.0, -0.6)
     rect("Metal5", middle - 0.5, -3.0, middle + 0.5, PITCH_Y + 4.1)
     rect("Metal4", middle - 1.0, SOUTH, middle + 1.0, -1.0)
