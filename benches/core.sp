@@ -1,6 +1,6 @@
 CRAIL core alone, 1 uA on 0.6 pF from reset to full swing, the capacitance between IN and OUT on each range, and the loads on OUT, IN and the X buses
-* unselected plates of the second core float in its ac run, so a 1 Tohm shunt on every node gives
-* them a defined level; it leaks under 3 pA from any node
+* unselected plates of the ac cores float, so a 1 Tohm shunt on every node gives them a defined
+* level; it leaks under 3 pA from any node
 .option rshunt=1e12
 .include cells/crail_core.spice
 Vdd vdd 0 {vdd}
@@ -78,6 +78,7 @@ let vss_load = imag(i(vss_in)) / omega * 1e15
 meas ac c_out_ff find out_load at=100k
 meas ac c_in_ff find in_load at=100k
 meas ac c_in_vss_ff find vss_load at=100k
+let found = c_out_ff + c_in_ff
 set vss_none = "$&c_in_vss_ff"
 destroy all
 
@@ -92,6 +93,7 @@ foreach range 0 1 2 3
   let vss_load = imag(i(vss_in)) / omega * 1e15 - $vss_none
   meas ac c_in_out_ff_range$range find feedback at=100k
   meas ac c_x_vss_ff_range$range find vss_load at=100k
+  let found = c_in_out_ff_range$range + c_x_vss_ff_range$range
   destroy all
 end
 .endc

@@ -340,7 +340,7 @@ def standby(cell, x, y, routes):
         for spot_x, spot_y in spots:
             wire(cell, M3, spot_x, spot_y, spot_x, height, 300)
             via(cell, spot_x, height, 1, 2)
-    return {"ground": ground, "supply": supply, "east": position}
+    return {"ground": ground, "supply": supply, "east": position, "points": points}
 
 
 def join(cell, x, segments, buses=False):
@@ -419,17 +419,19 @@ def body(cell):
     routes = {"IBIAS": (8600, None), "EN": (9400, None), "IBCL": (10200, 48900), "vbp": (11000, 47000),
               "bias": (18500, 50800), "vpc": (19900, 49500), "en_n": (21000, None), "vnc": (22000, 58600),
               "mirror": (mirror_y, 58820), "OUT": (out_y, max(s.right for s in stage["OUT"]) - 200)}
-    spare = standby(cell, 84000, 13700, routes)
+    block = standby(cell, 84000, 13700, routes)
     wire(cell, M3, 48900, high, 48900, 10200, 300)
     for x, name in [(48900, "IBCL"), (47000, "vbp"), (50800, "bias"), (58600, "vnc")]:
         via(cell, x, routes[name][0], 1, 2)
     via(cell, 58820, mirror_y, 0, 1, bus=True)
-    box(cell, M1, 49500, spare["ground"][0] + 100, 82600, spare["ground"][1] - 100)
-    via(cell, 80000, sum(spare["supply"]) // 2, 1, 2)
-    wire(cell, M2, 80000, sum(spare["supply"]) // 2, spare["east"] - 1500, sum(spare["supply"]) // 2, 300)
-    via(cell, spare["east"] - 1500, sum(spare["supply"]) // 2, 0, 1)
-    ports["IBIAS"] = (M3, pya.Box(87000, 8600, 87300, 8600))
-    ports["EN"] = (M3, pya.Box(83100 - 150, 9400, 83100 + 150, 9400))
+    box(cell, M1, 49500, block["ground"][0] + 100, 82600, block["ground"][1] - 100)
+    supply = sum(block["supply"]) // 2
+    via(cell, 80000, supply, 1, 2)
+    wire(cell, M2, 80000, supply, block["east"] - 1500, supply, 300)
+    via(cell, block["east"] - 1500, supply, 0, 1)
+    for name in ("IBIAS", "EN"):
+        x = min(spot[0] for spot in block["points"][name])
+        ports[name] = (M3, pya.Box(x - 150, routes[name][0], x + 150, routes[name][0]))
 
     # tail
     west = source["strips"][4]
@@ -651,16 +653,16 @@ def _draw(layout, cell, dx, dy):
         uy = row * PITCH_Y
         for column in range(columns - 1):
             gx = column * PITCH_X + GAP_X
-            reach = PITCH_X / 2 - 5.5
+            span = PITCH_X / 2 - 5.5
             left, right = plates[row, column], plates[row, column + 1]
             ring = row in (0, rows - 1)
             if ring and (row, column) != (0, OUT_GAP):
-                rect("Metal5", gx - reach, uy + 3.6, gx + reach, uy + 6.6)
+                rect("Metal5", gx - span, uy + 3.6, gx + span, uy + 6.6)
             elif not ring and left is not None and right is not None:
-                rect("Metal5", gx - reach, uy + 3.6, gx + reach, uy + 6.6)
+                rect("Metal5", gx - span, uy + 3.6, gx + span, uy + 6.6)
             elif not ring and column in OUT_LINKS and (left is not None or right is not None):
-                rect("Metal5", gx - reach if left is not None else gx - 0.5, uy + 3.6,
-                     gx + reach if right is not None else gx + 0.5, uy + 6.6)
+                rect("Metal5", gx - span if left is not None else gx - 0.5, uy + 3.6,
+                     gx + span if right is not None else gx + 0.5, uy + 6.6)
     for column in OUT_LINKS:
         gx = column * PITCH_X + GAP_X
         rect("Metal5", gx - 0.5, PITCH_Y + 3.6, gx + 0.5, 4 * PITCH_Y + 6.6)
@@ -670,8 +672,8 @@ def _draw(layout, cell, dx, dy):
     # inner dummies to the west ring column on Metal1, midway between the buses
     for channel in sorted({channel for channel, xc, pad_y in dummies}):
         rail = sum(TRACKS[channel].values()) / 2
-        reach = max(xc for number, xc, pad_y in dummies if number == channel)
-        rect("Metal1", 1.3, rail - 0.15, reach + 0.15, rail + 0.15)
+        end = max(xc for number, xc, pad_y in dummies if number == channel)
+        rect("Metal1", 1.3, rail - 0.15, end + 0.15, rail + 0.15)
         stack("Metal1", "Metal5", 1.5, rail)
         for number, xc, pad_y in dummies:
             if number == channel:
