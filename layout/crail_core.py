@@ -197,28 +197,28 @@ def tail_source(cell, x, y):
 def sinks(cell, x, y):
     # fold sinks, interdigitated over two rows, with the ibias mirror's other outputs
     fold = {"fold_ref": 700, "fold_out": 1800}
-    south = mos(cell, "nmosHV", 2000, 2500, 16, x, y)
-    north = mos(cell, "nmosHV", 2000, 2500, 16, x, y + 4400)
-    buffer = mos(cell, "nmosHV", 2000, 2350, 3, x + 39000, y)
+    south = mos(cell, "nmosHV", 2000, 2500, 12, x, y)
+    north = mos(cell, "nmosHV", 2000, 2500, 12, x, y + 4400)
+    buffer = mos(cell, "nmosHV", 2000, 2350, 2, x + 39000, y)
     reference = mos(cell, "nmosHV", 2000, 2500, 3, x + 39000, y + 4400)
     rail = y + 2950
     tap(cell, "ptap1", x - 1000, rail, 49000, vertical=False)
 
     handles = {"rail": rail + 500}
-    for dev, units, side in [(south, ["fold_out", "fold_ref"] * 4, -1),
-                             (north, ["fold_ref", "fold_out"] * 4, 1)]:
-        nets = alternate(units, 16, "VSS")
+    for dev, units, side in [(south, ["fold_out", "fold_ref"] * 3, -1),
+                             (north, ["fold_ref", "fold_out"] * 3, 1)]:
+        nets = alternate(units, 12, "VSS")
         for net, segments in strip_tracks(cell, dev, nets, fold, 400).items():
             handles.setdefault(net, []).extend(segments)
         strip_extend(cell, dev, nets, "VSS", rail + 500)
-        handles[side] = gate_bus(cell, dev, list(range(16)), side)
+        handles[side] = gate_bus(cell, dev, list(range(12)), side)
 
-    for dev, nets, side in [(buffer, ["VSS", "IBBUF", "VSS", "vbp"], -1),
-                            (reference, ["VSS", "IBIAS", "VSS", "vpc"], 1)]:
+    for dev, nets, side in [(buffer, ["IBBUF", "VSS", "vbp"], -1),
+                            (reference, ["VSS", "bias", "VSS", "vpc"], 1)]:
         handles.update(strip_tracks(cell, dev, nets, {"IBBUF": 700, "vbp": 700, "vpc": 1800}))
         strip_extend(cell, dev, nets, "VSS", rail + 500)
-        bus = gate_bus(cell, dev, [0, 1, 2], side)
-        strip_extend(cell, dev, nets, "IBIAS", bus.center().y)
+        bus = gate_bus(cell, dev, list(range(len(nets) - 1)), side)
+        strip_extend(cell, dev, nets, "bias", bus.center().y)
         wire(cell, M1, handles[side].right, bus.center().y, x + 50000, bus.center().y, 260)
         handles[side] = pya.Box(handles[side].left, bus.bottom, x + 50000, bus.top)
     return handles
@@ -289,6 +289,60 @@ def bias_cascode(cell, x, y):
             "VSS": (tracking["strips"][0], y - 500)}
 
 
+STANDBY = [
+    ("nmosHV", 600, 1000, ("en_n", "EN", "VSS")),
+    ("nmosHV", 600, 2000, ("IBIAS", "EN", "bias")),
+    ("nmosHV", 600, 2000, ("IBIAS", "en_n", "IBCL")),
+    ("nmosHV", 600, 1000, ("bias", "en_n", "VSS")),
+    ("nmosHV", 600, 1000, ("vnc", "en_n", "VSS")),
+    ("nmosHV", 600, 1000, ("OUT", "en_n", "VSS")),
+    ("pmosHV", 500, 2000, ("en_n", "EN", "VDD")),
+    ("pmosHV", 500, 2000, ("vbp", "EN", "VDD")),
+    ("pmosHV", 500, 2000, ("vpc", "EN", "VDD")),
+    ("pmosHV", 500, 2000, ("mirror", "EN", "VDD")),
+]
+
+
+def standby(cell, x, y, routes):
+    # one finger each in a row, every terminal on a Metal3 riser of its own up or down to the
+    # Metal2 route of its net, so that no two risers meet
+    ground = (y + 2950, y + 3950)
+    supply = (y - 2200, y - 1200)
+    points = {}
+    position = x
+    for kind, length, width, (first, gate, second) in STANDBY:
+        if kind == "pmosHV" and position < x + 21000:
+            position = x + 21000
+        dev = mos(cell, kind, length, width, 1, position, y)
+        bus = gate_bus(cell, dev, [0], -1 if kind == "nmosHV" else 1)
+        box(cell, M1, position - 1100, bus.bottom, bus.right, bus.top)
+        via(cell, position - 900, bus.center().y, 0, 2, bus=True)
+        points.setdefault(gate, []).append((position - 900, bus.center().y))
+        rail = ground if kind == "nmosHV" else supply
+        for strip, net in zip(dev["strips"], (first, second)):
+            if net in ("VSS", "VDD"):
+                box(cell, M1, strip - 80, min(rail[0], y), strip + 80, max(rail[1], y + width))
+            else:
+                via(cell, strip, y + width // 2, 0, 2)
+                points.setdefault(net, []).append((strip, y + width // 2))
+        position += 3000
+
+    # taps, with the pmos well 2 um clear of the nmos
+    tap(cell, "ptap1", x - 1500, ground[0], 18000, vertical=False)
+    tap(cell, "ntap1", x + 19800, supply[0], position - x - 20500, vertical=False)
+    box(cell, NWELL, x + 19000, supply[0] - 800, position - 80, y + 2000 + 1100)
+
+    # routes west to the mirror and cascode nets, risers down or up to them
+    for net, spots in points.items():
+        height, west = routes[net]
+        east = max(spot[0] for spot in spots)
+        wire(cell, M2, min(spot[0] for spot in spots) if west is None else west, height, east, height, 300)
+        for spot_x, spot_y in spots:
+            wire(cell, M3, spot_x, spot_y, spot_x, height, 300)
+            via(cell, spot_x, height, 1, 2)
+    return {"ground": ground, "supply": supply, "east": position, "points": points}
+
+
 def join(cell, x, segments, buses=False):
     # Metal3 riser through Metal2 segments, or through Metal1 gate buses
     heights = []
@@ -349,7 +403,6 @@ def body(cell):
 
     # mirror gates and references
     join(cell, 50800, [sink[1], sink[-1]], buses=True)
-    ports["IBIAS"] = (M3, pya.Box(50650, sink[1].center().y, 50950, sink[1].center().y))
     join(cell, 26200, source["bus"], buses=True)
     low, high = join(cell, 47000, sink["vbp"])
     via(cell, 47000, source["bus"][0].center().y, 0, 2, bus=True)
@@ -359,6 +412,26 @@ def body(cell):
     ports["IBBUF"] = (M3, pya.Box(44150, height, 44450, height))
     low, high = join(cell, 48900, source["IBCL"])
     ports["IBCL"] = (M3, pya.Box(48750, high, 49050, high))
+
+    # standby switches east of the tail source
+    out_y = stage["OUT"][0].center().y
+    mirror_y = stage["load_bus"].center().y
+    routes = {"IBIAS": (8600, None), "EN": (9400, None), "IBCL": (10200, 48900), "vbp": (11000, 47000),
+              "bias": (18500, 50800), "vpc": (19900, 49500), "en_n": (21000, None), "vnc": (22000, 58600),
+              "mirror": (mirror_y, 58820), "OUT": (out_y, max(s.right for s in stage["OUT"]) - 200)}
+    block = standby(cell, 84000, 13700, routes)
+    wire(cell, M3, 48900, high, 48900, 10200, 300)
+    for x, name in [(48900, "IBCL"), (47000, "vbp"), (50800, "bias"), (58600, "vnc")]:
+        via(cell, x, routes[name][0], 1, 2)
+    via(cell, 58820, mirror_y, 0, 1, bus=True)
+    box(cell, M1, 49500, block["ground"][0] + 100, 82600, block["ground"][1] - 100)
+    supply = sum(block["supply"]) // 2
+    via(cell, 80000, supply, 1, 2)
+    wire(cell, M2, 80000, supply, block["east"] - 1500, supply, 300)
+    via(cell, block["east"] - 1500, supply, 0, 1)
+    for name in ("IBIAS", "EN"):
+        x = min(spot[0] for spot in block["points"][name])
+        ports[name] = (M3, pya.Box(x - 150, routes[name][0], x + 150, routes[name][0]))
 
     # tail
     west = source["strips"][4]
@@ -394,7 +467,7 @@ def body(cell):
     for name, (layer, shape) in ports.items():
         if name in ("OUT", "VDD", "VSS"):
             shape = pya.Box(shape.left, shape.bottom, shape.right, frame.top)
-        elif name.startswith("IB"):
+        elif name.startswith("IB") or name == "EN":
             shape = pya.Box(shape.left, frame.bottom, shape.right, shape.top)
         else:
             shape = pya.Box(frame.left, shape.bottom, shape.right, shape.top)
@@ -424,12 +497,38 @@ LAYERS = {
 }
 METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
-# array pitch and channel tracks, um
+# array pitch, um
 PITCH_X = 15.0
 PITCH_Y = 19.6
-SHIELD_TRACKS = [(-2.9, -2.6), (-4.3, -4.0), (-5.7, -5.4), (-7.1, -6.8), (-8.5, -8.2)]
-BUS_TRACKS = {3: (-3.7, -3.2), 2: (-5.1, -4.6), 1: (-6.5, -6.0), 0: (-7.9, -7.4)}
-SOUTH, NORTH = -4.0, 119.0
+GAP_X = PITCH_X / 2 + 5.0
+SOUTH, NORTH = -4.0, 124.0
+
+# bus tracks in each channel, named by the row above it, um. C0 and C1 have channels 2 and 4
+# to themselves, away from C2 and C3, and are joined between them through the gaps at LINKS.
+TRACKS = {1: {3: 16.2, 2: 13.0}, 2: {1: 35.0, 0: 32.4}, 3: {3: 52.8, 2: 55.2},
+          4: {1: 72.2, 0: 76.2}, 5: {3: 91.8, 2: 95.0}}
+LINKS = {1: 3 * PITCH_X + GAP_X, 0: 4 * PITCH_X + GAP_X}
+
+# where each bus meets its switches. C2 and C3 run west to their range switches and east, in
+# channel 3, to their plate-reset switches. C1 has both switches west, the plate-reset one under
+# its riser, and C0 both north of the array over its link, which keeps those two buses short.
+EAST = {0: None, 1: None, 2: 3, 3: 3}
+WEST_SWITCH_Y = {1: 63.0}
+NORTH_SWITCH_Y = 110.0
+
+# gaps that carry OUT across the channels, and the gap of the south ring row where OUT leaves
+OUT_LINKS = (2, 6)
+OUT_GAP = 5
+
+
+def strap_channel(row, plate):
+    # rows 0, 1 and 3 strap down, 2, 4 and 5 up, point-symmetric about the array centre. C0 and C1
+    # units in rows 2 and 3 strap the other way, into channels of their own.
+    down = row in (0, 1, 3)
+    if plate in (0, 1) and row in (2, 3):
+        down = not down
+    return row if down else row + 1
+
 
 # inner array from the south row up, None marks a dummy site
 PLAN = [
@@ -507,116 +606,124 @@ def _draw(layout, cell, dx, dy):
     def port(name, layer, box):
         ports[name] = (LAYERS[layer][0], LAYERS[layer][1]), box
 
-    # capacitor units, with a ring of dummies
+    # capacitor units, with a ring of dummies on VSS
     unit = layout.create_cell("cmim", "SG13_dev", {"w": "10u", "l": "10u"})
     columns, rows = 10, 6
+    edge = (columns - 1) * PITCH_X + 10.6
+    riser_x = {1: -5.0, 2: -10.0, 3: -15.0}
+    drop_x = {plate: edge + 2.9 + 3.5 * plate for plate in range(4)}
+    plates = {}
+    spurs = {}
+    dummies = []
     for row in range(rows):
         for column in range(columns):
             ux, uy = column * PITCH_X, row * PITCH_Y
             cell.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(pya.Point(round(ux * 1000) + dx, round(uy * 1000) + dy))))
             inner = 1 <= column <= 8 and 1 <= row <= 4
             plate = PLAN[row - 1][column - 1] if inner else None
-            xc = ux + 5.0
+            plates[row, column] = plate
 
-            # the same TopMetal1 strap on every unit, down into the channel below
-            rect("TopMetal1", xc - 1.0, uy - 2.4, xc + 1.0, uy + 0.5)
-            cut("TopVia1", xc, uy - 1.7, 0.42)
-            rect("Metal5", xc - 0.5, uy - 2.2, xc + 0.5, uy - 1.2)
-            if plate is None:
-                rect("Metal5", xc - 0.5, uy - 1.2, xc + 0.5, uy - 0.6)
+            # the same TopMetal1 strap on every unit, down or up into its channel. Up straps sit
+            # right of the unit's centre and down straps left, so that the spurs of two rows that
+            # share a channel never meet.
+            channel = strap_channel(row, plate)
+            side = -1 if channel == row else 1
+            xc = ux + 5.0 + 0.75 * side
+            edge_y = uy - 0.6 if side < 0 else uy + 10.6
+            pad_y = uy - 1.7 if side < 0 else uy + 11.7
+            if side < 0:
+                rect("TopMetal1", xc - 1.0, pad_y - 0.7, xc + 1.0, uy + 0.5)
             else:
-                bottom, top = BUS_TRACKS[plate]
-                cut("Via4", xc, uy - 1.7, 0.19)
-                rect("Metal4", xc - 0.25, uy + bottom, xc + 0.25, uy - 1.45)
-                cut("Via3", xc, uy + (bottom + top) / 2, 0.19)
+                rect("TopMetal1", xc - 1.0, uy + 9.5, xc + 1.0, pad_y + 0.7)
+            cut("TopVia1", xc, pad_y, 0.42)
+            rect("Metal5", xc - 0.5, pad_y - 0.5, xc + 0.5, pad_y + 0.5)
+            if plate is None:
+                rect("Metal5", xc - 0.5, pad_y, xc + 0.5, edge_y)
+                if inner:
+                    dummies.append((channel, xc, pad_y))
+            else:
+                track = TRACKS[channel][plate]
+                cut("Via4", xc, pad_y, 0.19)
+                rect("Metal4", xc - 0.25, pad_y - 0.25 * side, xc + 0.25, track)
+                via("Metal3", "Metal4", xc, track)
+                spurs.setdefault((channel, plate), []).append(xc)
 
-        # bottom plates of a row joined on Metal4, under VSS Metal5 between the units
+    # bottom plates joined on Metal5 across the gaps, OUT inside the ring and VSS on the ring
+    for row in range(rows):
         uy = row * PITCH_Y
-        rect("Metal4", -0.6, uy + 3.6, (columns - 1) * PITCH_X + 10.6, uy + 6.6)
-        for column in range(columns):
-            for vx in (-0.3, 10.3):
-                for vy in (4.1, 5.1, 6.1):
-                    cut("Via4", column * PITCH_X + vx, uy + vy, 0.19)
+        for column in range(columns - 1):
+            gx = column * PITCH_X + GAP_X
+            span = PITCH_X / 2 - 5.5
+            left, right = plates[row, column], plates[row, column + 1]
+            ring = row in (0, rows - 1)
+            if ring and (row, column) != (0, OUT_GAP):
+                rect("Metal5", gx - span, uy + 3.6, gx + span, uy + 6.6)
+            elif not ring and left is not None and right is not None:
+                rect("Metal5", gx - span, uy + 3.6, gx + span, uy + 6.6)
+            elif not ring and column in OUT_LINKS and (left is not None or right is not None):
+                rect("Metal5", gx - span if left is not None else gx - 0.5, uy + 3.6,
+                     gx + span if right is not None else gx + 0.5, uy + 6.6)
+    for column in OUT_LINKS:
+        gx = column * PITCH_X + GAP_X
+        rect("Metal5", gx - 0.5, PITCH_Y + 3.6, gx + 0.5, 4 * PITCH_Y + 6.6)
+    for x in (1.5, edge - 2.1):
+        rect("Metal5", x - 0.5, 3.6, x + 0.5, (rows - 1) * PITCH_Y + 6.6)
 
-    # VSS mesh on TopMetal1 between the top plates, tied down to the channel shields
-    edge = (columns - 1) * PITCH_X + 10.6
-    for column in range(columns - 1):
-        gx = column * PITCH_X + 12.5
-        rect("TopMetal1", gx - 0.82, -0.6, gx + 0.82, (rows - 1) * PITCH_Y + 10.6)
-        for row in range(rows):
-            uy = row * PITCH_Y
-            rect("Metal5", gx - 1.3, uy - 0.6, gx + 1.3, uy + 10.6)
-            for vy in (1.0, 5.0, 9.0):
-                cut("TopVia1", gx, uy + vy, 0.42)
-        for row in range(1, rows - 1):
-            uy = row * PITCH_Y
-            cut("TopVia1", gx, uy - 4.15, 0.42)
-            rect("Metal5", gx - 0.5, uy - 4.65, gx + 0.5, uy - 3.65)
-            stack("Metal3", "Metal5", gx, uy - 4.15)
-    for row in range(1, rows):
-        uy = row * PITCH_Y
-        rect("TopMetal1", -0.6, uy - 5.7, edge, uy - 4.06)
+    # inner dummies to the west ring column on Metal1, midway between the buses
+    for channel in sorted({channel for channel, xc, pad_y in dummies}):
+        rail = sum(TRACKS[channel].values()) / 2
+        end = max(xc for number, xc, pad_y in dummies if number == channel)
+        rect("Metal1", 1.3, rail - 0.15, end + 0.15, rail + 0.15)
+        stack("Metal1", "Metal5", 1.5, rail)
+        for number, xc, pad_y in dummies:
+            if number == channel:
+                stack("Metal1", "Metal5", xc, pad_y)
+                rect("Metal1", xc - 0.15, min(rail, pad_y), xc + 0.15, max(rail, pad_y))
 
-    # OUT straps across the channels at the east ring column
-    east_x = 9 * PITCH_X + 5.0
-    for row in range(1, rows):
-        uy = row * PITCH_Y
-        rect("Metal5", east_x - 0.5, uy - 9.0, east_x + 0.5, uy - 0.6)
+    # X buses: west to the range switches, east to the plate switches, and the two inner
+    # channels of C0 and C1 joined through a gap on Metal2
+    for (channel, plate), xs in sorted(spurs.items()):
+        y = TRACKS[channel][plate]
+        left, right = min(xs), max(xs)
+        if channel in (2, 4) and plate in LINKS:
+            left, right = min(left, LINKS[plate]), max(right, LINKS[plate])
+        if channel != 2 and plate in riser_x:
+            left = riser_x[plate]
+            via("Metal2", "Metal3", riser_x[plate], y)
+        if channel == EAST[plate]:
+            right = drop_x[plate]
+            via("Metal2", "Metal3", drop_x[plate], y)
+        rect("Metal3", left - 0.15, y - 0.15, right + 0.15, y + 0.15)
+    for plate, link in LINKS.items():
+        low, high = TRACKS[2][plate], TRACKS[4][plate]
+        via("Metal2", "Metal3", link, low)
+        via("Metal2", "Metal3", link, high)
+        if plate not in riser_x:
+            high = NORTH_SWITCH_Y + 0.3
+        rect("Metal2", link - 0.15, low, link + 0.15, high)
 
-    # X buses and VSS shields in the channels
-    riser_x = {3: -5.0, 2: -9.0, 1: -13.0, 0: -17.0}
-    shield_x = [-3.0, -7.0, -11.0, -15.0, -19.0]
-    drop_x = {plate: edge + 2.9 + 3.5 * plate for plate in range(4)}
-    drop_shield_x = [drop_x[0] - 1.75] + [drop_x[plate] + 1.75 for plate in range(4)]
-    inner_end = 8 * PITCH_X + 5.5
-    west = shield_x[-1] - 0.15
-    for row in range(1, 5):
-        uy = row * PITCH_Y
-        planes = sorted({plate for plate in PLAN[row - 1] if plate is not None}, reverse=True)
-        east = row == 3
-        count = 5 if len(planes) == 4 else 3
-        for bottom, top in SHIELD_TRACKS[:count]:
-            rect("Metal3", west, uy + bottom, drop_shield_x[-1] + 0.15 if east else inner_end, uy + top)
-            for sx in shield_x:
-                via("Metal2", "Metal3", sx, uy + (bottom + top) / 2)
-            if east:
-                for sx in drop_shield_x:
-                    via("Metal2", "Metal3", sx, uy + (bottom + top) / 2)
-                via("Metal3", "Metal4", east_x, uy + (bottom + top) / 2)
-        for plate in planes:
-            bottom, top = BUS_TRACKS[plate]
-            rect("Metal3", riser_x[plate] - 0.25, uy + bottom, drop_x[plate] + 0.25 if east else inner_end, uy + top)
-            via("Metal2", "Metal3", riser_x[plate], uy + (bottom + top) / 2)
-            if east:
-                via("Metal2", "Metal3", drop_x[plate], uy + (bottom + top) / 2)
-
-    # VSS Metal4 over the buses, slotted for the spurs
-    slots = [column * PITCH_X + 5.0 for column in range(1, columns - 1)]
-    for row in range(1, 5):
-        uy = row * PITCH_Y
-        for left, right in zip([-0.6] + [x + 0.75 for x in slots], [x - 0.75 for x in slots] + [edge]):
-            rect("Metal4", left, uy - 9.3, right, uy - 2.5)
-
-    # VSS plate between the east OUT strap and the buses that pass under it
-    uy = 3 * PITCH_Y
-    rect("Metal4", east_x - 1.5, uy - 8.7, east_x + 1.5, uy - 2.4)
-
-    # west risers and shields
-    lowest = {3: PITCH_Y, 2: PITCH_Y, 1: 2 * PITCH_Y, 0: 2 * PITCH_Y}
+    # west risers, the switches' tie and the VSS port
     switch_y = 5 * PITCH_Y + 1.0
+    west = min(riser_x.values()) - 4.5
     for plate, rx in riser_x.items():
-        bottom, top = BUS_TRACKS[plate]
-        rect("Metal2", rx - 0.25, lowest[plate] + bottom, rx + 0.25, switch_y + 0.2)
-    for sx in shield_x:
-        rect("Metal2", sx - 0.15, PITCH_Y - 8.5, sx + 0.15, switch_y - 1.5)
+        lowest = min(TRACKS[channel][plate] for channel in TRACKS if plate in TRACKS[channel] and channel != 2)
+        if EAST[plate] is None:
+            lowest = WEST_SWITCH_Y[plate] + 0.7
+        rect("Metal2", rx - 0.25, lowest - 0.2, rx + 0.25, switch_y + 0.2)
+    for sx in (max(riser_x.values()) + 2.0, west):
         place("ptap1", {"w": "1u", "l": "1u"}, sx - 0.5, switch_y - 2.4)
-        via("Metal1", "Metal2", sx, switch_y - 1.9)
-    rect("Metal2", shield_x[-1] - 0.5, SOUTH, shield_x[-1] + 0.5, PITCH_Y - 8.5)
-    port("VSS", "Metal2", rect("Metal2", shield_x[-1] - 0.5, SOUTH, shield_x[-1] + 0.5, SOUTH + 1.0))
+    rect("Metal1", west - 0.4, switch_y - 2.1, max(riser_x.values()) + 2.4, switch_y - 1.7)
+    via("Metal1", "Metal2", west, switch_y - 1.9)
+    rect("Metal2", west - 0.5, SOUTH, west + 0.5, switch_y - 1.9)
+    rect("Metal2", west - 0.5, SOUTH + 0.5, 2.9, SOUTH + 1.3)
+    stack("Metal2", "Metal5", 2.5, SOUTH + 0.9)
+    rect("Metal5", 2.0, SOUTH + 0.5, 3.0, -0.5)
+    port("VSS", "Metal2", rect("Metal2", west - 0.5, SOUTH, west + 0.5, SOUTH + 1.0))
+    west = west - 0.6
 
     # north tracks
-    in_y = (111.6, 112.2)
-    track_y = {"B0": 113.45, "B1": 114.45, "B2": 115.45, "B3": 116.45, "RST": 117.45}
+    in_y = (115.6, 116.2)
+    track_y = {"B0": 117.45, "B1": 118.45, "B2": 119.45, "B3": 120.45, "RST": 121.45}
     route_x = {plate: drop_x[3] + 2.6 + 0.9 * (3 - plate) for plate in range(4)}
     logic_x = route_x[0] + 1.8
     line_x = {name: logic_x + 6.8 + 0.8 * i for i, name in enumerate(["B0", "B1", "B2", "B3", "RST"])}
@@ -642,40 +749,114 @@ def _draw(layout, cell, dx, dy):
         rect("Metal4", gate_x - 0.2, track_y[name] - 0.25, line_x[name] + 0.2, track_y[name] + 0.25)
     port("IN", "Metal2", rect("Metal2", west - 1.1, in_y[0], west - 0.1, in_y[1]))
 
-    # VSS guard between IN and the top row of bottom plates
-    for gx in (12.5, 8 * PITCH_X + 12.5):
-        rect("TopMetal1", gx - 0.82, 108.0, gx + 0.82, 111.0)
-        cut("TopVia1", gx, 110.1, 0.42)
-        rect("Metal5", gx - 0.5, 109.6, gx + 0.5, 110.6)
-        stack("Metal2", "Metal5", gx, 110.1)
-    for metal in ("Metal2", "Metal4"):
-        rect(metal, -2.0, 109.8, edge + 1.2, 110.4)
+    north_lines = []
+
+    # range and plate-reset switches of C0 north of the array, on its link through gap 4. OUT
+    # comes up through gap 3 from the bridge of row 4.
+    for plate, link in LINKS.items():
+        if plate in riser_x:
+            continue
+        sy = NORTH_SWITCH_Y
+        strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, link - 0.15, sy)
+        strip(strips[0], sy + 0.05, sy + 0.5)
+        strip(strips[1], sy + 0.5, sy + 0.95)
+        rect("Metal2", strips[1] - 0.15, sy + 0.5, strips[1] + 0.15, in_y[1])
+        name = "B%d" % plate
+        via("Metal2", "Metal3", gate_x, gate_y)
+        rect("Metal3", gate_x - 0.2, gate_y, gate_x + 0.2, track_y[name])
+        via("Metal3", "Metal4", gate_x, track_y[name])
+        rect("Metal4", gate_x - 0.2, track_y[name] - 0.25, line_x[name] + 0.2, track_y[name] + 0.25)
+
+        strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, link - 4.3, sy)
+        strip(strips[1], sy + 0.05, sy + 0.5)
+        rect("Metal2", strips[1] - 0.15, sy + 0.13, link + 0.15, sy + 0.43)
+        strip(strips[0], sy + 0.5, sy + 0.95)
+        stack("Metal2", "Metal4", strips[0], sy + 0.73)
+        out_x = link - PITCH_X
+        rect("Metal4", out_x - 0.5, sy + 0.48, strips[0] + 0.2, sy + 0.98)
+        rect("Metal4", out_x - 0.5, 4 * PITCH_Y + 4.0, out_x + 0.5, sy + 0.98)
+        cut("Via4", out_x, 4 * PITCH_Y + 5.1, 0.19)
+        via("Metal2", "Metal3", gate_x, gate_y)
+        rect("Metal3", gate_x - 0.2, gate_y, gate_x + 0.2, NORTH - 1.55)
+        via("Metal3", "Metal4", gate_x, NORTH - 1.55)
+        north_lines.append((plate, gate_x, NORTH - 1.55))
+
+        place("ptap1", {"w": "1u", "l": "1u"}, link - 11.0, sy)
+        rect("Metal1", link - 10.92, 5 * PITCH_Y + 9.5, link - 10.08, sy + 0.5)
+        stack("Metal1", "Metal5", link - 10.5, 5 * PITCH_Y + 9.8)
 
     # plate-reset switches, east of the array under the extended channel
     switch_y = 2 * PITCH_Y + 4.0
     out_y = (39.6, 40.1)
     band_y = {0: 58.0, 1: 66.0, 2: 74.0, 3: 82.0}
-    rect("Metal5", edge - 0.2, 39.0, edge + 1.4, 40.8)
-    stack("Metal2", "Metal5", edge + 0.9, 39.85)
+    tie_x = drop_x[3] + 1.75
+
+    # OUT from the nearest inner unit along the empty east end of channel 2 on Metal4
+    tab_x = 8 * PITCH_X + 9.0
+    rect("Metal5", tab_x - 1.0, 2 * PITCH_Y - 2.4, tab_x + 1.0, 2 * PITCH_Y - 0.5)
+    cut("Via4", tab_x, 2 * PITCH_Y - 1.9, 0.19)
+    rect("Metal4", tab_x - 0.5, 35.5, tab_x + 0.5, 2 * PITCH_Y - 1.6)
+    rect("Metal4", tab_x - 0.5, 35.5, edge + 1.4, 36.5)
+    stack("Metal2", "Metal4", edge + 0.9, 36.0)
+    rect("Metal2", edge + 0.75, 36.0, edge + 1.05, out_y[1])
     rect("Metal2", edge + 0.7, out_y[0], drop_x[3] - 0.83, out_y[1])
-    rect("Metal1", drop_shield_x[0] - 0.5, 42.0, logic_x - 1.3, 42.5)
-    for sx in drop_shield_x:
-        rect("Metal2", sx - 0.15, 42.0, sx + 0.15, 3 * PITCH_Y - 2.6)
-        via("Metal1", "Metal2", sx, 42.25)
-    place("ptap1", {"w": "1u", "l": "1u"}, drop_shield_x[-1] - 0.5, switch_y)
-    rect("Metal1", drop_shield_x[-1] - 0.42, 42.0, drop_shield_x[-1] + 0.42, switch_y + 0.5)
+
+    # logic ground to the east ring column
+    rect("Metal1", edge - 0.8, 42.0, logic_x - 1.3, 42.5)
+    stack("Metal1", "Metal5", edge - 0.6, 42.25)
+    place("ptap1", {"w": "1u", "l": "1u"}, tie_x - 0.5, switch_y)
+    rect("Metal1", tie_x - 0.42, 42.0, tie_x + 0.42, switch_y + 0.5)
     for plate, xd in drop_x.items():
+        if EAST[plate] is None:
+            continue
         strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, xd - 1.13, switch_y)
         strip(strips[0], switch_y + 0.05, switch_y + 0.5)
         strip(strips[1], switch_y + 0.5, switch_y + 0.95)
-        bottom, top = BUS_TRACKS[plate]
-        rect("Metal2", xd - 0.15, switch_y + 0.5, xd + 0.15, 3 * PITCH_Y + (bottom + top) / 2)
+        rect("Metal2", xd - 0.15, switch_y + 0.5, xd + 0.15, TRACKS[EAST[plate]][plate])
         rect("Metal2", strips[0] - 0.15, out_y[0], strips[0] + 0.15, switch_y + 0.05)
         route_y = 46.0 + plate
         rect("Metal2", gate_x - 0.2, gate_y, gate_x + 0.2, route_y)
         via("Metal2", "Metal3", gate_x, route_y)
         rect("Metal3", gate_x - 0.2, route_y - 0.2, route_x[plate] + 0.2, route_y + 0.2)
         rect("Metal3", route_x[plate] - 0.2, route_y - 0.2, route_x[plate] + 0.2, band_y[plate] + 1.7)
+        rect("Metal3", route_x[plate] - 0.2, band_y[plate] + 1.3, logic_x + 2.55, band_y[plate] + 1.7)
+
+    # plate-reset switches of C0 and C1 under their risers, with OUT along the empty west end of
+    # channel 2 and the gates round the north edge. The lower switch takes the outer gate riser.
+    tab_x = PITCH_X + 8.0
+    rect("Metal5", tab_x - 1.0, 2 * PITCH_Y - 2.4, tab_x + 1.0, 2 * PITCH_Y - 0.5)
+    cut("Via4", tab_x, 2 * PITCH_Y - 1.9, 0.19)
+    rect("Metal4", tab_x - 0.5, 35.5, tab_x + 0.5, 2 * PITCH_Y - 1.6)
+    west_plates = sorted(WEST_SWITCH_Y, key=WEST_SWITCH_Y.get)
+    for order, plate in enumerate(west_plates):
+        rx, sy = riser_x[plate], WEST_SWITCH_Y[plate]
+        strips, (gate_x, gate_y) = mos("nmosHV", 1, 0.6, 1, rx - 1.13, sy)
+        strip(strips[0], sy + 0.05, sy + 0.5)
+        strip(strips[1], sy + 0.5, sy + 0.95)
+        place("ptap1", {"w": "1u", "l": "1u"}, rx + 1.0, sy)
+        rect("Metal1", rx + 1.08, sy + 0.3, 1.7, sy + 0.7)
+        stack("Metal1", "Metal5", 1.5, sy + 0.5)
+
+        rect("Metal4", strips[0] - 0.5, 35.5, tab_x + 0.5, 36.5)
+        stack("Metal2", "Metal4", strips[0], 36.0)
+        rect("Metal2", strips[0] - 0.15, 36.0, strips[0] + 0.15, sy + 0.5)
+
+        gate_west = west - 1.5 - 0.8 * (len(west_plates) - 1 - order)
+        gate_north = NORTH - 0.55 - (len(west_plates) - 1 - order)
+        via("Metal2", "Metal3", gate_x, gate_y)
+        rect("Metal3", gate_west - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+        rect("Metal3", gate_west - 0.2, gate_y - 0.2, gate_west + 0.2, gate_north)
+        via("Metal3", "Metal4", gate_west, gate_north)
+        north_lines.append((plate, gate_west, gate_north))
+
+    # plate lines over the north edge, down to the NOR bands on Metal4 under the range tracks
+    for plate, x, y in north_lines:
+        rect("Metal4", x - 0.2, y - 0.25, route_x[plate] + 0.2, y + 0.25)
+        via("Metal3", "Metal4", route_x[plate], y)
+        rect("Metal3", route_x[plate] - 0.2, track_y["B0"] - 1.0, route_x[plate] + 0.2, y)
+        via("Metal3", "Metal4", route_x[plate], track_y["B0"] - 1.0)
+        rect("Metal4", route_x[plate] - 0.2, band_y[plate] + 1.5, route_x[plate] + 0.2, track_y["B0"] - 1.0)
+        via("Metal3", "Metal4", route_x[plate], band_y[plate] + 1.5)
         rect("Metal3", route_x[plate] - 0.2, band_y[plate] + 1.3, logic_x + 2.55, band_y[plate] + 1.7)
 
     # NOR gating and the rst_n inverter, one band each
@@ -743,16 +924,20 @@ def _draw(layout, cell, dx, dy):
     rect("Metal3", gate_x - 0.2, gate_y, gate_x + 0.2, track_y["RST"])
     via("Metal3", "Metal4", gate_x, track_y["RST"])
     rect("Metal4", gate_x - 0.2, track_y["RST"] - 0.25, line_x["RST"] + 0.2, track_y["RST"] + 0.25)
-    rect("Metal5", edge - 0.2, 97.4, edge + 2.4, 98.4)
-    stack("Metal2", "Metal5", strips[0], 97.9)
-    rect("Metal2", strips[0] - 0.15, 97.9, strips[0] + 0.15, 99.6)
+    tab_x = 8 * PITCH_X + 9.0
+    rect("Metal5", tab_x - 1.0, 4 * PITCH_Y + 10.5, tab_x + 1.0, 4 * PITCH_Y + 15.5)
+    cut("Via4", tab_x, 4 * PITCH_Y + 15.0, 0.19)
+    rect("Metal4", tab_x - 0.5, 4 * PITCH_Y + 14.6, strips[0] + 0.5, 4 * PITCH_Y + 15.6)
+    stack("Metal2", "Metal4", strips[0], 4 * PITCH_Y + 15.1)
+    rect("Metal2", strips[0] - 0.15, 4 * PITCH_Y + 15.1, strips[0] + 0.15, 99.6)
     place("ptap1", {"w": "1u", "l": "1u"}, edge + 4.4, 99.5)
     rect("Metal1", edge + 4.48, 99.7, spine_x + 0.15, 100.3)
     via("Metal1", "Metal2", spine_x, 100.0)
 
-    # OUT down to the south edge
-    middle = 5 * PITCH_X + 8.0
+    # OUT down to the south edge through a gap of the ring
+    middle = OUT_GAP * PITCH_X + GAP_X
     rect("Metal5", middle - 1.0, -3.0, middle + 1.0, -0.6)
+    rect("Metal5", middle - 0.5, -3.0, middle + 0.5, PITCH_Y + 4.1)
     rect("Metal4", middle - 1.0, SOUTH, middle + 1.0, -1.0)
     for vx in (-0.5, 0.0, 0.5):
         for vy in (-2.6, -2.0, -1.4):
@@ -785,7 +970,7 @@ def draw_core(layout, core):
     bank_y = ota_top + GAP - bank_cell.bbox().bottom
     ota = place(core, ota_cell, ota, 0, 0)
     bank = place(core, bank_cell, bank, bank_x, bank_y)
-    ports = {name: ota[name] for name in ("INM", "VREF", "IBIAS", "IBBUF", "IBCL")}
+    ports = {name: ota[name] for name in ("INM", "VREF", "IBIAS", "IBBUF", "IBCL", "EN")}
     ports.update({name: bank[name] for name in ("IN", "RST", "B0", "B1", "B2", "B3")})
 
     # output, bank Metal4 down onto the ota's Metal3
