@@ -1,5 +1,31 @@
 .subckt crail_buffer INP INN OUT IB EN VDD VSS
 
+* standby
+* with EN low every gate sits on its rail and the output pair hangs on switched rails, so COL is released
+XENP en_n EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; rated length, light load
+XENN en_n EN VSS VSS sg13_hv_nmos w=1u l=0.6u ; rated length, light load
+XOFFIB IB EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; reference gate to VDD, the ota's sink is off too
+XOFFSP stack_p EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; pmos stack gates to VDD
+XOFFAP ab_p EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; class-ab pmos gates to VDD
+XOFFCP cascode_p EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; pmos cascode gates to VDD
+XOFFBP branch_p EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; summing node, else held by leakage alone
+XOFFGP gate_p EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; output pmos gate to VDD
+XOFFRP rail_sp EN VDD VDD sg13_hv_pmos w=2u l=0.5u ; stack replica rail, away from COL
+XOFFSR switch_ref en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; switch reference to VSS
+XOFFCN cascode_n en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; nmos cascode gates to VSS
+XOFFAN ab_n en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; class-ab nmos gates to VSS
+XOFFSN stack_n en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; nmos stack gates to VSS
+XOFFST steer en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; steer mirror gates to VSS
+XOFFBN branch_n en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; fold sink gates to VSS
+XOFFGN gate_n en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; output nmos gate to VSS
+XOFFRN rail_sn en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; stack replica rail
+XOFFTP tail_p en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; pmos pair sources low, so the pair stays off at any COL
+XOFFTN tail_n en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; nmos pair tail
+XOFFFP1 fold_p1 en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; fold node low, an nmos pair on at a high COL then carries nothing
+XOFFFP2 fold_p2 en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; matches XOFFFP1
+XOFFFN1 fold_n1 en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; fold node low
+XOFFFN2 fold_n2 en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; matches XOFFFN1
+
 * bias mirror
 XMPB IB IB VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ; 2.5 uA diode, long l for mirror accuracy
 XMPT tail_p IB VDD VDD sg13_hv_pmos w=10.8u l=2u ng=1 ; 5.4 uA summed tail sets the slew on the larger miller caps
@@ -18,10 +44,12 @@ XMPB4 steer IB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 ; 0.15 uA trickle through t
 XMNSW switch_ref switch_ref VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ; tracks the nmos pair vgs over the corners
 XMNC cascode_n cascode_n VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ; weak w/l gives vgs of the cascode plus the mirror headroom
 XMNS2 ab_n ab_n stack_n VSS sg13_hv_nmos w=8u l=1u ng=1 ; XMN8 replica at 2 uA
-XMNS1 stack_n stack_n VSS VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; 1/11 of XMNO at 2 uA, about 27 uA quiescent output current at tt; 4x the area of a 0.5 uA stack halves the vt mismatch that spread the output current and the buffer margin
+XFNS rail_sn EN VSS VSS sg13_hv_nmos w=1.84u l=0.6u ng=1 ; XFN at the stack's scale
+XMNS1 stack_n stack_n rail_sn VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; 1/11 of XMNO at 2 uA, about 27 uA quiescent output current at tt; 4x the area of a 0.5 uA stack halves the vt mismatch that spread the output current and the buffer margin
 XMNB1 ab_p stack_n VSS VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; copies the stack current into the pmos stack, as large as XMNS1 for matching
 XMNB2 cascode_p stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; a quarter of the stack current into XMPC, only a bias level
-XMPS1 stack_p stack_p VDD VDD sg13_hv_pmos w=7.2u l=0.5u ng=1 ; 1/12 of XMPO at 2 uA, matches the nmos side quiescent current
+XMPS1 stack_p stack_p rail_sp rail_sp sg13_hv_pmos w=7.2u l=0.5u ng=1 ; 1/12 of XMPO at 2 uA, matches the nmos side quiescent current, in the output's own well
+XHPS rail_sp en_n VDD VDD sg13_hv_pmos w=1.7u l=1u ng=1 ; XHP at the stack's scale, so the header drop does not move the quiescent current
 XMPS2 ab_p ab_p stack_p VDD sg13_hv_pmos w=16u l=1u ng=1 ; XMP8 replica at 2 uA
 XMPC cascode_p cascode_p VDD VDD sg13_hv_pmos w=1u l=8u ng=1 ; weak w/l gives vsg of the cascode plus the source headroom
 
@@ -57,8 +85,15 @@ XMP8 gate_n ab_p gate_p VDD sg13_hv_pmos w=10u l=1u ng=1 ; weak inversion at 1.5
 XMN8 gate_p ab_n gate_n VSS sg13_hv_nmos w=5u l=1u ng=1 ; weak inversion at 1 to 1.5 uA
 
 * output and compensation
-XMPO OUT gate_p VDD VDD sg13_hv_pmos w=85u l=0.5u ng=9 ; moderate inversion at about 27 uA at tt, small gate for the output pole
-XMNO OUT gate_n VSS VSS sg13_hv_nmos w=50u l=0.6u ng=5 ; moderate inversion at about 27 uA at tt, small gate for the output pole
+XMPO OUT gate_p rail_p rail_p sg13_hv_pmos w=85u l=0.5u ng=9 ; moderate inversion at about 27 uA at tt, small gate for the output pole
+XMNO OUT gate_n rail_n VSS sg13_hv_nmos w=50u l=0.6u ng=5 ; moderate inversion at about 27 uA at tt, small gate for the output pole
+
+* switched output rails
+* XMPO sits in a well of its own on rail_p. With its well on VDD its drain junction alone leaks about
+* 0.5 nA into COL at ff_hot, and its channel several nA at zero vgs, so in standby everything that
+* reaches COL from above has to pass the small header first
+XHP rail_p en_n VDD VDD sg13_hv_pmos w=20u l=1u ng=2 ; 20 squares leak about 0.3 nA at ff_hot, about 0.7 kohm in operation
+XFN rail_n EN VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2 ; stacks XMNO's off current, about 0.1 kohm in operation
 XCP gate_p miller_p cap_cmim w=12.4u l=12.4u ; 235 fF, large against the output gates for pole splitting
 XRP miller_p OUT VSS rppd w=1u l=130u b=0 ; about 34 kohm, zero near the output pole; 40 kohm let the loop gain flatten near 0 dB at ss_cold and cross late
 XCN gate_n miller_n cap_cmim w=12.4u l=12.4u ; matches XCP
