@@ -24,8 +24,10 @@ Rb0 b0_pin b0 1k
 Rb1 b1_pin b1 1k
 Rb2 b2_pin b2 1k
 Rb3 b3_pin b3 1k
+Ven en_pin 0 {vdd}
+Ren en_pin en 1k
 
-Xcore in in out vref ibias ibbuf ibcl rst b0 b1 b2 b3 vdd vdd 0 crail_core
+Xcore in in out vref ibias ibbuf ibcl rst b0 b1 b2 b3 en vdd 0 crail_core
 
 * next stages as they load the core
 * the buffer's bias diode, the clamp's replica with its lift and bypass, and the buffer's input
@@ -47,7 +49,7 @@ Vb0_ac b0_ac 0 {range == 0 ? vdd : 0}
 Vb1_ac b1_ac 0 {range == 1 ? vdd : 0}
 Vb2_ac b2_ac 0 {range == 2 ? vdd : 0}
 Vb3_ac b3_ac 0 {range == 3 ? vdd : 0}
-Xcore_ac in_ac in_ac out_ac vref ibias_ac vdd 0 rst_ac b0_ac b1_ac b2_ac b3_ac vdd vdd 0 crail_core
+Xcore_ac in_ac in_ac out_ac vref ibias_ac vdd 0 rst_ac b0_ac b1_ac b2_ac b3_ac en vdd 0 crail_core
 
 .control
 set num_threads=1

@@ -24,6 +24,8 @@ Rb1 b1_pin b1 1k
 Rb2 b2_pin b2 1k
 Rb3 b3_pin b3 1k
 Vtesten testen 0 0
+Ven en_pin 0 {vdd}
+Ren en_pin en 1k
 Vvtest vtest 0 0
 
 * the hold sets the output level, 0.75 nA puts it near mid-swing
@@ -41,9 +43,9 @@ Rhold in ctia 1g noisy=0
 .nodeset v(xbuffer.gate_p)={vdd-0.64} v(xbuffer.gate_n)=0.65 v(xclamp.lift)=0.25
 
 * the channel with both loops opened
-Xcore in inm ctia vref ibias ibbuf ibcl rst b0 b1 b2 b3 vdd vdd 0 crail_core
-Xclamp in ibcl vdd vdd 0 crail_clamp
-Xbuffer ctia inn col ibbuf vdd vdd 0 crail_buffer
+Xcore in inm ctia vref ibias ibbuf ibcl rst b0 b1 b2 b3 en vdd 0 crail_core
+Xclamp in ibcl en vdd 0 crail_clamp
+Xbuffer ctia inn col ibbuf en vdd 0 crail_buffer
 Xinject in vtest testen vdd 0 crail_inject
 Xwire_in in 0 cparasitic c=60f
 Xwire_ctia ctia 0 cparasitic c=30f

@@ -4,7 +4,9 @@ Ibias_buffer ib 0 2.5u
 * a 4.2 V/us ramp from 0.8 to 2.4 V for the lag, then steps of 1.6, 0.5, 0.5, 1, 0.5 and 0.5 V for the slew
 Vstep source 0 pwl(0 0.8 0.5u 0.8 0.881u 2.4 1.5u 2.4 1.51u 0.8 2u 0.8 2.01u 1.3 3u 1.3 3.01u 0.8 4u 0.8 4.01u 1.8 5u 1.8 5.01u 2.3 6u 2.3 6.01u 1.8 7u 1.8)
 Rsource source in 1k
-Xbuffer in out out ib vdd vdd 0 crail_buffer
+Ven en_pin 0 {vdd}
+Ren en_pin en 1k
+Xbuffer in out out ib en vdd 0 crail_buffer
 Ccol out 0 2p
 Xwire_col out 0 cparasitic c=20f
 

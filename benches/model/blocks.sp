@@ -17,9 +17,11 @@ Vb0 b0 0 {range == 0 || range == 4 ? vdd : 0}
 Vb1 b1 0 {range == 1 || range == 4 ? vdd : 0}
 Vb2 b2 0 {range == 2 || range == 4 ? vdd : 0}
 Vb3 b3 0 {range == 3 || range == 4 ? vdd : 0}
-Xcore in in out vref ibias ibbuf ibcl 0 b0 b1 b2 b3 vdd vdd 0 crail_core
-Xclamp in ibcl vdd vdd 0 crail_clamp
-Xbuffer out col col ibbuf vdd vdd 0 crail_buffer
+Ven en_pin 0 {vdd}
+Ren en_pin en 1k
+Xcore in in out vref ibias ibbuf ibcl 0 b0 b1 b2 b3 en vdd 0 crail_core
+Xclamp in ibcl en vdd 0 crail_clamp
+Xbuffer out col col ibbuf en vdd 0 crail_buffer
 Ccol col 0 2p
 Cwire_col col 0 20f
 
