@@ -48,7 +48,7 @@ XFNS rail_sn EN VSS VSS sg13_hv_nmos w=1.84u l=0.6u ng=1 ; XFN at the stack's sc
 XMNS1 stack_n stack_n rail_sn VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; 1/11 of XMNO at 2 uA, about 27 uA quiescent output current at tt; 4x the area of a 0.5 uA stack halves the vt mismatch that spread the output current and the buffer margin
 XMNB1 ab_p stack_n VSS VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; copies the stack current into the pmos stack, as large as XMNS1 for matching
 XMNB2 cascode_p stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; a quarter of the stack current into XMPC, only a bias level
-XMPS1 stack_p stack_p rail_sp rail_sp sg13_hv_pmos w=7.2u l=0.5u ng=1 ; 1/12 of XMPO at 2 uA, matches the nmos side quiescent current, in the output's own well
+XMPS1 stack_p stack_p rail_sp rail_sp sg13_hv_pmos w=7.2u l=0.5u ng=1 ; 1/12 of XMPO at 2 uA, matches the nmos side quiescent current, source and well on their own rail as XMPO's
 XHPS rail_sp en_n VDD VDD sg13_hv_pmos w=1.7u l=1u ng=1 ; XHP at the stack's scale, so the header drop does not move the quiescent current
 XMPS2 ab_p ab_p stack_p VDD sg13_hv_pmos w=16u l=1u ng=1 ; XMP8 replica at 2 uA
 XMPC cascode_p cascode_p VDD VDD sg13_hv_pmos w=1u l=8u ng=1 ; weak w/l gives vsg of the cascode plus the source headroom
@@ -91,8 +91,9 @@ XMNO OUT gate_n rail_n VSS sg13_hv_nmos w=50u l=0.6u ng=5 ; moderate inversion a
 * switched output rails
 * XMPO sits in a well of its own on rail_p. With its well on VDD its drain junction alone leaks about
 * 0.5 nA into COL at ff_hot, and its channel several nA at zero vgs, so in standby everything that
-* reaches COL from above has to pass the small header first
-XHP rail_p en_n VDD VDD sg13_hv_pmos w=20u l=1u ng=2 ; 20 squares leak about 0.3 nA at ff_hot, about 0.7 kohm in operation
+* reaches COL from above has to pass the small header first. rail_p and rail_n are left to leakage
+* in standby, because a pull to either rail would undo the stack
+XHP rail_p en_n VDD VDD sg13_hv_pmos w=20u l=1u ng=2 ; 20 squares leak 0.3 to 0.6 nA at ff_hot, about 0.6 kohm in operation
 XFN rail_n EN VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2 ; stacks XMNO's off current, about 0.1 kohm in operation
 XCP gate_p miller_p cap_cmim w=12.4u l=12.4u ; 235 fF, large against the output gates for pole splitting
 XRP miller_p OUT VSS rppd w=1u l=130u b=0 ; about 34 kohm, zero near the output pole; 40 kohm let the loop gain flatten near 0 dB at ss_cold and cross late
