@@ -24,14 +24,15 @@ Rb0 b0_pin b0 1k
 Rb1 b1_pin b1 1k
 Rb2 b2_pin b2 1k
 Rb3 b3_pin b3 1k
-Ren vdd en 1k
+Ven en_pin 0 {vdd}
+Ren en_pin en 1k
 
 Xcore in in out vref ibias ibbuf ibcl rst b0 b1 b2 b3 en vdd 0 crail_core
 
 * next stages as they load the core
 * the buffer's bias diode, the clamp's replica with its lift and bypass, and the buffer's input
 * gates with the output wire as one estimate
-Xbuffer_bias ibbuf ibbuf vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+Xbuffer_bias ibbuf ibbuf vdd vdd sg13_hv_pmos w=5u l=2u ng=1
 Xclamp_replica ibcl ibcl lift 0 sg13_hv_nmos w=16u l=2u ng=2
 Xclamp_lift lift 0 0 rppd w=0.5u l=24u b=9
 Xclamp_bypass ibcl 0 cap_cmim w=30u l=30u
@@ -56,8 +57,8 @@ Vb0_ac b0_ac 0 {range == 0 ? vdd : 0}
 Vb1_ac b1_ac 0 {range == 1 ? vdd : 0}
 Vb2_ac b2_ac 0 {range == 2 ? vdd : 0}
 Vb3_ac b3_ac 0 {range == 3 ? vdd : 0}
-Xcore_out in_out inm_out out_out vref ibias_out vdd 0 rst_ac b0_ac b1_ac b2_ac b3_ac vdd vdd 0 crail_core
-Xcore_in in_in inm_in out_in vref ibias_in vdd 0 rst_ac b0_ac b1_ac b2_ac b3_ac vdd vdd vss_in crail_core
+Xcore_out in_out inm_out out_out vref ibias_out vdd 0 rst_ac b0_ac b1_ac b2_ac b3_ac en vdd 0 crail_core
+Xcore_in in_in inm_in out_in vref ibias_in vdd 0 rst_ac b0_ac b1_ac b2_ac b3_ac en vdd vss_in crail_core
 
 .control
 set num_threads=1
