@@ -211,14 +211,12 @@ module crail_channel_model (
     early_releases = 0;
   end
 
-  // a frame released while the ota and buffer still settle from standby is counted, not modelled
+  // a frame released while the ota and buffer still settle from standby is counted, not modelled.
+  // a release with EN low starts no frame, since standby rests with RST low
   task automatic check_wake();
     if (en === 1'b1 && en_last === 1'b0) en_rise = $realtime;
-    if (rst === 1'b0 && rst_last === 1'b1) begin
-      if (en !== 1'b1) begin
-        early_releases++;
-        $display("crail_channel_model: reset released at %.0f ns with EN low", $realtime);
-      end else if (($realtime - en_rise) * 1.0e-9 < wake_time) begin
+    if (rst === 1'b0 && rst_last === 1'b1 && en === 1'b1) begin
+      if (($realtime - en_rise) * 1.0e-9 < wake_time) begin
         early_releases++;
         $display("crail_channel_model: reset released at %.0f ns, %.0f ns after EN rose, within the wake time",
                  $realtime, $realtime - en_rise);

@@ -107,7 +107,10 @@ module crail_sequencer (
       sample     <= 1'b0;
 
       case (state)
+        // standby holds rst low, because the reset switch would join IN to the ota's output, which
+        // standby holds low, and the clamp would feed it
         IDLE: begin
+          rst <= en;
           if (start && !start_last && en && !standby) begin
             state <= RESET;
             count <= 16'd0;

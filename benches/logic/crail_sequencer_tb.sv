@@ -93,6 +93,7 @@ module crail_sequencer_tb;
   logic [3:0]  b_history [0:2];
   logic        testen_history [0:2];
   logic        en_last;
+  int          standby_run = 0;
   int          en_rise = -1000000;
   int          wake_least = 1000000;
   int          standby_cycles = 0;
@@ -133,12 +134,17 @@ module crail_sequencer_tb;
     testen_history[0] = testen;
 
     if (monitoring) begin
-      // standby holds the channel in reset with no frame
+      // standby holds rst low, with no frame
       if (en !== 1'b0 && en !== 1'b1) fail("en unknown");
       if (en === 1'b0) begin
         standby_cycles++;
-        if (rst !== 1'b1 || testen !== 1'b0 || sample !== 1'b0 || busy !== 1'b0)
-          fail($sformatf("standby with rst=%b testen=%b sample=%b busy=%b", rst, testen, sample, busy));
+        standby_run++;
+        if (testen !== 1'b0 || sample !== 1'b0 || busy !== 1'b0)
+          fail($sformatf("standby with testen=%b sample=%b busy=%b", testen, sample, busy));
+        // rst falls on the first edge that sees en low
+        if (standby_run > 1 && rst !== 1'b0) fail($sformatf("standby with rst high on its cycle %0d", standby_run));
+      end else begin
+        standby_run = 0;
       end
       if (en === 1'b1 && en_last === 1'b0) en_rise = cycle;
 
@@ -195,7 +201,7 @@ module crail_sequencer_tb;
         reset_start = cycle;
       end
 
-      if (rst !== 1'b1 && !busy) fail("rst low while idle");
+      if (rst !== 1'b1 && !busy && en === 1'b1 && en_last === 1'b1) fail("rst low while idle");
     end
     busy_last = busy;
     en_last = en;
@@ -482,7 +488,7 @@ module crail_sequencer_tb;
     iin = 0.0;
   endtask
 
-  // the model's flag on a release too soon after en rose, and on one with en low
+  // the model's flag on a release too soon after en rose, and none on a release with en low
   task automatic run_probe();
     int flagged;
     flagged = probe.early_releases;
@@ -502,9 +508,9 @@ module crail_sequencer_tb;
     probe_rst = 1'b0;
     #(500.0);
     probe_rst = 1'b1;
-    $display("probe: %0d early releases flagged, expected 2", probe.early_releases - flagged);
-    if (probe.early_releases - flagged != 2)
-      fail($sformatf("probe: %0d early releases flagged, expected 2", probe.early_releases - flagged));
+    $display("probe: %0d early releases flagged, expected 1", probe.early_releases - flagged);
+    if (probe.early_releases - flagged != 1)
+      fail($sformatf("probe: %0d early releases flagged, expected 1", probe.early_releases - flagged));
   endtask
 
   initial begin

@@ -1,6 +1,6 @@
 # Sequencer
 
-crail_sequencer (rtl/crail_sequencer.sv) runs the channel's reset and integration frames from a 20 MHz clock in the 1.2 V core domain. Every output comes straight from a flip-flop, so the level shifters to the 3.3 V pins see no combinational glitches. rst is high whenever no frame is integrating, so the integrator is held in reset while the sequencer is idle or in standby. sen, sdi and start are synchronous to clk and are sampled on its rising edge.
+crail_sequencer (rtl/crail_sequencer.sv) runs the channel's reset and integration frames from a 20 MHz clock in the 1.2 V core domain. Every output comes straight from a flip-flop, so the level shifters to the 3.3 V pins see no combinational glitches. rst is high whenever no frame is integrating, so the integrator is held in reset while the sequencer is idle. In standby rst is low. sen, sdi and start are synchronous to clk and are sampled on its rising edge.
 
 ## Ports
 
@@ -89,7 +89,7 @@ For each frame k, the tester takes the column step as the second sample minus th
 
 ## Standby
 
-en is low while the standby field is set, which puts the channel's OTA and buffer out of operation and releases COL (R32). en follows the field on the first rising clock edge at which sen is low, so it holds its level while a load shifts bits through the field. In standby rst is high, testen, sample and busy are low and start is ignored, while b keeps its last value. The settings register can still be loaded, and a load that clears standby raises en on the first edge after sen falls.
+en is low while the standby field is set, which puts the channel's OTA and buffer out of operation and releases COL (R32). en follows the field on the first rising clock edge at which sen is low, so it holds its level while a load shifts bits through the field. In standby rst is low, as it is while VDDD is absent, because the reset switch would otherwise join IN to the OTA output, which standby holds low, and the clamp would feed that path with about 23 uA. testen, sample and busy are low, start is ignored and b keeps its last value. rst falls on the first edge after en and rises again on the first edge after en rises. The settings register can still be loaded, and a load that clears standby raises en on the first edge after sen falls.
 
 The channel meets its normal slope only when reset is released 5 µs or more after EN rises. The sequencer therefore counts cycles from the edge W at which en rises, and no release comes before W + 100 (5 µs). A frame started earlier keeps rst high until then, so its first release comes at the later of E + reset_length and W + 100. The following frames of a test sequence are not delayed.
 
@@ -105,9 +105,9 @@ The sequencer is simulated in Icarus Verilog by two benches, which scripts/logic
 
 benches/logic/crail_sequencer_tb.sv runs the sequencer on the channel model (model/crail_channel_model.sv) with its built-in parameters. It loads the settings serially and checks the reset and integration lengths in clock cycles, the clamped values, the test step delay, the order C0 to C3 and the two samples of every test frame, and that b and testen move only inside the reset (the test step aside). Test runs are made with OTA offsets of 0 and ±5 mV in the model, and each step ratio step_3/step_k must equal loop_capacitance(k)/loop_capacitance(3) of the model within 0.1 %. The input current is zero in the test runs. A normal frame on the 1.2 pF range at 100 nA checks the time of sample and the column slope against the model (within 0.5 %), and is repeated after random bits are shifted in during the frame. With cds clear a normal frame must strobe once. With cds set the same frame must strobe twice, at R + step_length − 1 and R + integrate_length, and the slope between the two samples must match the model within 0.5 %. A test sequence with cds set must keep the test frame timing and ratios. Every wait is bounded in clock cycles, so a sequencer that stops or a model that never moves ends with failures.
 
-The standby runs load standby, then start twice, and 20 µA flows into IN. No frame may start, and on every cycle with en low rst must be high and testen, sample and busy low. A second load that keeps standby must leave en low on every cycle of the load. A third load clears standby, start follows it at once, and the frame must release exactly at the later of E + reset_length and W + 100. Every release of the whole bench is checked to come 100 cycles or more after en last rose, and the least such gap is printed.
+The standby runs load standby, then start twice, and 20 µA flows into IN. No frame may start, and on every cycle with en low testen, sample and busy must be low, and rst low from the second such cycle on. A second load that keeps standby must leave en low on every cycle of the load. A third load clears standby, start follows it at once, and the frame must release exactly at the later of E + reset_length and W + 100. Every release of the whole bench is checked to come 100 cycles or more after en last rose, and the least such gap is printed.
 
-The model takes EN as an input. While EN is low its OTA and buffer are off, so the OTA delivers no current to CTIA and COL keeps its value, and the output driven is low. IN and CTIA then move only with the input charge and the clamp current, so under a current IN settles where the clamp holds it, at clamp_onset − I/clamp_slope. The model counts every reset release that comes with EN low or within wake_time (5 µs) after EN rose, in early_releases, and prints it. An EN that is high from the start is taken as awake. In standby the bench checks that driven is low, that COL has not moved and that IN is within 5 mV of the clamp level, and after standby it checks the slope of the first frame. The model on the sequencer must count no early release, and a second model driven by the bench must count a release with EN low and one 4 µs after EN rose.
+The model takes EN as an input. While EN is low its OTA and buffer are off, so the OTA delivers no current to CTIA and COL keeps its value, and the output driven is low. IN and CTIA then move only with the input charge and the clamp current, so under a current IN settles where the clamp holds it, at clamp_onset − I/clamp_slope. The model counts every reset release that comes with EN high within wake_time (5 µs) after EN rose, in early_releases, and prints it. A release with EN low starts no frame and is not counted. An EN that is high from the start is taken as awake. In standby the bench checks that driven is low, that COL has not moved and that IN is within 5 mV of the clamp level, and after standby it checks the slope of the first frame. The model on the sequencer must count no early release, and a second model driven by the bench must count the release 4 µs after EN rose and not the one with EN low.
 
 benches/logic/crail_sequencer_reset_tb.sv starts with every input and flip-flop unknown, asserts rst_n before the clock runs, and checks every output for x or z during reset, for 100 cycles after release, and 20 further resets asserted at random points of test-mode runs and of standby. en is one of the outputs checked, and it must be high after each reset.
 
