@@ -19,3 +19,5 @@ The folded cascode is a single stage, so its crossover is its transconductance o
 ## Fix
 
 None taken. The shields are what hold the plates apart (R24), and more OTA current does not fit the power limit. Every binding row is met on the extracted core: linearity 0.314 % worst, input change 0.66 mV, test ratio 0.205 %, recovery 1.4e-5 %. The 10 uA ramp lies within 1.44 mV of a straight line. The stretch linearity at 20 uA falls to 1.06 to 3.10 % (0.50 to 0.69 % with the schematic core), because the loop can no longer follow an 8.3 V/us ramp into 2.4 pF with 1 mV of error, and stays missed.
+
+The bank was later redrawn without the shields and mesh, which brought OUT to 238.8 fF (crail_core-bank-wiring.md). The crossings that remain are in crail_ota-loop-crossing.md.
