@@ -16,7 +16,7 @@ CRAIL is a capacitive transimpedance amplifier (CTIA) readout channel for one so
               |
          [TG] --- VTEST (tester pin), TESTEN
 
-  CLK, RST_N, SEN, SDI, START --[crail_sequencer, 1.2 V]--[crail_levelup x6]-- RST, B0..B3, TESTEN
+  CLK, RST_N, SEN, SDI, START --[crail_sequencer, 1.2 V]--[crail_levelup x7]-- RST, B0..B3, TESTEN, EN
                                         |
                                         +-- SAMPLE, BUSY (1.2 V, to the column converter)
 ```
@@ -35,8 +35,9 @@ CRAIL is a capacitive transimpedance amplifier (CTIA) readout channel for one so
 | B0 to B3 | input | 0 or VDD | selects 0.3, 0.6, 1.2 or 2.4 pF, changed only while RST is high |
 | TESTEN | input | 0 or VDD | test capacitor enable |
 | VTEST | input | 0 to 2.0 V | tester pin, held at a DC level in test mode |
+| EN | input | 0 or VDD, active high | operation when high, standby when low |
 
-RST, B0 to B3 and TESTEN are driven from crail_sequencer through crail_levelup. The sequencer pins are listed under Sequencer below.
+RST, B0 to B3, TESTEN and EN are driven from crail_sequencer through crail_levelup. The sequencer pins are listed under Sequencer below.
 
 ## Operating conditions
 
@@ -50,7 +51,7 @@ RST, B0 to B3 and TESTEN are driven from crail_sequencer through crail_levelup. 
 | column load | | 2 | | pF |
 | clock | | 20 | | MHz |
 
-The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The smaller ranges leave 1 % of slope error at lower currents, as the model curve under Curves shows (about 1.5 uA on 0.3 pF, 4 uA on 0.6 pF and 11 uA on 1.2 pF). On a pin-supply-first power-up the level shifters hold RST, B0 to B3 and TESTEN low until VDDD is present (doc/levelup_crossing.md).
+The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The smaller ranges reach 1 % of slope error at lower currents, because the column slews at the same rate on every range. The linear current of each range is given under Linear range. On a pin-supply-first power-up the level shifters hold RST, B0 to B3, TESTEN and EN low until VDDD is present (doc/levelup_crossing.md), so the channel comes up in standby.
 
 ## Results
 
@@ -121,9 +122,26 @@ A 1 uA cycle, 20 uA for 5 us, reset, and 1 uA again, on 2.4 pF (the overload ben
 
 crail_core, the drawn OTA and bank (197.85 x 164.33 um).
 
+## Standby
+
+With EN low the OTA and the buffer draw no current, every bias gate of both sits on its rail, the OTA output is held low and COL is released, so that channels in standby can share one column line. The output devices of the buffer hang from switched rails (a PMOS header and an NMOS footer), which settle at levels set by leakage in standby. The 5 uA of IBIAS is steered into the clamp's replica, where a matched twin takes 3 uA of it, so the replica keeps its 2 uA and the clamp holds IN as it does in operation. RST must be low in standby, because the reset switch would otherwise join IN to the held-low OTA output and the clamp would feed that path. crail_sequencer holds RST low while its standby field is set, and the level shifters hold every pin low while VDDD is absent.
+
+After EN rises, the first frame has the slope of normal operation when EN rises 5 us or more before reset release. crail_sequencer holds the reset of a frame until 100 clock cycles after EN rose, except for the first frame after its own reset, so a power-up must keep RST_N low or START off for 5 us after VDDD is present.
+
+## Correlated double sampling
+
+With the cds field set, SAMPLE strobes step_cycles after release in normal frames too, at the point of the first strobe of a test frame, and again at the end of the frame. The column converter then takes the difference, so the reset kT/C charge and the OTA offset drop out. The noise figure under Results excludes kT/C and holds as a figure of the channel only with cds set. Without it, each sample carries the reset noise of the selected capacitor, sqrt(kT C_k) referred to the input:
+
+| range | kT/C at -40 C (e- rms) | at 27 C (e- rms) | at 125 C (e- rms) |
+|---|---|---|---|
+| 0.3 pF | 194 | 220 | 253 |
+| 0.6 pF | 274 | 311 | 358 |
+| 1.2 pF | 388 | 440 | 507 |
+| 2.4 pF | 549 | 622 | 717 |
+
 ## Sequencer
 
-crail_sequencer (rtl/crail_sequencer.sv) is clocked at 20 MHz. Its settings register is loaded serially on CLK while SEN is high, most significant bit first, 35 bits in all. A rising edge on START runs one frame, or the four frames of the test mode. doc/sequencer.md gives the full timing.
+crail_sequencer (rtl/crail_sequencer.sv) is clocked at 20 MHz. Its settings register is loaded serially on CLK while SEN is high, most significant bit first, 37 bits in all. A rising edge on START runs one frame, or the four frames of the test mode. doc/sequencer.md gives the full timing.
 
 | port | direction | function |
 |---|---|---|
@@ -131,19 +149,21 @@ crail_sequencer (rtl/crail_sequencer.sv) is clocked at 20 MHz. Its settings regi
 | RST_N | input | active-low reset, asserted asynchronously, released through a two-flop synchroniser |
 | SEN, SDI | input | shift enable and serial data of the settings register |
 | START | input | starts a frame on its rising edge |
-| RST, B[3:0], TESTEN | output | to the channel pins through crail_levelup |
+| RST, B[3:0], TESTEN, EN | output | to the channel pins through crail_levelup |
 | SAMPLE | output | one-cycle strobe for the column converter |
 | BUSY | output | frame in progress |
 
 | field | bits | default | least value used | function |
 |---|---|---|---|---|
+| standby | [36] | 0 | | 1 puts the channel in standby (EN low, RST low, no frame) |
+| cds | [35] | 0 | | 1 adds a SAMPLE strobe step_cycles after release in normal frames |
 | reset_cycles | [34:27] | 20 | 20 | reset period in clock cycles |
-| integrate_cycles | [26:11] | 1000 | 1 | integration period in clock cycles, up to 65535 (3.28 ms) |
+| integrate_cycles | [26:11] | 1000 | 1, and step_length + 1 in test mode or with cds | integration period in clock cycles, up to 65535 (3.28 ms) |
 | range | [10:9] | 0 | | feedback capacitor of a normal frame |
 | test | [8] | 0 | | four test frames on C0 to C3 |
-| step_cycles | [7:0] | 2 | 2 | test step delay after release, in clock cycles |
+| step_cycles | [7:0] | 2 | 2 | test step delay, and first cds strobe, after release in clock cycles |
 
-In a normal frame, RST is high for reset_cycles, B selects the range one cycle after the frame starts, and SAMPLE strobes integrate_cycles after release, one cycle before RST rises again. In test mode TESTEN rises with the range bits inside the reset, so the test plate charges to VTEST. SAMPLE strobes in the cycle before TESTEN falls, step_cycles after release, and again at the end of the frame. B and TESTEN change only while RST is high, apart from the test step itself.
+In a normal frame, RST is high for reset_cycles, B selects the range one cycle after the frame starts, and SAMPLE strobes integrate_cycles after release, one cycle before RST rises again, and with cds set also step_cycles after release. In test mode TESTEN rises with the range bits inside the reset, so the test plate charges to VTEST. SAMPLE strobes in the cycle before TESTEN falls, step_cycles after release, and again at the end of the frame. B and TESTEN change only while RST is high, apart from the test step itself.
 
 ![test-mode sequence](datasheet_sequence.png)
 
