@@ -22,15 +22,10 @@ Vb3 b3_pin 0 0
 Vtesten testen_pin 0 0
 Vvtest vtest_pin 0 0
 
-* a second channel held in standby, its column forced through 1 kohm, for the column leakage
-Vdd_idle vdd_idle 0 {vdd}
-Ibias_idle vdd_idle ibias_idle 5u
-Rapd_idle in_idle apd_idle 1k
-Capd_idle apd_idle 0 1p
-Iapd_idle apd_idle 0 300p
+* the column forced through 1 kohm in the standby operating point, for the column leakage, and
+* let go before the transient
 Vcol_force col_force 0 0.8
-Rcol_force col_force col_idle 1k
-Xidle in_idle col_idle vref ibias_idle 0 0 0 0 0 0 0 0 vdd_idle 0 crail_channel
+Rcol_force col_force col 1k
 
 .control
 set num_threads=1
@@ -57,7 +52,7 @@ foreach leak $leakages
   end
 end
 echo "standby_col_leakage_na = $&worst"
-alter vcol_force dc = 0.8
+alter rcol_force = 1e15
 
 save v(col) v(in) v(rst) v(en) v(vdd) i(vdd) v(vref)
 tran 1n 28.6u 0 2n

@@ -9,6 +9,10 @@ operating point, and converge with another step to the same level and margin
 (doc/notes/crail_core-extracted-operating-point.md). Such a point is run again with the next step
 of STEPS, and each lost attempt is printed and counted. Any other failure, a point lost at every
 step, or a level away from where its configuration puts it fails the bench.
+
+In a mismatch sample (SIGNOFF_SEED set) the CTIA loop is not run, because only the buffer's margin
+has a row with samples. A row that asked for the CTIA margin under mismatch would then find no
+figure and fail.
 """
 
 import os
@@ -126,6 +130,11 @@ def sweep(path, folder, lost, loop, level_name, points, check):
     print(f"{loop}_pm_deg = {worst(margins)[1]:.6g}")
 
 
+def sampled():
+    """True in a mismatch sample, where signoff gives the sample's seed."""
+    return bool(os.environ.get("SIGNOFF_SEED"))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or "")
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -133,9 +142,12 @@ def main():
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run this through signoff")
     lost = []
 
-    ota = deck("benches/stability_ota.sp", folder, header, netlist)
-    sweep(ota, folder, lost, "ota", "out_dc_v", [(f"mode{mode}", [("mode", mode)], mode) for mode in MODES],
-          check_ctia)
+    if sampled():
+        print("the CTIA loop is not run in a mismatch sample")
+    else:
+        ota = deck("benches/stability_ota.sp", folder, header, netlist)
+        sweep(ota, folder, lost, "ota", "out_dc_v", [(f"mode{mode}", [("mode", mode)], mode) for mode in MODES],
+              check_ctia)
     buffer = deck("benches/stability_buffer.sp", folder, header, netlist)
     sweep(buffer, folder, lost, "buffer", "in_dc_v",
           [(f"level{level}", [("hold", f"{hold:.4g}")], hold) for level, hold in enumerate(HOLDS, start=1)],

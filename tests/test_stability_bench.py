@@ -150,3 +150,30 @@ def test_a_sweep_fails_on_a_level_away_from_its_setting(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="hold puts it at 1.15"):
         stability_bench.sweep(tmp_path / "deck.sp", tmp_path, [], "buffer", "in_dc_v",
                               [("level2", [], 0.35e-9)], check_buffer)
+
+
+def test_a_mismatch_sample_runs_the_buffer_loop_alone(monkeypatch, tmp_path, capsys):
+    asked = []
+
+    def ngspice(path, folder, log, defines=()):
+        asked.append(log)
+        if log.startswith("slew"):
+            return 0, "buffer_lag_mv = 1\nbuffer_lag_change_mv = 2\nbuffer_slew_v_per_us = 3\n"
+        hold = float(dict(defines)["hold"])
+        return 0, f"level_v = {0.8 + hold * 1e9}\npm_deg = 70\nugf_mhz = 20\n"
+
+    monkeypatch.setattr(stability_bench, "ngspice", ngspice)
+    monkeypatch.setattr(stability_bench, "deck", lambda source, folder, header, netlist: folder / Path(source).name)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_SEED", "3")):
+        monkeypatch.setenv(name, value)
+    stability_bench.main()
+    out = capsys.readouterr().out
+    assert not any(log.startswith("ota") for log in asked)
+    assert "buffer_pm_deg = 70" in out and "ota_pm_deg" not in out
+
+
+def test_a_nominal_run_keeps_the_ctia_loop(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert not stability_bench.sampled()
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    assert stability_bench.sampled()
