@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by hand calculation of concrete cases: headroom, range, stability and start-up at the worst corner, budgets, and CPU time. Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. Findings R14 to R16 came later, the first from a channel simulation and the other two from a second reading of the plan, and were treated in the same way. R17 to R20 came from a reading of the built netlists and waveforms of a sign-off run, R24 and R25 from a review of the layout plan, R26 from the first simulation of the extracted core, and R27 from the first stability run with mismatch samples at every corner. No limit was eased for any of them.
+The plan of the channel was reviewed before design work by hand calculation of concrete cases: headroom, range, stability and start-up at the worst corner, budgets, and CPU time. Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. Findings R14 to R16 came later, the first from a channel simulation and the other two from a second reading of the plan, and were treated in the same way. R17 to R20 came from a reading of the built netlists and waveforms of a sign-off run, R24 and R25 from a review of the layout plan, R26 from the first simulation of the extracted core, R27 from the first stability run with mismatch samples at every corner, and R28 to R32 from a review of the extracted core and of the finished channel. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,28 @@ The plan of the channel was reviewed before design work by hand calculation of c
      - stability margin
      - The class-AB stacks run at 2 uA with four times the width, which halves their vt mismatch, and the Miller resistors are 130 um (about 34 kohm). The quiescent output current rose from 17.8 to 26.7 uA at tt, and the supply power to 485.0 uW. buffer_stability_mismatch now runs its ten samples at tt, ss_cold and ff_hot. See crail_buffer-mismatch-margin.md.
      - buffer_stability_mismatch (ten samples at each corner), stability crossings
+   * - R28
+     - The first drawing puts 1.13 pF on OUT with no range selected (wiring to VSS under and beside the plates, the MIM dummies with both plates on OUT, and the X buses of the unselected capacitors in series with them), against 35 fF on the schematic. The CTIA loop crosses at 5.7 MHz on 0.3 pF, and a tester's pin capacitance at IN would make the resistor method read the small ranges high.
+     - linearity and test margin
+     - The bank is redrawn without VSS metal over, under or beside OUT, with spacing in place of shields and every MIM dummy on VSS. Extracted at tt with no range selected, OUT carries 238.8 fF, IN 28.7 fF and each X bus 4 % or less of its capacitor. The loop crosses at 13.3 to 15.4 MHz on 0.3 pF and 18.6 to 25.7 MHz on 2.4 pF, under the 15 and 20 MHz of R9 at tt and ff_hot on 0.3 pF and at ff_hot on 2.4 pF. Wider input pairs or more tail current, tried as three attempts, cost the reset margin or the power, so the budget stays missed and printed. gain_typ rose from 1.97 to 2.56 %, because the unshielded X buses couple about 1 fF more to C1. make ranges records each range's input capacitance and linear current. See crail_core-bank-wiring.md and crail_ota-loop-crossing.md.
+     - core bench (c_out_ff, c_in_ff, c_x_vss_ff_range0 to 3), stability (ota_ugf_mhz_mode0 to 3), make ranges (doc/ranges.md)
+   * - R29
+     - Supply power is 485 uW at tt, 3 % under the 500 uW row, and 553 uW at ff_hot.
+     - power margin
+     - Fold sinks at 30 uA in place of 40 uA and a 2.5 uA buffer reference in place of 5 uA. Supply power is 415.4 uW at tt, 354.4 uW at ss_cold and 476.2 uW at ff_hot, with the buffer's margin under mismatch at 69.0 degrees or more and the noise at 211.5 e-.
+     - power, power_margin (450 uW at tt), power_corners (printed), buffer_stability_mismatch, noise_stretch
+   * - R30
+     - The stability bench broke the CTIA loop through an ideal follower from IN to INM, so the input pair's gate no longer loaded IN and the feedback factor on 0.3 pF was read about 5 % high.
+     - margin read optimistic
+     - A copy of the INM device, with its source and well following the pair's tail and its drain following the fold node, loads IN while the loop is broken. The 0.3 pF crossing reads 6.6 % lower on the first drawing (5.36 against 5.74 MHz at tt).
+     - stability
+   * - R31
+     - The noise row excludes reset kT/C, about 220 e- on 0.3 pF at 27 C, which only a second sample after release removes, and normal frames sampled once.
+     - noise figure not reachable in use
+     - A cds field makes SAMPLE strobe step_cycles after release in normal frames too. The datasheet gives kT/C for each range and states that the noise figure holds with cds set.
+     - sequencer_bench (both strobes in normal and test frames), doc/datasheet.md
+   * - R32
+     - With VDDD absent the level shifters hold every pin low, so the channel powered up active with no range selected, and nothing held IN once its bias was cut.
+     - power-up and standby behaviour
+     - An EN pin, driven by the sequencer through crail_levelup, puts the OTA and buffer out of operation with their bias gates on the rails and COL released behind a header and footer. IBIAS is steered into the clamp replica, whose switched twin keeps it at 2 uA. The sequencer holds RST low in standby, because the reset switch would join IN to the held-low OTA output. Standby power is 16.5 uW at tt, IN stays within 0.743 V of VREF under 20 uA, COL leaks 0.61 nA at most at ff_hot, and the first frame after EN rises 5 us before release keeps its slope within 0.0001 %. The buffer's output header costs it about 1.5 degrees of margin.
+     - standby_power, standby_clamp, standby_col_leakage, wake_slope (standby bench at every corner), sequencer_bench, sequencer_reset

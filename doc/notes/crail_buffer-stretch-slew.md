@@ -21,3 +21,7 @@ No change was made for this row alone. With the hand-over below VREF (see crail_
 | ff_hot | 4.60 % | 0.498 % |
 
 The command was `signoff sim signoff/crail.toml linearity20 --corner C --at vdd=3.0` for each corner C, on the circuits of commit f03f9e9.
+
+## With the extracted core
+
+Once crail_core was simulated from its first drawing, the row read 1.01 to 3.27 %, because the CTIA loop, slowed by 1.1 pF on OUT, could no longer follow an 8.3 V/us ramp into 2.4 pF closely enough (crail_core-out-loading.md). After the bank was redrawn with 238.8 fF on OUT (crail_core-bank-wiring.md), the loop crosses at 18.6 to 25.7 MHz on 2.4 pF, and the row reads 0.395 to 0.632 % over tt, ss_cold and ff_hot at 3.0 V, the worst at ss_cold (`signoff run signoff/crail.toml` on the tree of commit a34d8e9). The same buffer slews at 11.2 to 12.1 V/us, so the 20 uA ramp keeps about 25 % of slew margin. The stretch row is met, and it still gates nothing.
