@@ -150,7 +150,7 @@ The plan of the channel was reviewed before design work by hand calculation of c
    * - R28
      - The first drawing puts 1.13 pF on OUT with no range selected (wiring to VSS under and beside the plates, the MIM dummies with both plates on OUT, and the X buses of the unselected capacitors in series with them), against 35 fF on the schematic. The CTIA loop crosses at 5.7 MHz on 0.3 pF, and a tester's pin capacitance at IN would make the resistor method read the small ranges high.
      - linearity and test margin
-     - The bank is redrawn without VSS metal over, under or beside OUT, with spacing in place of shields and every MIM dummy on VSS. Extracted at tt with no range selected, OUT carries 238.8 fF, IN 28.7 fF and each X bus 4 % or less of its capacitor. The loop crosses at 13.3 to 15.4 MHz on 0.3 pF and 18.6 to 25.7 MHz on 2.4 pF, under the 15 and 20 MHz of R9 at tt and ff_hot on 0.3 pF and at ff_hot on 2.4 pF. Wider input pairs or more tail current, tried as three attempts, cost the reset margin or the power, so the budget stays missed and printed. gain_typ rose from 1.97 to 2.56 %, because the unshielded X buses couple about 1 fF more to C1. make ranges records each range's input capacitance and linear current. See crail_core-bank-wiring.md and crail_ota-loop-crossing.md.
+     - The bank is redrawn without VSS metal over, under or beside OUT, with spacing in place of shields and every MIM dummy on VSS. Extracted at tt with no range selected, OUT carries 238.8 fF, IN 28.7 fF and each X bus 4 % or less of its capacitor. The loop crosses at 10.6 to 15.4 MHz on 0.3 pF and 18.6 to 25.7 MHz on 2.4 pF, under the 15 and 20 MHz of R9 on 0.3 pF at tt and ff_hot and on 2.4 pF at ff_hot. Wider input pairs or more tail current, tried as three attempts, cost the reset margin or the power, so the budget stays missed and printed. gain_typ rose from 1.97 to 2.56 %, because the unshielded X buses couple about 1 fF more to C1. make ranges records each range's input capacitance and linear current. See crail_core-bank-wiring.md and crail_ota-loop-crossing.md.
      - core bench (c_out_ff, c_in_ff, c_x_vss_ff_range0 to 3), stability (ota_ugf_mhz_mode0 to 3), make ranges (doc/ranges.md)
    * - R29
      - Supply power is 485 uW at tt, 3 % under the 500 uW row, and 553 uW at ff_hot.
