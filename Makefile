@@ -58,7 +58,9 @@ MODEL_RUN := build/model_sweep/spec/model/tt
 # the model's parameters come from its own bench at tt, so the sweep follows the extracted core
 model-sweep: layout
 	signoff sim signoff/crail.toml model --corner tt --out build/model_sweep
-	$(PYTHON) scripts/model_sweep.py $(MODEL_RUN)/model_params.txt doc/model_linearity.png | tee doc/model_linearity.txt
+	$(PYTHON) scripts/model_sweep.py $(MODEL_RUN)/model_params.txt doc/model_linearity.png > build/model_linearity.txt
+	cp build/model_linearity.txt doc/model_linearity.txt
+	cat doc/model_linearity.txt
 
 RANGES_RUN := signoff sim sweeps/ranges.toml ranges --corner tt,ss_cold,ff_hot --at vdd=3.0 --at range=0,1,2,3 --samples 0 -j 6 --out build/ranges
 RANGES_MODEL := signoff sim signoff/crail.toml model --corner tt --out build/ranges_model
