@@ -62,7 +62,7 @@ def main(sweep_folder, model_log, output, sweep_command, model_command):
     if bank is None:
         raise MeasureError(f"{model_log} is missing, so the model bench did not run")
 
-    lines = [HEADER.format(sweep=sweep_command, model=model_command)]
+    lines = [HEADER.format(sweep=sweep_command, model=model_command).rstrip("\n"), ""]
     lines.append("| range | reference current | input capacitance, tt | " + " | ".join(f"linear to, {corner}" for corner in CORNERS) + " |")
     lines.append("|---|---|---|" + "---|" * len(CORNERS))
     for index, farads in enumerate(FARADS):
