@@ -122,6 +122,19 @@ A 1 uA cycle, 20 uA for 5 us, reset, and 1 uA again, on 2.4 pF (the overload ben
 
 crail_core, the drawn OTA and bank (197.85 x 164.33 um).
 
+## Linear range
+
+The column slews at the same rate on every range, so the current up to which the slope holds within 1 % scales with the capacitor. doc/ranges.md, written by `make ranges`, gives each range's input capacitance and the current up to which every ramp holds its slope within 1 % of the reference ramp, at tt, ss_cold and ff_hot with a 3.0 V supply, on the channel with the extracted core.
+
+| range | input capacitance at tt | linear to, every corner | next current run |
+|---|---|---|---|
+| 0.3 pF | 318 fF | 2.5 uA | 3.12 uA, 6.70 to 7.11 % |
+| 0.6 pF | 331 fF | 5 uA | 6.25 uA, 6.69 to 6.89 % |
+| 1.2 pF | 357 fF | 10 uA | 12.5 uA, 6.41 to 6.59 % |
+| 2.4 pF | 381 fF | 20 uA | 25 uA, 15.6 to 23.3 % |
+
+The input capacitance is that of IN without the feedback capacitor and the APD: the extracted core with the input pair's gate, the clamp, the 150 fF test capacitor and the 60 fF estimate for the bump pad. It adds to the APD's 1 pF in the noise gain and the feedback factor. The currents were run at 1, 5, 10, 12, 15, 20 and 25 times the reference, so the limit lies between the last two columns.
+
 ## Standby
 
 With EN low the OTA and the buffer draw no current, every bias gate of both sits on its rail, the OTA output is held low and COL is released, so that channels in standby can share one column line. The output devices of the buffer hang from switched rails (a PMOS header and an NMOS footer), which settle at levels set by leakage in standby. The 5 uA of IBIAS is steered into the clamp's replica, where a matched twin takes 3 uA of it, so the replica keeps its 2 uA and the clamp holds IN as it does in operation. RST must be low in standby, because the reset switch would otherwise join IN to the held-low OTA output and the clamp would feed that path. crail_sequencer holds RST low while its standby field is set, and the level shifters hold every pin low while VDDD is absent.
@@ -191,7 +204,16 @@ The feedback capacitances are checked in test mode, and the resistor method serv
 
 The steps come from the sequence bench, with the sequencer acting and VTEST at 2.0 V, at tt, ss_cold and ff_hot. C_T is the same 150 fF MIM unit as the bank, so the steps hardly move with the MIM corner, and the ratios depend on the matching of the units and on the wiring of each range. A part passes when each ratio lies within 1 % of the ratio found by the resistor method below, the limit of the specification. The channel meets that with 0.205 % worst over the corners and 0.211 % worst over ten mismatch samples (the testmode bench, which steps VTEST from the bench). The ratios also lie within 0.68 % of the unit counts 2, 4, 8 and 16 at every corner, because the extracted wiring adds most to the smallest capacitor. A step missing or near zero on one range points to a broken range switch or plate.
 
-Resistor method: with RST released and the range selected, draw about 1 uA from IN through 10 Mohm to -9.2 V, measure V(IN), and take the current as (V(IN) + 9.2 V) / 10 Mohm. The column slope over 0.95 to 2.15 V then gives C_k as current over slope. The ratio of each C_k to C_3 from this method is the reference for the test-mode ratios. It needs an external resistor and a precise source, which is why the test mode is used in production and the resistor method only on sample parts.
+Resistor method: with RST released and the range selected, draw the range's reference current from IN through 10 Mohm, measure V(IN), and take the current as (V(IN) - V_source) / 10 Mohm. The reference currents ramp COL at 0.42 V/us on every range, a twentieth or less of the range's linear current under Linear range.
+
+| range | reference current | source through 10 Mohm |
+|---|---|---|
+| 0.3 pF | 0.125 uA | -0.45 V |
+| 0.6 pF | 0.25 uA | -1.7 V |
+| 1.2 pF | 0.5 uA | -4.2 V |
+| 2.4 pF | 1 uA | -9.2 V |
+
+The column slope over 0.95 to 2.15 V then gives C_k as current over slope. The ratio of each C_k to C_3 from this method is the reference for the test-mode ratios. It needs an external resistor and a precise source, which is why the test mode is used in production and the resistor method only on sample parts. Larger currents on the small ranges shorten the ramp and bring it nearer the buffer's slew limit, and a tester's pin capacitance at IN lowers the loop's feedback factor, which the short ramps feel first. The testmode bench, whose figures are quoted above, runs the method at 1 uA through 10 Mohm from -9.2 V on every range.
 
 ## Model
 
