@@ -40,18 +40,20 @@ The datasheet, with the pins, operating conditions, results, curves, sequencer t
 
 ![crail_core layout](doc/crail_core_layout.png)
 
-crail_core is drawn by layout/crail_core.py with the kit's PCells, placed and wired by coordinates. The bank sits above the OTA. Its 30 units stand in a 4 x 8 array with two dummy sites and a ring of dummy units, every capacitor point-symmetric about the centre and C2 and C3 interleaved in every row. A VSS TopMetal1 mesh runs between the top plates, the X buses run in channels between the rows with VSS shields between them and over them, and the bottom plates of each row are joined on Metal4 under VSS Metal5. The range switches sit on the IN side (west), the plate-reset switches, their NOR gating and the reset switch on the east. The OTA has its input pair in ABBA order with end dummies on the tail, interdigitated fold sinks and an interdigitated load mirror. Every dummy has all its terminals on one net, so LVS drops it.
+crail_core is drawn by layout/crail_core.py with the kit's PCells, placed and wired by coordinates. The bank sits above the OTA. Its 30 units stand in a 4 x 8 array with two dummy sites and a ring of dummy units, every capacitor point-symmetric about the centre and C2 and C3 interleaved in every row. No VSS metal runs over, under or beside OUT. The bottom plates are joined on Metal5, every dummy has both plates on VSS, and the X buses are kept apart by spacing rather than shields, C0 and C1 in channels of their own. The range switches sit on the IN side (west), the plate-reset switches, their NOR gating and the reset switch on the east, and the C0 switches north of the array. The OTA has its input pair in ABBA order with end dummies on the tail, interdigitated fold sinks and an interdigitated load mirror, and its standby switches east of the tail source. Every dummy has all its terminals on one net, so LVS drops it.
 
 | figure | value |
 |---|---|
-| size | 197.85 x 164.33 um |
-| area (crail_core.area_um2) | 32,513 um2 |
-| extracted wiring capacitance (crail_core.wiring_fF) | 1,669 fF |
-| capacitance between IN and OUT, 0.3 / 0.6 / 1.2 / 2.4 pF range, tt | 307.4 / 612.8 / 1223.8 / 2445.2 fF extracted, 303.3 / 606.5 / 1212.9 / 2425.7 fF schematic |
+| size | 199.40 x 169.33 um |
+| area (crail_core.area_um2) | 33,764 um2 |
+| extracted wiring capacitance (crail_core.wiring_fF) | 730 fF |
+| load on OUT and on IN, no range selected, tt | 238.8 fF and 28.7 fF extracted (300 fF and 60 fF allowed) |
+| X0 / X1 / X2 / X3 to VSS, tt | 12.2 / 23.0 / 43.0 / 57.2 fF (5 % of each capacitor allowed) |
+| capacitance between IN and OUT, 0.3 / 0.6 / 1.2 / 2.4 pF range, tt | 308.3 / 616.6 / 1238.2 / 2461.2 fF extracted, 303.3 / 606.5 / 1212.9 / 2425.7 fF schematic |
 | largest distance from N+ to a substrate tie (LU.b, 20 um) | 18.28 um |
-| closest space beside a wide line, Metal2 / Metal3 (0.24 um) and Metal5 (0.6 um) | 0.32 / 0.30 / 0.60 um |
+| closest space beside a wide line, Metal3 (0.24 um) | 0.40 um, no other wide line with a neighbour within twice its rule |
 
-The figures come from `signoff run signoff/core.toml` (area, wiring, DRC clean, LVS match), the core bench at tt (the capacitances) and `make rules` (LU.b and spacing). The picture is written by `make layout-png` (scripts/plot_layout.py).
+The figures come from `signoff run signoff/core.toml` (area, wiring, DRC clean, LVS match), the core bench at tt (the loads and capacitances) and `make rules` (LU.b and spacing), all in the clean-clone run named under Results. The unshielded buses couple about 1 fF more into C1 than the shielded first drawing did, which moves gain_typ from 1.97 % to 2.56 %. The picture is written by `make layout-png` (scripts/plot_layout.py).
 
 ## Ports of crail_channel
 
@@ -69,41 +71,47 @@ The figures come from `signoff run signoff/core.toml` (area, wiring, DRC clean, 
 
 ## Results
 
-The figures below are from `make test` at commit d1996e3, run by .ci/run in a clean clone with an empty HOME in 17.9 minutes on 8 cores, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report. In every transistor figure crail_core is simulated from its extracted layout (C-only, flat), while the clamp, buffer, injector and level shifters are simulated from their schematics with estimated wire loads. signoff calls such a figure "on the schematic" because part of the channel is still schematic. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
+The figures below are from `make test` at commit edc0488, run by .ci/run in a clean clone beside ../shared with an empty HOME, in 29.5 minutes on 8 cores, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. Both ended SIGNOFF PASS, with every planted fault caught. The commits after edc0488 change only the README, the datasheet and its plots. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report. In every transistor figure crail_core is simulated from its extracted layout (C-only, flat), while the clamp, buffer, injector and level shifters are simulated from their schematics with estimated wire loads. signoff calls such a figure "on the schematic" because part of the channel is still schematic. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 1.96985 | % | tt |  | met | transistors, core extracted |
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.7006 | % | ss_cold | 1.9699 to 10.701 | met | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.301478 | % | ff_hot vdd=3.0 | 0.25018 to 0.30148 | met | transistors, core extracted |
-| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.661873 | mV | ff_hot vdd=3.0 | 0.24536 to 0.66187 | met | transistors, core extracted |
-| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 241.543 | e- rms | tt |  | met | transistors, core extracted |
-| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.209278 | % | ff_hot | 0.10489 to 0.20928 | met | transistors, core extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.213026 | % | tt sample 9 | 0.033721 to 0.21303 | met | transistors, core extracted |
-| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735228 | V | ff_hot | 0.66344 to 0.73523 | met | transistors, core extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.708352 | V | tt sample 7 | 0.67186 to 0.70835 | met | transistors, core extracted |
-| slope error from 1 us after reset release, after the overload | at most 1 | 1.60628e-05 | % | ss_cold | 2.9002e-06 to 1.6063e-05 | met | transistors, core extracted |
-| supply power at 3.3 V | at most 500 | 484.99 | uW | tt |  | met | transistors, core extracted |
-| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.157349 | % | ff_hot | 0.12532 to 0.15735 | met | model against transistors, core extracted |
-| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 74.7061 | deg | ff_hot | 74.706 to 75.336 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line | at least 60 | 72.8612 | deg | ff_hot | 72.861 to 86.389 | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56481 | % | tt |  | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.1933 | % | ss_cold | 2.5648 to 11.193 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.369826 | % | ff_hot vdd=3.0 | 0.27311 to 0.36983 | met | transistors, core extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.297019 | mV | ff_hot vdd=3.0 | 0.16424 to 0.29702 | met | transistors, core extracted |
+| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 211.544 | e- rms | tt |  | met | transistors, core extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.321103 | % | ff_hot | 0.23022 to 0.3211 | met | transistors, core extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.449655 | % | tt sample 4 | 0.11778 to 0.44966 | met | transistors, core extracted |
+| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735997 | V | ff_hot | 0.66384 to 0.736 | met | transistors, core extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.721845 | V | tt sample 1 | 0.6799 to 0.72184 | met | transistors, core extracted |
+| slope error from 1 us after reset release, after the overload | at most 1 | 2.05623e-05 | % | ss_cold | 1.354e-05 to 2.0562e-05 | met | transistors, core extracted |
+| supply power at 3.3 V | at most 500 | 415.36 | uW | tt |  | met | transistors, core extracted |
+| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.153282 | % | ff_hot | 0.127 to 0.15328 | met | model against transistors, core extracted |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 68.1623 | deg | ff_hot | 68.162 to 70.817 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line | at least 60 | 70.7663 | deg | ff_hot | 70.766 to 84.59 | met | transistors, core extracted |
 | self-checking sequencer bench around the channel model | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | Icarus reset test, unknown outputs after reset | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | stock OpenROAD flow, routed sequencer | at most 0 | 0 |  | tt |  | met | routed netlist, OpenSTA |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 35.4758 | ns | tt |  | met | routed netlist, OpenSTA |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0929 | ns | tt |  | met | routed netlist, OpenSTA |
-| noise_stretch | at most 250 | 241.543 | e- rms | tt |  | met (stretch) | transistors, core extracted |
-| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 3.2746 | % | ff_hot vdd=3.0 | 1.0101 to 3.2746 | missed (stretch) | transistors, core extracted |
-| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.681115 | % | ff_hot | 0.57488 to 0.68112 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 69.1547 | deg | ff_hot sample 1 | 69.155 to 92.153 | met | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.283542 | % | tt vdd=3.0 sample 3 | 0.22867 to 0.28354 | met | transistors, core extracted |
-| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0900597 | mV | ss_cold | 0.046408 to 0.09006 | met | model against transistors, core extracted |
-| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.211728 | % | ff_hot | 0.14467 to 0.21173 | met | model against transistors, core extracted |
-| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.13079 | % | tt |  | met | model alone, parameters from the extracted core |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 36.1986 | ns | tt |  | met | routed netlist, OpenSTA |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0874 | ns | tt |  | met | routed netlist, OpenSTA |
+| noise_stretch | at most 250 | 211.544 | e- rms | tt |  | met (stretch) | transistors, core extracted |
+| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.631907 | % | ss_cold vdd=3.0 | 0.39522 to 0.63191 | met (stretch) | transistors, core extracted |
+| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.691433 | % | ff_hot | 0.57455 to 0.69143 | met | transistors, core extracted |
+| supply power with EN low, IBIAS drawn from VDD and 300 pA of dark current | at most 25 | 16.5095 | uW | tt |  | met | transistors, core extracted |
+| integrating node below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us | at most 1 | 0.743102 | V | ff_hot | 0.66492 to 0.7431 | met | transistors, core extracted |
+| current into or out of COL with EN low, column held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.614013 | nA | ff_hot | 0.042544 to 0.61401 | met | transistors, core extracted |
+| column slope at 1 uA on 0.6 pF in the first frame after EN rises, 5 us before release, against the next frame | at most 1 | 3.99629e-05 | % | ss_cold | 1.1949e-07 to 3.9963e-05 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 68.9642 | deg | ff_hot sample 6 | 68.964 to 88.092 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.330092 | % | tt vdd=3.0 sample 9 | 0.27097 to 0.33009 | met | transistors, core extracted |
+| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0741011 | mV | ss_cold | 0.059367 to 0.074101 | met | model against transistors, core extracted |
+| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.219324 | % | ff_hot | 0.15263 to 0.21932 | met | model against transistors, core extracted |
+| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.72519 | % | tt |  | met | model alone, parameters from the extracted core |
+| supply power at 3.3 V, with 10 percent of margin under the specification's 500 uW | at most 450 | 415.36 | uW | tt |  | met | transistors, core extracted |
+| supply power at each corner's supply, printed; the specification bounds it at typical alone | at most 500 | 476.173 | uW | ff_hot | 354.36 to 476.17 | met (stretch) | transistors, core extracted |
 
-Both configurations end SIGNOFF PASS and signoff/pending is empty. The stretch row at 20 uA is missed (1.01 to 3.27 %) and gates nothing. The stability bench runs each operating point in its own ngspice process (scripts/stability_bench.py); in this run two of its 363 points (ss_cold samples 8 and 10) stopped on "timestep too small" with 0.5 us steps and converged with 0.4 us steps, as the bench prints. How this bench came to converge is recorded in doc/notes/crail_core-extracted-operating-point.md, and the buffer change that the samples at ss_cold called for in doc/notes/crail_buffer-mismatch-margin.md.
+Every binding row and every project row is met, and both stretch rows are met (211.5 e- of noise, 0.40 to 0.63 % at 20 uA). signoff/pending lists one item, the CTIA loop crossing budget below. In the mismatch samples of the stability bench only the buffer loop runs, because only its row has samples.
 
-The drawn core alone (signoff/core.toml, same run): DRC clean, LVS match, core_gain 2.09 % at tt, 10.80 % at ss_cold and 8.50 % at ff_hot (at most 15 %), area 32,513 um2. signoff's fault check caught every planted fault in the same run:
+The drawn core alone (signoff/core.toml, same run): DRC clean, LVS match, core_gain 2.69 % at tt, 11.30 % at ss_cold and 7.77 % at ff_hot (at most 15 %), area 33,764 um2. signoff's fault check caught every planted fault in the same run:
 
 | fault | patch | caught by |
 |---|---|---|
@@ -116,18 +124,24 @@ Other figures of the same run, printed by the benches and not rows:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| buffer lag change over 0.95 to 2.3 V at 4.2 V/us (mV) | 3.82 | 5.05 | 4.13 |
-| buffer slew, steepest (V/us) | 12.1 | 12.5 | 11.3 |
-| 1 uA ramp, largest distance from a straight line over 0.95 to 2.3 V (mV, 3.0 V) | 0.056 | 0.065 | 0.121 |
-| 10 uA ramp, the same (mV, 3.0 V) | 1.44 | 1.26 | 1.56 |
-| 10 uA slope error with the current switched on at release (%, 3.0 V) | 0.240 | 0.230 | 0.251 |
-| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 5.74 / 13.95 | 6.75 / 15.82 | 4.54 / 11.49 |
-| test-mode column steps with the sequencer, C0 / C1 / C2 / C3 (mV) | 985.6 / 494.5 / 247.7 / 124.0 | 986.8 / 495.0 / 247.9 / 124.1 | 984.1 / 493.9 / 247.4 / 123.8 |
+| supply power (uW, at the corner's supply) | 415.4 | 354.4 | 476.2 |
+| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 13.30 / 22.83 | 15.36 / 25.65 | 10.65 / 18.61 |
+| CTIA loop crossover in reset / on all four (MHz) | 24.89 / 23.82 | 27.71 / 26.68 | 20.44 / 19.48 |
+| buffer lag change over 0.95 to 2.3 V at 4.2 V/us (mV) | 3.88 | 4.94 | 4.26 |
+| buffer slew, steepest (V/us) | 11.8 | 12.1 | 11.2 |
+| 1 uA ramp, largest distance from a straight line over 0.95 to 2.3 V (mV, 3.0 V) | 0.062 | 0.072 | 0.120 |
+| 10 uA ramp, the same (mV, 3.0 V) | 0.53 | 0.84 | 0.90 |
+| 10 uA slope error with the current switched on at release (%, 3.0 V) | 0.286 | 0.260 | 0.350 |
+| standby supply power (uW, IBIAS from VDD) | 16.5 | 15.0 | 18.1 |
+| IN below VREF in standby, 300 pA dark / 20 uA overload (V) | 0.296 / 0.699 | 0.323 / 0.665 | 0.248 / 0.743 |
+| COL leakage in standby, worst of 0, 0.8, 2.3 V and VDD (nA) | 0.049 | 0.043 | 0.614 |
+| first frame after EN rises 5 us before release, slope error (%) | 1.2e-7 | 4.0e-5 | 6.5e-6 |
+| test-mode column steps with the sequencer, C0 / C1 / C2 / C3 (mV) | 982.9 / 491.5 / 244.8 / 123.2 | 984.3 / 492.3 / 245.3 / 123.3 | 981.0 / 490.6 / 244.3 / 123.0 |
 | largest switch gate-source voltage (V) | 3.19 | 2.86 | 3.54 |
 
-The CTIA loop crosses lower than the 15 and 20 MHz planned, because the shielded bank adds about 1 pF at OUT (doc/notes/crail_core-out-loading.md). Every binding row holds with it, but the 20 uA stretch row is missed. The largest gate-source voltage on a switch at IN is 3.54 V at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and doc/datasheet.md states this exposure.
+The CTIA loop crosses under the 15 MHz planned on 0.3 pF at tt and ff_hot and under the 20 MHz planned on 2.4 pF at ff_hot. About 210 fF of the 239 fF left on OUT comes with the array itself, and the OTA changes tried to close the gap cost the reset margin or the power (doc/notes/crail_ota-loop-crossing.md). Every row holds with these crossings. The largest gate-source voltage on a switch at IN is 3.54 V at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and doc/datasheet.md states this exposure.
 
-The level shifter's own crossing (ss, -40 C, 1.08 V core, 3.6 V pins) is run outside CI by `make levelup-crossing` and kept in doc/levelup_crossing.md. The crossings of process, supply, temperature and passive corners outside CI are in doc/crossings.md, written by `make crossings` on the tree of commit c199740 (the buffer and benches of this run), with the channel bench driven by the sequencer. Every row holds at the five crossings, with phase margins of 72.4 degrees or more (CTIA) and 70.6 degrees or more (buffer). The gain_typ figures above 3 % there come from the MIM corners and that row holds at tt alone.
+The linear current and input capacitance of each range are in doc/ranges.md, written by `make ranges` on the tree of commit e699fb8 (the circuits of edc0488). The model sweep (doc/model_linearity.txt and .png) was rerun by `make model-sweep` on the same circuits. The level shifter's own crossing (ss, -40 C, 1.08 V core, 3.6 V pins) is run outside CI by `make levelup-crossing` and kept in doc/levelup_crossing.md. The crossings of process, supply, temperature and passive corners in doc/crossings.md were written by `make crossings` on the tree of commit c199740, before the bank was redrawn and the standby switches added, and have not been rerun on these circuits.
 
 ![column ramp](doc/channel_ramp.png)
 
@@ -145,6 +159,7 @@ The project needs the `signoff` command of this machine, which runs the benches 
     make crossings         # shortest benches at the crossing corners, writes doc/crossings.md
     make levelup-crossing  # level shifter at ss -40 C with a 1.08 V core and 3.6 V pins, writes doc/levelup_crossing.md
     make model-sweep       # model slope error from 20 nA to 20 uA on every range, writes doc/model_linearity.png
+    make ranges            # linear current and input capacitance of each range on the extracted core, writes doc/ranges.md
     make datasheet-plots   # datasheet curves from the tt runs of the last signoff run
 
 Python 3 with numpy, matplotlib, pytest and klayout, KLayout with the kit's PCells, ngspice with the kit's OSDI models and XSPICE's d_cosim, Icarus Verilog, OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT are needed. .ci/run installs the Python packages and calls `make test`.

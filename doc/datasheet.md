@@ -55,52 +55,63 @@ The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The 
 
 ## Results
 
-All figures are from `make test` at commit d1996e3, run by .ci/run in a clean clone with an empty HOME in 17.9 minutes on 8 cores, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report, and its last column says what each figure was simulated on. "Transistors, core extracted" means crail_core from its extracted layout (C-only) with the other blocks from their schematics and estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt, the buffer margin at all three corners.
+All figures are from `make test` at commit edc0488, run by .ci/run in a clean clone with an empty HOME in 29.5 minutes on 8 cores, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report, and its last column says what each figure was simulated on. "Transistors, core extracted" means crail_core from its extracted layout (C-only) with the other blocks from their schematics and estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt, the buffer margin at all three corners.
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 1.96985 | % | tt |  | met | transistors, core extracted |
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.7006 | % | ss_cold | 1.9699 to 10.701 | met | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.301478 | % | ff_hot vdd=3.0 | 0.25018 to 0.30148 | met | transistors, core extracted |
-| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.661873 | mV | ff_hot vdd=3.0 | 0.24536 to 0.66187 | met | transistors, core extracted |
-| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 241.543 | e- rms | tt |  | met | transistors, core extracted |
-| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.209278 | % | ff_hot | 0.10489 to 0.20928 | met | transistors, core extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.213026 | % | tt sample 9 | 0.033721 to 0.21303 | met | transistors, core extracted |
-| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735228 | V | ff_hot | 0.66344 to 0.73523 | met | transistors, core extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.708352 | V | tt sample 7 | 0.67186 to 0.70835 | met | transistors, core extracted |
-| slope error from 1 us after reset release, after the overload | at most 1 | 1.60628e-05 | % | ss_cold | 2.9002e-06 to 1.6063e-05 | met | transistors, core extracted |
-| supply power at 3.3 V | at most 500 | 484.99 | uW | tt |  | met | transistors, core extracted |
-| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.157349 | % | ff_hot | 0.12532 to 0.15735 | met | model against transistors, core extracted |
-| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 74.7061 | deg | ff_hot | 74.706 to 75.336 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line | at least 60 | 72.8612 | deg | ff_hot | 72.861 to 86.389 | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56481 | % | tt |  | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.1933 | % | ss_cold | 2.5648 to 11.193 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.369826 | % | ff_hot vdd=3.0 | 0.27311 to 0.36983 | met | transistors, core extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.297019 | mV | ff_hot vdd=3.0 | 0.16424 to 0.29702 | met | transistors, core extracted |
+| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 211.544 | e- rms | tt |  | met | transistors, core extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.321103 | % | ff_hot | 0.23022 to 0.3211 | met | transistors, core extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.449655 | % | tt sample 4 | 0.11778 to 0.44966 | met | transistors, core extracted |
+| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735997 | V | ff_hot | 0.66384 to 0.736 | met | transistors, core extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.721845 | V | tt sample 1 | 0.6799 to 0.72184 | met | transistors, core extracted |
+| slope error from 1 us after reset release, after the overload | at most 1 | 2.05623e-05 | % | ss_cold | 1.354e-05 to 2.0562e-05 | met | transistors, core extracted |
+| supply power at 3.3 V | at most 500 | 415.36 | uW | tt |  | met | transistors, core extracted |
+| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.153282 | % | ff_hot | 0.127 to 0.15328 | met | model against transistors, core extracted |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 68.1623 | deg | ff_hot | 68.162 to 70.817 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line | at least 60 | 70.7663 | deg | ff_hot | 70.766 to 84.59 | met | transistors, core extracted |
 | self-checking sequencer bench around the channel model | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | Icarus reset test, unknown outputs after reset | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | stock OpenROAD flow, routed sequencer | at most 0 | 0 |  | tt |  | met | routed netlist, OpenSTA |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 35.4758 | ns | tt |  | met | routed netlist, OpenSTA |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0929 | ns | tt |  | met | routed netlist, OpenSTA |
-| noise_stretch | at most 250 | 241.543 | e- rms | tt |  | met (stretch) | transistors, core extracted |
-| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 3.2746 | % | ff_hot vdd=3.0 | 1.0101 to 3.2746 | missed (stretch) | transistors, core extracted |
-| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.681115 | % | ff_hot | 0.57488 to 0.68112 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 69.1547 | deg | ff_hot sample 1 | 69.155 to 92.153 | met | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.283542 | % | tt vdd=3.0 sample 3 | 0.22867 to 0.28354 | met | transistors, core extracted |
-| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0900597 | mV | ss_cold | 0.046408 to 0.09006 | met | model against transistors, core extracted |
-| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.211728 | % | ff_hot | 0.14467 to 0.21173 | met | model against transistors, core extracted |
-| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.13079 | % | tt |  | met | model alone, parameters from the extracted core |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 36.1986 | ns | tt |  | met | routed netlist, OpenSTA |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0874 | ns | tt |  | met | routed netlist, OpenSTA |
+| noise_stretch | at most 250 | 211.544 | e- rms | tt |  | met (stretch) | transistors, core extracted |
+| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.631907 | % | ss_cold vdd=3.0 | 0.39522 to 0.63191 | met (stretch) | transistors, core extracted |
+| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.691433 | % | ff_hot | 0.57455 to 0.69143 | met | transistors, core extracted |
+| supply power with EN low, IBIAS drawn from VDD and 300 pA of dark current | at most 25 | 16.5095 | uW | tt |  | met | transistors, core extracted |
+| integrating node below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us | at most 1 | 0.743102 | V | ff_hot | 0.66492 to 0.7431 | met | transistors, core extracted |
+| current into or out of COL with EN low, column held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.614013 | nA | ff_hot | 0.042544 to 0.61401 | met | transistors, core extracted |
+| column slope at 1 uA on 0.6 pF in the first frame after EN rises, 5 us before release, against the next frame | at most 1 | 3.99629e-05 | % | ss_cold | 1.1949e-07 to 3.9963e-05 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 68.9642 | deg | ff_hot sample 6 | 68.964 to 88.092 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.330092 | % | tt vdd=3.0 sample 9 | 0.27097 to 0.33009 | met | transistors, core extracted |
+| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0741011 | mV | ss_cold | 0.059367 to 0.074101 | met | model against transistors, core extracted |
+| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.219324 | % | ff_hot | 0.15263 to 0.21932 | met | model against transistors, core extracted |
+| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.72519 | % | tt |  | met | model alone, parameters from the extracted core |
+| supply power at 3.3 V, with 10 percent of margin under the specification's 500 uW | at most 450 | 415.36 | uW | tt |  | met | transistors, core extracted |
+| supply power at each corner's supply, printed; the specification bounds it at typical alone | at most 500 | 476.173 | uW | ff_hot | 354.36 to 476.17 | met (stretch) | transistors, core extracted |
 
-Every binding row is met and both configurations end SIGNOFF PASS. The stretch row at 20 uA is missed (1.01 to 3.27 %). The drawn core alone meets core_gain (at most 15 %) with 2.09 % at tt, 10.80 % at ss_cold and 8.50 % at ff_hot, with DRC clean and LVS matched.
+Every binding row is met and both configurations end SIGNOFF PASS. Both stretch rows are met. The drawn core alone meets core_gain (at most 15 %) with 2.69 % at tt, 11.30 % at ss_cold and 7.77 % at ff_hot, with DRC clean and LVS matched.
 
 | other figure, same run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply power at 3.3 V (uW) | 485.0 | | |
-| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 5.74 / 13.95 | 6.75 / 15.82 | 4.54 / 11.49 |
-| buffer slew, steepest (V/us) | 12.1 | 12.5 | 11.3 |
-| 10 uA ramp, largest distance from a straight line (mV, 3.0 V) | 1.44 | 1.26 | 1.56 |
-| model parameters: C0 / C1 / C2 / C3 from the extracted core (fF) | 307.4 / 612.8 / 1223.8 / 2445.2 | | |
-| model parameters: C_T from crail_inject (fF), OTA gain at 1.55 V | 150.3, 78 dB | | |
+| supply power, operation (uW, at the corner's supply) | 415.4 | 354.4 | 476.2 |
+| supply power, standby (uW, IBIAS from VDD) | 16.5 | 15.0 | 18.1 |
+| COL leakage in standby (nA) | 0.049 | 0.043 | 0.614 |
+| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 13.30 / 22.83 | 15.36 / 25.65 | 10.65 / 18.61 |
+| buffer slew, steepest (V/us) | 11.8 | 12.1 | 11.2 |
+| 10 uA ramp, largest distance from a straight line (mV, 3.0 V) | 0.53 | 0.84 | 0.90 |
+| loads of the extracted core with no range selected, OUT / IN (fF) | 238.8 / 28.7 | 239.8 / 28.8 | 235.7 / 28.6 |
+| model parameters: C0 / C1 / C2 / C3 from the extracted core (fF) | 308.3 / 616.7 / 1238.2 / 2461.2 | | |
+| model parameters: C_T from crail_inject (fF), OTA gain at 1.55 V | 150.3, 82 dB | | |
+
+The CTIA loop crosses below its planned 15 MHz on 0.3 pF at tt and ff_hot and below 20 MHz on 2.4 pF at ff_hot. Every row holds with these crossings, and signoff/pending lists the shortfall.
 
 ## Curves
 
-The ramps, noise, overload and sequence curves are the tt runs of the sign-off run above, drawn by `make datasheet-plots`. The slope-error curve is the model sweep of `make model-sweep`, run on the tree of commit 23382b9 (the same buffer and model bench as commit d1996e3).
+The ramps, noise, overload and sequence curves are the tt runs of the sign-off run above, drawn by `make datasheet-plots`. The slope-error curve is the model sweep of `make model-sweep`, run on the circuits of commit edc0488.
 
 ![ramps on each range](datasheet_ramps.png)
 
@@ -108,7 +119,7 @@ Constant-current ramps through 10 Mohm from -9.2 V on each range (the testmode b
 
 ![slope error against current](model_linearity.png)
 
-Slope error against the slope at 1 uA on the same range, from 20 nA to 20 uA, computed by the model with its tt parameters (`make model-sweep`, doc/model_linearity.txt). The model's slope agrees with the transistors within the figures of the model rows above. Above 10 uA it is not compared with the transistors, and the linearity20 bench reads 1.01 to 3.27 % at 20 uA on 2.4 pF where the model reads 0.33 %. The rise on the small ranges at high current comes from the buffer slew and, on 0.3 pF, from the settling of the loop at the start of the swing.
+Slope error against the slope at 1 uA on the same range, from 20 nA to 20 uA, computed by the model with its tt parameters (`make model-sweep`, doc/model_linearity.txt). The model's slope agrees with the transistors within the figures of the model rows above. Above 10 uA it is not compared with the transistors, and the linearity20 bench reads 0.40 to 0.63 % at 20 uA on 2.4 pF where the model reads 0.19 %. doc/ranges.md gives the transistor figures for every range. The rise on the small ranges at high current comes from the buffer slew and, on 0.3 pF, from the settling of the loop at the start of the swing.
 
 ![input noise density](datasheet_noise.png)
 
@@ -120,7 +131,7 @@ A 1 uA cycle, 20 uA for 5 us, reset, and 1 uA again, on 2.4 pF (the overload ben
 
 ![layout of crail_core](crail_core_layout.png)
 
-crail_core, the drawn OTA and bank (197.85 x 164.33 um).
+crail_core, the drawn OTA and bank (199.40 x 169.33 um).
 
 ## Linear range
 
@@ -197,12 +208,12 @@ The feedback capacitances are checked in test mode, and the resistor method serv
 
 | range | step at tt (mV) | step over the corners (mV) | ratio to 2.4 pF at tt (%) | ratio over the corners (%) | unit count (%) |
 |---|---|---|---|---|---|
-| C0, 0.3 pF | 985.6 | 984.1 to 986.8 | 12.58 | 12.57 to 12.59 | 12.5 |
-| C1, 0.6 pF | 494.5 | 493.9 to 495.0 | 25.07 | 25.06 to 25.07 | 25 |
-| C2, 1.2 pF | 247.7 | 247.4 to 247.9 | 50.05 | 50.05 to 50.06 | 50 |
-| C3, 2.4 pF | 124.0 | 123.8 to 124.1 | 100 |  | 100 |
+| C0, 0.3 pF | 982.9 | 981.0 to 984.3 | 12.53 | 12.53 to 12.54 | 12.5 |
+| C1, 0.6 pF | 491.5 | 490.6 to 492.3 | 25.06 | 25.05 to 25.06 | 25 |
+| C2, 1.2 pF | 244.8 | 244.3 to 245.3 | 50.31 | 50.29 to 50.35 | 50 |
+| C3, 2.4 pF | 123.2 | 123.0 to 123.3 | 100 |  | 100 |
 
-The steps come from the sequence bench, with the sequencer acting and VTEST at 2.0 V, at tt, ss_cold and ff_hot. C_T is the same 150 fF MIM unit as the bank, so the steps hardly move with the MIM corner, and the ratios depend on the matching of the units and on the wiring of each range. A part passes when each ratio lies within 1 % of the ratio found by the resistor method below, the limit of the specification. The channel meets that with 0.205 % worst over the corners and 0.211 % worst over ten mismatch samples (the testmode bench, which steps VTEST from the bench). The ratios also lie within 0.68 % of the unit counts 2, 4, 8 and 16 at every corner, because the extracted wiring adds most to the smallest capacitor. A step missing or near zero on one range points to a broken range switch or plate.
+The steps come from the sequence bench, with the sequencer acting and VTEST at 2.0 V, at tt, ss_cold and ff_hot. C_T is the same 150 fF MIM unit as the bank, so the steps hardly move with the MIM corner, and the ratios depend on the matching of the units and on the wiring of each range. A part passes when each ratio lies within 1 % of the ratio found by the resistor method below, the limit of the specification. The channel meets that with 0.321 % worst over the corners and 0.450 % worst over ten mismatch samples (the testmode bench, which steps VTEST from the bench). The ratios also lie within 0.70 % of the unit counts 2, 4, 8 and 16 at every corner, because the extracted wiring adds most to the smallest capacitor. A step missing or near zero on one range points to a broken range switch or plate.
 
 Resistor method: with RST released and the range selected, draw the range's reference current from IN through 10 Mohm, measure V(IN), and take the current as (V(IN) - V_source) / 10 Mohm. The reference currents ramp COL at 0.42 V/us on every range, a twentieth or less of the range's linear current under Linear range.
 
