@@ -11,22 +11,20 @@ The rows gain_typ, noise and power hold at tt alone in the specification. They a
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 10.727 | % | ff_hot_wcs | 1.9777 | 10.727 | missed on the schematic |
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.727 | % | ff_hot_wcs | 1.9777 | 10.727 | met on the schematic |
-| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.28541 | % | ff_hot_low | 0.084914 | 0.28541 | met on the schematic |
-| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.74216 | V | ff_hot_low | 0.68366 | 0.74216 | met on the schematic |
-| slope error from 1 us after reset release, after the overload | at most 1 | 8.1745e-05 | % | ff_hot_low | 1.8936e-06 | 8.1745e-05 | met on the schematic |
-| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 72.442 | deg | ss_hot | 72.442 | 76.745 | met on the schematic |
-| column buffer phase margin into the 2 pF column line | at least 60 | 70.576 | deg | ff_hot_low | 70.576 | 85.614 | met on the schematic |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 11.218 | % | ff_hot_wcs | 2.5684 | 11.218 | missed on the schematic |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.218 | % | ff_hot_wcs | 2.5684 | 11.218 | met on the schematic |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.31097 | % | ss_hot | 0.21054 | 0.31097 | met on the schematic |
+| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.74293 | V | ff_hot_low | 0.6843 | 0.74293 | met on the schematic |
+| slope error from 1 us after reset release, after the overload | at most 1 | 0.00014033 | % | ff_hot_low | 4.3576e-06 | 0.00014033 | met on the schematic |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 |  | deg |  |  |  | not measured |
+| column buffer phase margin into the 2 pF column line | at least 60 |  | deg |  |  |  | not measured |
 
 ## Figures at each crossing
 
 | row | netlist | ss_hot | ff_cold | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| gain_typ | schematic | 1.978 | 8.669 | 8.635 | 8.679 | 10.73 |
-| gain | schematic | 1.978 | 8.669 | 8.635 | 8.679 | 10.73 |
-| test_ratio | schematic | 0.1289 | 0.08491 | 0.2854 | 0.09872 | 0.1217 |
-| overload_clamp | schematic | 0.7257 | 0.6959 | 0.7422 | 0.7126 | 0.6837 |
-| overload_recovery | schematic | 3.421e-05 | 1.894e-06 | 8.175e-05 | 1.94e-06 | 1.911e-05 |
-| ota_stability | schematic | 72.44 | 76.74 | 73.02 | 75.17 | 74.9 |
-| buffer_stability | schematic | 77.42 | 78.59 | 70.58 | 73.51 | 85.61 |
+| gain_typ | schematic | 2.568 | 7.933 | 7.909 | 7.945 | 11.22 |
+| gain | schematic | 2.568 | 7.933 | 7.909 | 7.945 | 11.22 |
+| test_ratio | schematic | 0.311 | 0.2105 | 0.2874 | 0.2315 | 0.2935 |
+| overload_clamp | schematic | 0.7263 | 0.6965 | 0.7429 | 0.7131 | 0.6843 |
+| overload_recovery | schematic | 2.473e-05 | 4.358e-06 | 0.0001403 | 9.531e-06 | 5.335e-05 |
