@@ -1,4 +1,8 @@
 CRAIL column buffer alone, fed by the bench, slew and lag into the 2 pF column line
+* at ss_cold with bcs passives the operating point failed from a cold start, with the trouble on
+* the reference diode, until a 1 Tohm shunt on every node gave each a defined level. It moves
+* no node by more than a few pA times the node impedance
+.option rshunt=1e12
 Vdd vdd 0 {vdd}
 Ibias_buffer ib 0 2.5u
 * a 4.2 V/us ramp from 0.8 to 2.4 V for the lag, then steps of 1.6, 0.5, 0.5, 1, 0.5 and 0.5 V for the slew

@@ -141,7 +141,7 @@ Other figures of the same run, printed by the benches and not rows:
 
 The CTIA loop crosses under the 15 MHz planned on 0.3 pF at tt and ff_hot and under the 20 MHz planned on 2.4 pF at ff_hot. About 210 fF of the 239 fF left on OUT comes with the array itself, and the OTA changes tried to close the gap cost the reset margin or the power (doc/notes/crail_ota-loop-crossing.md). Every row holds with these crossings. The largest gate-source voltage on a switch at IN is 3.54 V at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and doc/datasheet.md states this exposure.
 
-The linear current and input capacitance of each range are in doc/ranges.md, written by `make ranges` on the tree of commit e699fb8 (the circuits of edc0488). The model sweep (doc/model_linearity.txt and .png) was rerun by `make model-sweep` on the same circuits. The level shifter's own crossing (ss, -40 C, 1.08 V core, 3.6 V pins) is run outside CI by `make levelup-crossing` and kept in doc/levelup_crossing.md. The crossings of process, supply, temperature and passive corners in doc/crossings.md were written by `make crossings` on the tree of commit c199740, before the bank was redrawn and the standby switches added, and have not been rerun on these circuits.
+The linear current and input capacitance of each range are in doc/ranges.md, written by `make ranges` on the tree of commit e699fb8 (the circuits of edc0488). The model sweep (doc/model_linearity.txt and .png) was rerun by `make model-sweep` on the same circuits. The level shifter's own crossing (ss, -40 C, 1.08 V core, 3.6 V pins) is run outside CI by `make levelup-crossing` and kept in doc/levelup_crossing.md. The crossings of process, supply, temperature and passive corners are in doc/crossings.md, written by `make crossings` on the circuits of edc0488 with the slew deck's node shunt added. Every row holds at the five crossings, with phase margins of 67.3 degrees or more (CTIA) and 68.6 degrees or more (buffer). The gain_typ figures above 3 % there come from the MIM corners and that row holds at tt alone.
 
 ![column ramp](doc/channel_ramp.png)
 

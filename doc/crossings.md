@@ -16,8 +16,8 @@ The rows gain_typ, noise and power hold at tt alone in the specification. They a
 | test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.31097 | % | ss_hot | 0.21054 | 0.31097 | met on the schematic |
 | integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.74293 | V | ff_hot_low | 0.6843 | 0.74293 | met on the schematic |
 | slope error from 1 us after reset release, after the overload | at most 1 | 0.00014033 | % | ff_hot_low | 4.3576e-06 | 0.00014033 | met on the schematic |
-| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 |  | deg |  |  |  | not measured |
-| column buffer phase margin into the 2 pF column line | at least 60 |  | deg |  |  |  | not measured |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 67.337 | deg | ff_hot_low | 67.337 | 70.587 | met on the schematic |
+| column buffer phase margin into the 2 pF column line | at least 60 | 68.554 | deg | ff_hot_low | 68.554 | 83.639 | met on the schematic |
 
 ## Figures at each crossing
 
@@ -28,3 +28,5 @@ The rows gain_typ, noise and power hold at tt alone in the specification. They a
 | test_ratio | schematic | 0.311 | 0.2105 | 0.2874 | 0.2315 | 0.2935 |
 | overload_clamp | schematic | 0.7263 | 0.6965 | 0.7429 | 0.7131 | 0.6843 |
 | overload_recovery | schematic | 2.473e-05 | 4.358e-06 | 0.0001403 | 9.531e-06 | 5.335e-05 |
+| ota_stability | schematic | 68.59 | 70.59 | 67.34 | 70.35 | 68.7 |
+| buffer_stability | schematic | 75.41 | 76.76 | 68.55 | 71.46 | 83.64 |

@@ -11,3 +11,7 @@ An unselected plate is joined to the circuit only by off transistors and a capac
 ## Fix
 
 Both loops are now broken with a voltage-controlled source that copies the return node and a series test source, which gives the same return ratio. A shunt on every node gives the floating plates a defined level (rshunt of 1 Tohm in the noise bench, adding under 2 e- of noise, and 100 Gohm in the stability bench, which at ff_hot needs the stronger shunt and lifts the output by about 60 mV). Every operating point is checked: the CTIA output must lie inside 0.95 to 2.15 V in each integrating configuration, and each buffer level must lie within 0.15 V of where the hold puts it, or the run fails. The sign-off run at commit fa62850 then converged at every corner.
+
+## Buffer slew deck at ss_cold with bcs passives
+
+After the buffer's standby switches were added, `make crossings` on the tree of commit edc0488 lost the slew deck (benches/stability_slew.sp, the buffer alone) at ss_cold_bcs: gmin and source stepping and the transient operating point all failed, with the trouble on the reference diode IB. Node guesses for the buffer did not help. A 1 Tohm shunt on every node (`.option rshunt=1e12`), as the other stability decks have, let it converge, and the slew and lag at tt, ss_cold and ff_hot stayed as the clean-clone run of edc0488 printed them to four digits (`signoff sim crossings/crossings.toml stability --corner ss_cold_bcs,ss_cold,tt,ff_hot --samples 0`).
