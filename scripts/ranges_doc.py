@@ -8,11 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.model import bank_lines  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
+from scripts.model_bench import WIRE_IN  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FARADS = (0.3e-12, 0.6e-12, 1.2e-12, 2.4e-12)
 REFERENCE_RATE = 1e-6 / 2.4e-12
-WIRE_IN = 60e-15
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 HEADER = """# Linear range of each feedback capacitor
@@ -58,9 +58,9 @@ def amps(value):
 
 
 def main(sweep_folder, model_log, output, sweep_command, model_command):
-    bank = bank_lines(Path(model_log).read_text()) if Path(model_log).is_file() else None
-    if bank is None:
+    if not Path(model_log).is_file():
         raise MeasureError(f"{model_log} is missing, so the model bench did not run")
+    bank = bank_lines(Path(model_log).read_text())
 
     lines = [HEADER.format(sweep=sweep_command, model=model_command).rstrip("\n"), ""]
     lines.append("| range | reference current | input capacitance, tt | " + " | ".join(f"linear to, {corner}" for corner in CORNERS) + " |")
