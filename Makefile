@@ -12,8 +12,10 @@ channel: layout logic
 	signoff sim signoff/crail.toml channel --corner tt
 	$(PYTHON) scripts/plot_ramp.py $(CHANNEL_RUN)/channel.dat doc/channel_ramp.png
 
+BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/crail_*.py))
+
 layout:
-	$(KLAYOUT) -r layout/crail_core.py
+	for block in $(BLOCKS); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
 
 layout-png: layout
 	$(KLAYOUT) -r scripts/plot_layout.py
@@ -26,7 +28,7 @@ build/logic/crail_sequencer_cosim.vvp: rtl/crail_sequencer.sv benches/logic/crai
 	iverilog -g2012 -o $@ $^
 
 rules: layout
-	$(PYTHON) -m measure.layout_rules build/layout/crail_core.gds --cell crail_core
+	for block in $(BLOCKS); do $(PYTHON) -m measure.layout_rules build/layout/$$block.gds --cell $$block || exit 1; done
 
 test: layout logic rules pytest signoff
 
