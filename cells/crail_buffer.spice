@@ -29,8 +29,8 @@ XOFFFN2 fold_n2 en_n VSS VSS sg13_hv_nmos w=1u l=0.6u ; matches XOFFFN1
 * bias mirror
 XMPB IB IB VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ; 2.5 uA diode, long l for mirror accuracy
 XMPT tail_p IB VDD VDD sg13_hv_pmos w=10.8u l=2u ng=1 ; 5.4 uA summed tail sets the slew on the larger miller caps
-XMP3 fold_p1 IB VDD VDD sg13_hv_pmos w=11u l=2u ng=1 ; 5.5 uA, above the summed tail so slew is not clipped in the fold
-XMP4 fold_p2 IB VDD VDD sg13_hv_pmos w=11u l=2u ng=1 ; matches XMP3
+XMP3 fold_p1 IB VDD VDD sg13_hv_pmos w=11u l=2u ng=4 ; four fingers interdigitated with XMP4; 5.5 uA, above the summed tail so slew is not clipped in the fold
+XMP4 fold_p2 IB VDD VDD sg13_hv_pmos w=11u l=2u ng=4 ; matches XMP3
 XMPB1 switch_ref IB VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 ; about 0.1 uA, only a level
 XMPB2 cascode_n IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ; 0.5 uA reference branch
 XMPB3 ab_n IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 ; 2 uA into the nmos class-ab stack; the output current goes with its square
@@ -41,7 +41,7 @@ XMPB4 steer IB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 ; 0.15 uA trickle through t
 * reference diodes
 * one weak-inversion vgs puts the pair hand-over at 0.3 to 0.65 V, below VREF at every corner, so the
 * signal range sees the nmos pair alone and the lag has no hand-over step in it
-XMNSW switch_ref switch_ref VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ; tracks the nmos pair vgs over the corners
+XMNSW switch_ref switch_ref VSS VSS sg13_hv_nmos w=20u l=1u ng=2 ; two 10 um fingers to fit the row; tracks the nmos pair vgs over the corners
 XMNC cascode_n cascode_n VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ; weak w/l gives vgs of the cascode plus the mirror headroom
 XMNS2 ab_n ab_n stack_n VSS sg13_hv_nmos w=8u l=1u ng=1 ; XMN8 replica at 2 uA
 XFNS rail_sn EN VSS VSS sg13_hv_nmos w=1.84u l=0.6u ng=1 ; XFN at the stack's scale
@@ -50,23 +50,23 @@ XMNB1 ab_p stack_n VSS VSS sg13_hv_nmos w=4.6u l=0.6u ng=1 ; copies the stack cu
 XMNB2 cascode_p stack_n VSS VSS sg13_hv_nmos w=1.15u l=0.6u ng=1 ; a quarter of the stack current into XMPC, only a bias level
 XMPS1 stack_p stack_p rail_sp rail_sp sg13_hv_pmos w=7.2u l=0.5u ng=1 ; 1/12 of XMPO at 2 uA, matches the nmos side quiescent current, source and well on their own rail as XMPO's
 XHPS rail_sp en_n VDD VDD sg13_hv_pmos w=1.7u l=1u ng=1 ; XHP at the stack's scale, so the header drop does not move the quiescent current
-XMPS2 ab_p ab_p stack_p VDD sg13_hv_pmos w=16u l=1u ng=1 ; XMP8 replica at 2 uA
+XMPS2 ab_p ab_p stack_p VDD sg13_hv_pmos w=16u l=1u ng=2 ; two 8 um fingers to fit the row; XMP8 replica at 2 uA
 XMPC cascode_p cascode_p VDD VDD sg13_hv_pmos w=1u l=8u ng=1 ; weak w/l gives vsg of the cascode plus the source headroom
 
 * input pairs and current switch
 * the pmos pair bulk sits on VDD because a well tied to the tail loads it and costs a third of the rising slew
-XMP1 fold_n1 INN source_p1 VDD sg13_hv_pmos w=50u l=1u ng=2 ; weak inversion at 2.7 uA, carries the tail only below the hand-over
-XMP2 fold_n2 INP source_p2 VDD sg13_hv_pmos w=50u l=1u ng=2 ; matches XMP1
+XMP1 fold_n1 INN source_p1 VDD sg13_hv_pmos w=50u l=1u ng=8 ; eight fingers for the common-centroid pair; weak inversion at 2.7 uA, carries the tail only below the hand-over
+XMP2 fold_n2 INP source_p2 VDD sg13_hv_pmos w=50u l=1u ng=8 ; matches XMP1
 XRP1 source_p1 tail_p VSS rppd w=0.5u l=9u b=0 ; about 4.7 kohm, a third of 1/gm
 XRP2 source_p2 tail_p VSS rppd w=0.5u l=9u b=0 ; matches XRP1
-XMSW steer switch_ref tail_p VDD sg13_hv_pmos w=80u l=1u ng=4 ; low vsg finishes the hand-over before 0.8 V at ss_cold
+XMSW steer switch_ref tail_p VDD sg13_hv_pmos w=80u l=1u ng=8 ; 10 um fingers to fit the row; low vsg finishes the hand-over before 0.8 V at ss_cold
 XMNM1 steer steer VSS VSS sg13_hv_nmos w=10u l=2u ng=1 ; mirror input for the steered tail
 XMNM2 tail_n steer VSS VSS sg13_hv_nmos w=8.2u l=2u ng=1 ; 0.82 ratio, the lowest that keeps the rising slew in the nmos region
 * the nmos pair lowers the current in both summing branches, and the class-ab loop would raise the
 * output current by as much. taking a little of the nmos stack current at the same time keeps it flat
 XMNM3 ab_n steer VSS VSS sg13_hv_nmos w=0.5u l=4.5u ng=1 ; 2.2 percent of the steered tail
-XMN1 fold_p1 INN source_n1 VSS sg13_hv_nmos w=20u l=1u ng=1 ; weak inversion at 2.2 uA, the only pair from VREF up
-XMN2 fold_p2 INP source_n2 VSS sg13_hv_nmos w=20u l=1u ng=1 ; matches XMN1
+XMN1 fold_p1 INN source_n1 VSS sg13_hv_nmos w=20u l=1u ng=4 ; four fingers for the common-centroid pair; weak inversion at 2.2 uA, the only pair from VREF up
+XMN2 fold_p2 INP source_n2 VSS sg13_hv_nmos w=20u l=1u ng=4 ; matches XMN1
 XRN1 source_n1 tail_n VSS rppd w=0.5u l=12u b=0 ; about 6.2 kohm, holds the loop at 15 to 18 MHz at tt
 XRN2 source_n2 tail_n VSS rppd w=0.5u l=12u b=0 ; matches XRN1
 
@@ -75,8 +75,8 @@ XMP5 branch_p cascode_p fold_p1 VDD sg13_hv_pmos w=10u l=1u ng=1 ; near weak inv
 XMP6 gate_p cascode_p fold_p2 VDD sg13_hv_pmos w=10u l=1u ng=1 ; matches XMP5
 XMN5 branch_n cascode_n fold_n1 VSS sg13_hv_nmos w=10u l=1u ng=1 ; low vgs keeps XMN3 saturated while slewing
 XMN6 gate_n cascode_n fold_n2 VSS sg13_hv_nmos w=10u l=1u ng=1 ; matches XMN5
-XMN3 fold_n1 branch_n VSS VSS sg13_hv_nmos w=6u l=1.5u ng=1 ; small gate keeps the mirror pole above 60 MHz
-XMN4 fold_n2 branch_n VSS VSS sg13_hv_nmos w=6u l=1.5u ng=1 ; matches XMN3
+XMN3 fold_n1 branch_n VSS VSS sg13_hv_nmos w=6u l=1.5u ng=4 ; four fingers interdigitated with XMN4; small gate keeps the mirror pole above 60 MHz
+XMN4 fold_n2 branch_n VSS VSS sg13_hv_nmos w=6u l=1.5u ng=4 ; matches XMN3
 
 * floating source and class-ab control
 XMP7 branch_n ab_p branch_p VDD sg13_hv_pmos w=10u l=1u ng=1 ; copy of XMP8 so supply changes cancel
