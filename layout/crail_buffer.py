@@ -118,12 +118,12 @@ def device(cell, kind, unit, x, y, tap_y, pins):
     bus = draw.gate_bus(cell, dev, list(range(ng)), 1)
     rail = unit.get("rail")
     if unit["name"] == "dummy":
-        draw.rect(cell, "Metal1", dev["strips"][0] - 0.08, bus.bottom / 1000, dev["strips"][-1] + 0.08, bus.top / 1000)
+        draw.rect(cell, "Metal1", dev["strips"][0] - 0.08, bus.bottom, dev["strips"][-1] + 0.08, bus.top)
         for strip_x in dev["strips"]:
-            draw.rect(cell, "Metal1", strip_x - 0.08, y, strip_x + 0.08, bus.top / 1000)
+            draw.rect(cell, "Metal1", strip_x - 0.08, y, strip_x + 0.08, bus.top)
     else:
         gate_x = sum(dev["gates"][0]) / 2
-        pins.append((unit["gate"], gate_x, bus.center().y / 1000, "bus"))
+        pins.append((unit["gate"], gate_x, bus.center().y, "bus"))
     for strip_x, net in zip(dev["strips"], strips):
         if net == rail:
             draw.strip_to(cell, dev, strip_x, tap_y + 0.5)

@@ -79,7 +79,7 @@ def devices(cell):
 
     # en_n from the inverter to the switch gate
     bus = draw.gate_bus(cell, switch, [0], -1)
-    draw.rect(cell, "Metal1", bus.left / 1000, -0.46, 23.55, -0.2)
+    draw.rect(cell, "Metal1", bus.left, -0.46, 23.55, -0.2)
     bus_via(cell, 23.4, -0.33)
     draw.wire(cell, "Metal2", 23.4, -0.33, inverter_p["strips"][0], -0.33, 0.3)
     for x, y in ((inverter_n["strips"][1], 1.5), (inverter_p["strips"][0], 1.0)):

@@ -29,8 +29,8 @@ def switches(cell, x, y):
             position = x + len(NMOS) * PITCH + 2.5
         dev = draw.mos(cell, kind, width, length, 1, position, y)
         bus = draw.gate_bus(cell, dev, [0], -1 if kind == "nmosHV" else 1)
-        centre = (bus.bottom + bus.top) / 2000
-        draw.rect(cell, "Metal1", position - 1.1, bus.bottom / 1000, bus.right / 1000, bus.top / 1000)
+        centre = bus.center().y
+        draw.rect(cell, "Metal1", position - 1.1, bus.bottom, bus.right, bus.top)
         draw.via(cell, "Metal1", "Metal3", position - 0.9, centre)
         spots.setdefault(gate, []).append((position - 0.9, centre))
         rail = ground if kind == "nmosHV" else supply

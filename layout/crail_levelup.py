@@ -97,13 +97,13 @@ def pull_downs(cell):
 
     draw.gate_bus(cell, down, [0, 1], 1)
     bus = draw.gate_bus(cell, down_bar, [0, 1], 1)
-    draw.rect(cell, "Metal1", 16.75, bus.bottom / 1000, bus.right / 1000, bus.top / 1000)
+    draw.rect(cell, "Metal1", 16.75, bus.bottom, bus.right, bus.top)
     bus_via(cell, 16.95, N_BUS, "Metal3")
     bus = draw.gate_bus(cell, hold, [0], 1)
-    draw.rect(cell, "Metal1", bus.left / 1000, bus.bottom / 1000, 22.0, bus.top / 1000)
+    draw.rect(cell, "Metal1", bus.left, bus.bottom, 22.0, bus.top)
     draw.gate_bus(cell, driven, [0], 1)
     bus = draw.gate_bus(cell, outn, [0], 1)
-    draw.rect(cell, "Metal1", 24.27, bus.bottom / 1000, bus.right / 1000, bus.top / 1000)
+    draw.rect(cell, "Metal1", 24.27, bus.bottom, bus.right, bus.top)
 
     # drains up the channel
     drain(cell, down, 1, down["y0"], START_Y + 0.3)
@@ -144,12 +144,12 @@ def pull_ups(cell):
     draw.via(cell, "Metal2", "Metal3", 15.5, LATCH_BAR)
     draw.gate_bus(cell, drivep, [0], -1)
     bus = draw.gate_bus(cell, outp, [0, 1], -1)
-    draw.rect(cell, "Metal1", 24.27, bus.bottom / 1000, bus.right / 1000, bus.top / 1000)
+    draw.rect(cell, "Metal1", 24.27, bus.bottom, bus.right, bus.top)
 
     # start stack: the diode's gate and drain, then up to the start device's source
     bus = draw.gate_bus(cell, diode, [0], -1)
     corner = diode["strips"][1]
-    draw.rect(cell, "Metal1", bus.left / 1000, bus.bottom / 1000, corner + 0.08, bus.top / 1000)
+    draw.rect(cell, "Metal1", bus.left, bus.bottom, corner + 0.08, bus.top)
     draw.strip_to(cell, diode, corner, P_BUS)
     draw.strip(cell, corner, diode["y0"], diode["y1"])
     draw.strip(cell, start["strips"][1], start["y0"], start["y1"])

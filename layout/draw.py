@@ -28,7 +28,7 @@ def new_layout():
 def rect(cell, layer, x1, y1, x2, y2):
     box = pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
     cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
-    return box
+    return box.to_dtype(0.001)
 
 
 def cut(cell, layer, cx, cy, size):
@@ -43,13 +43,18 @@ def wire(cell, layer, x1, y1, x2, y2, width):
     return rect(cell, layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
 
 
-def via(cell, lower, upper, cx, cy, pad=0.4):
-    # one cut on each level from lower up to upper, square pads on every metal between
+def via(cell, lower, upper, cx, cy, pad=0.4, ends=None):
+    # one cut on each level from lower up to upper, square pads on every metal between. ends
+    # gives the lowest and highest pads their own size, a side or a (width, height) pair
     low, high = METALS.index(lower), METALS.index(upper)
     for level in range(low, high):
         cut(cell, CUTS[level], cx, cy, 0.19)
     for level in range(low, high + 1):
-        cut(cell, METALS[level], cx, cy, pad)
+        size = pad
+        if ends is not None and level in (low, high):
+            size = ends[0] if level == low else ends[1]
+        width, height = size if isinstance(size, tuple) else (size, size)
+        rect(cell, METALS[level], cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
 
 
 def place(cell, pcell, params, x, y, rotation=0):
@@ -146,7 +151,7 @@ def cover(cell, layer, source, margin):
     region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[source])))
     area = region.bbox().enlarged(nm(margin), nm(margin))
     cell.shapes(layout.layer(*LAYERS[layer])).insert(area)
-    return area
+    return area.to_dtype(0.001)
 
 
 def label(cell, name, layer, box):
@@ -154,10 +159,10 @@ def label(cell, name, layer, box):
     number, datatype = LAYERS[layer]
     layout = cell.layout()
     cell.shapes(layout.layer(number, datatype)).insert(box)
-    cell.shapes(layout.layer(number, LABEL_DATATYPE)).insert(pya.Text(name, pya.Trans(box.center())))
+    cell.shapes(layout.layer(number, LABEL_DATATYPE)).insert(pya.DText(name, pya.DTrans(box.center())))
 
 
 def write(layout, cell, path):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
-    print(cell.name, cell.bbox().width() / 1000, "x", cell.bbox().height() / 1000, "um")
+    print(cell.name, cell.dbbox().width(), "x", cell.dbbox().height(), "um")
