@@ -1,6 +1,6 @@
 CRAIL channel, 1 uA on 0.6 pF from reset to full swing, with the sequencer setting reset and range
 .include cells/crail_core.spice
-.include cells/crail_channel.spice
+.include benches/channel.spi
 .include benches/fixture.spi
 .include benches/nodeset.spi
 .include benches/logic/sequencer.spi

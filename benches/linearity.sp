@@ -1,38 +1,7 @@
 CRAIL linearity, 20 nA to 10 uA on 2.4 pF
 .include cells/crail_core.spice
-.include cells/crail_channel.spice
+.include benches/channel.spi
 .include benches/fixture.spi
 .include benches/nodeset.spi
-.include benches/ramp_fixture.spi
-
-* a second source that switches the photocurrent on at release
-.param step=0
-Istep apd 0 pwl(0 0 1.01u 0 1.02u {step})
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(col) v(in) v(rst)
-* each current gets its own record length and largest step
-foreach label 20n 200n 1u 3u 10u
-  let amps = $label
-  let swing = 2.4e-12 * 1.75 / amps
-  let stop = 1.2e-6 + swing
-  let largest = swing / 3000
-  alter iapd dc = amps
-  tran $&largest $&stop 0 $&largest
-  wrdata linearity_{$label}.dat v(col) v(in) v(rst)
-  destroy all
-end
-
-alterparam step = 10u
-reset
-alter iapd dc = 0
-let swing = 2.4e-12 * 1.75 / 10u
-let stop = 1.2e-6 + swing
-let largest = swing / 3000
-tran $&largest $&stop 0 $&largest
-wrdata linearity_release_10u.dat v(col) v(in) v(rst)
-.endc
+.include benches/linearity_run.spi
 .end

@@ -1,6 +1,6 @@
 CRAIL linearity stretch, 1 uA and 20 uA on 2.4 pF
 .include cells/crail_core.spice
-.include cells/crail_channel.spice
+.include benches/channel.spi
 .include benches/fixture.spi
 .include benches/nodeset.spi
 .include benches/ramp_fixture.spi

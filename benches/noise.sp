@@ -3,7 +3,7 @@ CRAIL input-referred noise on 0.3 pF, 10 kHz to 1 MHz
 * operating point a defined plate level; it adds under 2 e- of noise on 0.3 pF
 .option rshunt=1e12
 .include cells/crail_core.spice
-.include cells/crail_channel.spice
+.include benches/channel.spi
 .include benches/fixture.spi
 .include benches/nodeset.spi
 Vdd vdd 0 {vdd}

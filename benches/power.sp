@@ -1,6 +1,6 @@
 CRAIL supply power, supply ramp, reset and one integration of 1 uA on 0.6 pF
 .include cells/crail_core.spice
-.include cells/crail_channel.spice
+.include benches/channel.spi
 .include benches/fixture.spi
 
 * the bias current comes from the supply, and ramps with it

@@ -1,6 +1,6 @@
 CRAIL linear range of each feedback capacitor, ramps from 0.42 V/us to 25 times as steep
 .include cells/crail_core.spice
-.include cells/crail_channel.spice
+.include benches/channel.spi
 .include benches/fixture.spi
 .include benches/nodeset.spi
 Vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 CRAIL test-mode sequence, four frames stepped by the sequencer, with VTEST held at 2.0 V
 .include cells/crail_core.spice
-.include cells/crail_channel.spice
+.include benches/channel.spi
 .include benches/fixture.spi
 .include benches/nodeset.spi
 .include benches/logic/sequencer.spi

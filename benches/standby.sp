@@ -3,7 +3,7 @@ CRAIL standby, clamp under dark current and overload, column leakage, and the fi
 * a defined level. It leaks 3.6 pA at most, against the 1 nA of the column figure
 .option rshunt=1e12
 .include cells/crail_core.spice
-.include cells/crail_channel.spice
+.include benches/channel.spi
 .include benches/fixture.spi
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u

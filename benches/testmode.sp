@@ -1,6 +1,6 @@
 CRAIL test mode, test-charge steps and integration through 10 Mohm on each range
 .include cells/crail_core.spice
-.include cells/crail_channel.spice
+.include benches/channel.spi
 .include benches/fixture.spi
 .include benches/nodeset.spi
 Vdd vdd 0 {vdd}

@@ -3,10 +3,4 @@ Xcore IN IN CTIA VREF IBIAS IBBUF IBCL RST B0 B1 B2 B3 EN VDD VSS crail_core
 Xclamp IN IBCL EN VDD VSS crail_clamp
 Xbuffer CTIA COL COL IBBUF EN VDD VSS crail_buffer
 Xinject IN VTEST TESTEN VDD VSS crail_inject
-
-* wire loads
-* the bump pad and its route dominate on IN
-Xwire_in IN VSS cparasitic c=60f
-Xwire_ctia CTIA VSS cparasitic c=30f
-Xwire_col COL VSS cparasitic c=20f
 .ends crail_channel

@@ -1,5 +1,5 @@
 CRAIL model bench, the transistor channel at 1 uA on 0.6 pF and at 10 uA on 2.4 pF
-.include cells/crail_channel.spice
+.include benches/channel.spi
 .include benches/fixture.spi
 .include benches/nodeset.spi
 Vdd vdd 0 {vdd}
