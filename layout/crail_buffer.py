@@ -24,12 +24,13 @@ def dummy(l, finger, rail):
 
 
 # rows from the bottom up: (device kind, islands of (rail, devices, space before))
+# standby switches on the fold nodes and output gates sit in the rows of the devices they hold
 STANDBY_N = [("XOFFSR", "switch_ref"), ("XOFFCN", "cascode_n"), ("XOFFAN", "ab_n"), ("XOFFSN", "stack_n"),
-             ("XOFFST", "steer"), ("XOFFBN", "branch_n"), ("XOFFGN", "gate_n"), ("XOFFRN", "rail_sn"),
-             ("XOFFTP", "tail_p"), ("XOFFTN", "tail_n"), ("XOFFFP1", "fold_p1"), ("XOFFFP2", "fold_p2"),
-             ("XOFFFN1", "fold_n1"), ("XOFFFN2", "fold_n2")]
+             ("XOFFST", "steer"), ("XOFFRN", "rail_sn"), ("XOFFTP", "tail_p"), ("XOFFTN", "tail_n")]
+STANDBY_SINK = [("XOFFFN1", "fold_n1"), ("XOFFFN2", "fold_n2"), ("XOFFBN", "branch_n")]
+STANDBY_FOLD_N = [("XOFFFP1", "fold_p1"), ("XOFFFP2", "fold_p2")]
 STANDBY_P = [("XENP", "en_n"), ("XOFFIB", "IB"), ("XOFFSP", "stack_p"), ("XOFFAP", "ab_p"),
-             ("XOFFCP", "cascode_p"), ("XOFFBP", "branch_p"), ("XOFFGP", "gate_p"), ("XOFFRP", "rail_sp")]
+             ("XOFFCP", "cascode_p"), ("XOFFRP", "rail_sp")]
 
 
 def fold_sinks():
@@ -50,20 +51,22 @@ def pair(names, drains, sources, gates, plan, l, finger, rail):
 
 
 ROWS = [
-    ("nmosHV", [("VSS", [single("XENN", 0.6, 1, "en_n", "EN", "VSS")]
+    ("nmosHV", [("VSS", [single(name, 0.6, 1, net, "en_n", "VSS") for name, net in STANDBY_SINK]
+                 + [fold_sinks(), single("XENN", 0.6, 1, "en_n", "EN", "VSS")]
                  + [single(name, 0.6, 1, net, "en_n", "VSS") for name, net in STANDBY_N]
                  + [fet("XMNSW", 1, 10, ["VSS", "switch_ref", "VSS"], "switch_ref"),
                     single("XMNC", 8, 1, "cascode_n", "cascode_n", "VSS"),
                     single("XMNM1", 2, 10, "steer", "steer", "VSS"),
                     single("XMNM2", 2, 8.2, "tail_n", "steer", "VSS"),
-                    single("XMNM3", 4.5, 0.5, "ab_n", "steer", "VSS"),
-                    fold_sinks()], 0)]),
-    ("nmosHV", [("VSS", pair(["XMN1", "XMN2"], ["fold_p1", "fold_p2"], ["source_n1", "source_n2"], ["INN", "INP"],
-                             [(0, 2), (1, 4), (0, 2)], 1, 5, "VSS")
-                 + [single("XMN5", 1, 10, "branch_n", "cascode_n", "fold_n1"),
-                    single("XMN6", 1, 10, "gate_n", "cascode_n", "fold_n2"),
-                    single("XMN7", 1, 5, "branch_p", "ab_n", "branch_n"),
+                    single("XMNM3", 4.5, 0.5, "ab_n", "steer", "VSS")], 0)]),
+    ("nmosHV", [("VSS", [single("XMN5", 1, 10, "branch_n", "cascode_n", "fold_n1"),
+                         single("XMN6", 1, 10, "gate_n", "cascode_n", "fold_n2")]
+                 + [single(name, 0.6, 1, net, "en_n", "VSS") for name, net in STANDBY_FOLD_N]
+                 + pair(["XMN1", "XMN2"], ["fold_p1", "fold_p2"], ["source_n1", "source_n2"], ["INN", "INP"],
+                        [(0, 2), (1, 4), (0, 2)], 1, 5, "VSS")
+                 + [single("XMN7", 1, 5, "branch_p", "ab_n", "branch_n"),
                     single("XMN8", 1, 5, "gate_p", "ab_n", "gate_n"),
+                    single("XOFFGN", 0.6, 1, "gate_n", "en_n", "VSS"),
                     single("XMNS2", 1, 8, "ab_n", "ab_n", "stack_n"),
                     single("XMNB2", 0.6, 1.15, "cascode_p", "stack_n", "VSS"),
                     single("XMNB1", 0.6, 4.6, "ab_p", "stack_n", "VSS"),
@@ -71,6 +74,19 @@ ROWS = [
                     single("XFNS", 0.6, 1.84, "rail_sn", "EN", "VSS"),
                     fet("XMNO", 0.6, 10, draw.alternate(["OUT"] * 3, 5, "rail_n"), "gate_n"),
                     fet("XFN", 0.6, 10, ["VSS", "rail_n", "VSS"], "EN")], 0)]),
+    ("pmosHV", [("VDD", pair(["XMP1", "XMP2"], ["fold_n1", "fold_n2"], ["source_p1", "source_p2"], ["INN", "INP"],
+                             [(0, 2), (1, 4), (0, 4), (1, 4), (0, 2)], 1, 6.25, "VDD")
+                 + [single("XMP5", 1, 10, "branch_p", "cascode_p", "fold_p1"),
+                    single("XMP6", 1, 10, "gate_p", "cascode_p", "fold_p2"),
+                    single("XOFFBP", 0.5, 2, "branch_p", "EN", "VDD"),
+                    single("XMP7", 1, 10, "branch_n", "ab_p", "branch_p"),
+                    single("XMP8", 1, 10, "gate_n", "ab_p", "gate_p"),
+                    single("XOFFGP", 0.5, 2, "gate_p", "EN", "VDD"),
+                    fet("XMSW", 1, 10, draw.alternate(["steer"] * 4, 8, "tail_p"), "switch_ref"),
+                    single("XHPS", 1, 1.7, "rail_sp", "en_n", "VDD"),
+                    fet("XHP", 1, 10, ["VDD", "rail_p", "VDD"], "en_n")], 0),
+                ("rail_p", [fet("XMPO", 0.5, 85 / 9, draw.alternate(["OUT"] * 5, 9, "rail_p"), "gate_p")], 6.5),
+                ("rail_sp", [single("XMPS1", 0.5, 7.2, "stack_p", "stack_p", "rail_sp")], 6.5)]),
     ("pmosHV", [("VDD", [single(name, 0.5, 2, net, "EN", "VDD") for name, net in STANDBY_P]
                  + [single("XMPB", 2, 5, "IB", "IB", "VDD"),
                     single("XMPT", 2, 10.8, "tail_p", "IB", "VDD"),
@@ -81,17 +97,6 @@ ROWS = [
                     single("XMPB4", 2, 0.3, "steer", "IB", "VDD"),
                     single("XMPC", 8, 1, "cascode_p", "cascode_p", "VDD"),
                     fet("XMPS2", 1, 8, ["stack_p", "ab_p", "stack_p"], "ab_p")], 0)]),
-    ("pmosHV", [("VDD", pair(["XMP1", "XMP2"], ["fold_n1", "fold_n2"], ["source_p1", "source_p2"], ["INN", "INP"],
-                             [(0, 2), (1, 4), (0, 4), (1, 4), (0, 2)], 1, 6.25, "VDD")
-                 + [fet("XMSW", 1, 10, draw.alternate(["steer"] * 4, 8, "tail_p"), "switch_ref"),
-                    single("XMP5", 1, 10, "branch_p", "cascode_p", "fold_p1"),
-                    single("XMP6", 1, 10, "gate_p", "cascode_p", "fold_p2"),
-                    single("XMP7", 1, 10, "branch_n", "ab_p", "branch_p"),
-                    single("XMP8", 1, 10, "gate_n", "ab_p", "gate_p"),
-                    single("XHPS", 1, 1.7, "rail_sp", "en_n", "VDD"),
-                    fet("XHP", 1, 10, ["VDD", "rail_p", "VDD"], "en_n")], 0),
-                ("rail_p", [fet("XMPO", 0.5, 85 / 9, draw.alternate(["OUT"] * 5, 9, "rail_p"), "gate_p")], 6.5),
-                ("rail_sp", [single("XMPS1", 0.5, 7.2, "stack_p", "stack_p", "rail_sp")], 6.5)]),
 ]
 
 
@@ -181,114 +186,197 @@ def capacitor(cell, x, y, nets, pins):
     pins.append((nets[1], bottom_x, pad_y, "m3"))
 
 
+# nets that carry the signal; where one of them runs, the tracks on either side stay empty
+SIGNAL = ["fold_p1", "fold_p2", "fold_n2", "branch_n", "gate_n", "gate_p", "branch_p", "fold_n1", "INN", "INP",
+          "OUT", "source_n1", "source_n2", "source_p1", "source_p2", "tail_n", "tail_p", "miller_p", "miller_n"]
+
+
+def spans(pins, spines):
+    xs = {}
+    for net, x, _, _ in pins:
+        xs.setdefault(net, []).append(x)
+    for net, x in spines.items():
+        xs[net] += x
+    return {net: (min(points) - 0.25, max(points) + 0.25) for net, points in xs.items()}
+
+
+def assign_tracks(pins, spines):
+    # left-edge packing, signal nets first so that they take the lowest tracks and the shortest risers
+    extent = spans(pins, spines)
+    quiet = sorted((net for net in extent if net not in SIGNAL), key=lambda net: extent[net][0] - extent[net][1])
+    used = []
+    tracks = {}
+
+    def clash(track, low, high, gap, signal_only):
+        if track < 0 or track >= len(used):
+            return False
+        return any(low - gap < other_high and other_low < high + gap
+                   for other, other_low, other_high in used[track] if not signal_only or other in SIGNAL)
+
+    for net in [net for net in SIGNAL if net in extent] + quiet:
+        low, high = extent[net]
+        track = 0
+        while True:
+            if track == len(used):
+                used.append([])
+            free = not clash(track, low, high, 0.8, False)
+            if free:
+                beside = net not in SIGNAL
+                free = not (clash(track - 1, low, high, 1.0, beside) or clash(track + 1, low, high, 1.0, beside))
+            if free:
+                break
+            track += 1
+        used[track].append((net, low, high))
+        tracks[net] = track
+    return tracks, len(used)
+
+
+def channel_height(count):
+    return 0.45 + count * TRACK_PITCH + 0.3
+
+
 def channel(cell, pins, base, spines, tracks_out):
-    nets = sorted({pin[0] for pin in pins})
-    xs = sorted(pin[1] for pin in pins)
-    for left, right in zip(xs, xs[1:]):
-        assert right - left > 0.43, (left, right)
-    for index, net in enumerate(nets):
-        y = base + 0.45 + index * TRACK_PITCH
-        points = [pin for pin in pins if pin[0] == net]
-        for name, x, pin_y, level in points:
+    # spines maps a net to the x of every spine segment that stops in this channel
+    tracks, count = assign_tracks(pins, spines)
+    extent = spans(pins, spines)
+    for net, track in tracks.items():
+        y = base + 0.45 + track * TRACK_PITCH
+        for name, x, pin_y, level in [pin for pin in pins if pin[0] == net]:
             if level != "m3":
                 pin_stack(cell, x, pin_y, bus=(level == "bus"))
             low, high = sorted((pin_y, y))
             draw.rect(cell, "Metal3", x - RISER / 2, low - 0.15, x + RISER / 2, high + 0.15)
             draw.cut(cell, "Via2", x, y, 0.19)
-        xs = [pin[1] for pin in points]
-        if net in spines:
-            xs.append(spines[net])
-            draw.via(cell, "Metal2", "Metal4", spines[net], y)
-            tracks_out.setdefault(net, []).append(y)
-        left, right = min(xs) - 0.25, max(xs) + 0.25
-        draw.rect(cell, "Metal2", left, y - 0.15, right, y + 0.15)
-    return base + 0.45 + len(nets) * TRACK_PITCH + 0.3
+        for x in sorted(set(spines.get(net, []))):
+            draw.via(cell, "Metal2", "Metal4", x, y)
+        tracks_out[net] = y
+        draw.rect(cell, "Metal2", extent[net][0], y - 0.15, extent[net][1], y + 0.15)
+    return count
 
 
-def place_spines(rows, shared, width):
-    # a Metal4 spine for every net that leaves its channel, near the middle of its pins and clear
-    # of the risers in each channel that it stops at
-    spines = {}
+def place_spines(rows, shared, width, keepout):
+    # Metal4 spine segments join each channel of a net to the next one that holds it, each placed
+    # where the pins of both channels overlap, clear of their risers, of other segments and of the
+    # capacitors
+    segments = []
     capacitor_pins = [pin[1] for pins in rows for pin in pins if pin[3] == "m3"]
+    hops = []
     for net in shared:
-        stops = [pins for pins in rows if any(pin[0] == net for pin in pins)]
-        xs = sorted(pin[1] for pins in stops for pin in pins if pin[0] == net)
-        centre = xs[len(xs) // 2]
+        stops = [index for index, pins in enumerate(rows) if any(pin[0] == net for pin in pins)]
+        for low, high in (zip(stops, stops[1:]) if len(stops) > 1 else [(stops[0], stops[0])]):
+            hops.append((net, low, high))
+    hops.sort(key=lambda hop: (hop[0] not in SIGNAL, hop[1] - hop[2]))
+    for net, low, high in hops:
+        ranges = []
+        for index in (low, high):
+            xs = [pin[1] for pin in rows[index] if pin[0] == net]
+            ranges.append((min(xs), max(xs)))
+        left, right = max(ranges[0][0], ranges[1][0]), min(ranges[0][1], ranges[1][1])
+        centre = (left + right) / 2
+        ends = [rows[low], rows[high]]
+
+        def cost(x):
+            return sum(max(0.0, start - x) + max(0.0, x - end) for start, end in ranges) + 0.01 * abs(x - centre)
 
         def free(x):
-            if any(abs(x - pin[1]) < 0.55 for pins in stops for pin in pins):
-                return False
-            if any(abs(x - other) < 0.9 for other in spines.values()):
+            # a segment may land on a riser of its own net
+            for pins in ends:
+                for pin in pins:
+                    if abs(x - pin[1]) < 0.55 and not (pin[0] == net and abs(x - pin[1]) < 0.001):
+                        return False
+            for other, other_low, other_high, other_x in segments:
+                if other != net and other_low <= high and low <= other_high and abs(x - other_x) < 0.9:
+                    return False
+            if any(edge_low - 0.5 < x < edge_high + 0.5 for edge_low, edge_high in keepout):
                 return False
             return 0.5 < x < width and all(abs(x - pin) > 0.8 for pin in capacitor_pins)
 
-        for step in range(4000):
-            x = grid(centre + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1))
-            if free(x):
-                spines[net] = x
-                break
-        else:
+        candidates = [grid(centre + (step // 2) * 0.05 * (1 if step % 2 else -1)) for step in range(4000)]
+        candidates += [pin[1] for pins in ends for pin in pins if pin[0] == net]
+        candidates = [x for x in candidates if free(x)]
+        if not candidates:
             raise RuntimeError("no spine for " + net)
-    return spines
+        segments.append((net, low, high, min(candidates, key=cost)))
+    return segments
 
 
-def draw_buffer(cell):
-    # transistor rows
+def build(cell, counts):
+    # counts holds the track count of every channel, so that the rows above can be placed
     rows = []
     tap_y = 0.0
     width = 0.0
     tops = []
-    for kind, islands in ROWS:
+    for index, (kind, islands) in enumerate(ROWS):
         pins, top, right = device_row(cell, kind, islands, 0.0, tap_y)
         rows.append(pins)
         width = max(width, right)
-        base = top + 0.3
-        height = base + 0.45 + len({pin[0] for pin in pins}) * TRACK_PITCH + 0.3
-        tops.append(base)
-        tap_y = height + 3.0
+        tops.append(top + 0.3)
+        tap_y = top + 0.3 + channel_height(counts[index]) + 3.0
 
     transistors = width
 
-    # source resistors side by side, then the miller branches and their capacitors
+    # miller capacitors beside the output rows, both on the channel that holds both output gates
+    cap_x = transistors + 1.5
+    cap_p = tops[2] + 2.0
+    cap_n = cap_p + 17.5
+    capacitor(cell, cap_x, cap_p, ["gate_p", "miller_p"], rows[2])
+    capacitor(cell, cap_x + 1.5, cap_n, ["gate_n", "miller_n"], rows[2])
+    keepout = [(cap_x - 0.6, cap_x + 14.5)]
+
+    # source resistors side by side
     pins = []
-    y = tap_y
+    y = max(tap_y, cap_n + 15.0)
     right = resistor(cell, 0.5, 9, 2.0, y, ["source_p1", "tail_p"], pins)
     resistor(cell, 0.5, 9, 3.0, y + 2.0, ["source_p2", "tail_p"], pins)
     resistor(cell, 0.5, 12, right + 3.0, y, ["source_n1", "tail_n"], pins)
-    right = resistor(cell, 0.5, 12, right + 4.0, y + 2.0, ["source_n2", "tail_n"], pins)
+    resistor(cell, 0.5, 12, right + 4.0, y + 2.0, ["source_n2", "tail_n"], pins)
     rows.append(pins)
     tops.append(y + 3.2)
-    y = y + 3.2 + 0.45 + len({pin[0] for pin in pins}) * TRACK_PITCH + 2.0
+    y = y + 3.2 + channel_height(counts[len(ROWS)]) + 2.0
 
+    # miller resistors, their miller ends towards the capacitors
     pins = []
-    end = resistor(cell, 1, 130, 2.0, y, ["miller_p", "OUT"], pins)
-    resistor(cell, 1, 130, 3.0, y + 2.5, ["miller_n", "OUT"], pins)
-    base = y + 4.0
-    cap_y = base + 0.45 + 5 * TRACK_PITCH + 3.0
-    capacitor(cell, 50.0, cap_y, ["gate_p", "miller_p"], pins)
-    capacitor(cell, 67.0, cap_y, ["gate_n", "miller_n"], pins)
+    end = resistor(cell, 1, 130, 2.0, y, ["OUT", "miller_p"], pins)
+    resistor(cell, 1, 130, 3.0, y + 2.5, ["OUT", "miller_n"], pins)
     rows.append(pins)
-    tops.append(base)
-    width = max(width, end + 1.0)
+    tops.append(y + 4.0)
+    width = max(width, end + 1.0, cap_x + 15.5)
 
     count = {}
     for pins in rows:
         for net in {pin[0] for pin in pins}:
             count[net] = count.get(net, 0) + 1
     shared = sorted(net for net in count if count[net] > 1 or net in PORTS)
-    spines = place_spines(rows, shared, width)
+    segments = place_spines(rows, shared, width, keepout)
 
-    tracks = {}
-    for pins, base in zip(rows, tops):
-        channel(cell, pins, base, spines, tracks)
-    for net, x in spines.items():
-        low, high = min(tracks[net]), max(tracks[net])
-        draw.rect(cell, "Metal4", x - 0.2, low - 0.3, x + 0.2, high + 0.3)
-        if net in PORTS:
-            draw.label(cell, net, "Metal4", draw.rect(cell, "Metal4", x - 0.2, high - 0.3, x + 0.2, high + 0.3))
+    tracks = []
+    used = []
+    for index, (pins, base) in enumerate(zip(rows, tops)):
+        stops = {}
+        for net, low, high, x in segments:
+            if index in (low, high):
+                stops.setdefault(net, []).append(x)
+        tracks.append({})
+        used.append(channel(cell, pins, base, stops, tracks[index]))
+    labelled = set()
+    for net, low, high, x in segments:
+        bottom, top = tracks[low][net], tracks[high][net]
+        draw.rect(cell, "Metal4", x - 0.2, bottom - 0.3, x + 0.2, top + 0.3)
+        if net in PORTS and net not in labelled:
+            labelled.add(net)
+            draw.label(cell, net, "Metal4", draw.rect(cell, "Metal4", x - 0.2, top - 0.3, x + 0.2, top + 0.3))
 
     # thick oxide over the transistor rows
     draw.rect(cell, "ThickGateOx", -0.7, -0.7, transistors + 0.7, tops[len(ROWS) - 1] + 0.2)
+    return used
+
+
+def draw_buffer(cell):
+    # a first pass in a scratch layout counts the tracks of every channel, which only the pin
+    # positions along the rows decide
+    scratch = draw.new_layout()
+    counts = build(scratch.create_cell("scratch"), [40] * (len(ROWS) + 2))
+    assert build(cell, counts) == counts
 
 
 if __name__ == "__main__":
