@@ -7,8 +7,9 @@ Xbuffer CTIA COL COL IBBUF EN VDD VSS crail_buffer
 Xinject IN VTEST TESTEN VDD VSS crail_inject
 
 * wire loads
-* the bump pad and its route dominate on IN
-Xwire_in IN VSS cparasitic c=60f
-Xwire_ctia CTIA VSS cparasitic c=30f
-Xwire_col COL VSS cparasitic c=20f
+* the wiring of the drawn channel outside its blocks, from its extraction: the bump pad and its
+* route on IN, the route from the core's output to the buffer, and the column route
+Xwire_in IN VSS cparasitic c=33f
+Xwire_ctia CTIA VSS cparasitic c=7f
+Xwire_col COL VSS cparasitic c=13f
 .ends crail_channel

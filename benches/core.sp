@@ -36,7 +36,7 @@ Xbuffer_bias ibbuf ibbuf vdd vdd sg13_hv_pmos w=5u l=2u ng=1
 Xclamp_replica ibcl ibcl lift 0 sg13_hv_nmos w=16u l=2u ng=2
 Xclamp_lift lift 0 0 rppd w=0.5u l=24u b=9
 Xclamp_bypass ibcl 0 cap_cmim w=30u l=30u
-Xwire_out out 0 cparasitic c=60f
+Xwire_out out 0 cparasitic c=34f
 
 * two more cores for the ac runs, each with IN, INM and OUT held apart by sources of their own.
 * in the first OUT is driven and the current into IN gives the feedback capacitance, the current

@@ -47,9 +47,9 @@ Xcore in inm ctia vref ibias ibbuf ibcl rst b0 b1 b2 b3 en vdd 0 crail_core
 Xclamp in ibcl en vdd 0 crail_clamp
 Xbuffer ctia inn col ibbuf en vdd 0 crail_buffer
 Xinject in vtest testen vdd 0 crail_inject
-Xwire_in in 0 cparasitic c=60f
-Xwire_ctia ctia 0 cparasitic c=30f
-Xwire_col col 0 cparasitic c=20f
+Xwire_in in 0 cparasitic c=33f
+Xwire_ctia ctia 0 cparasitic c=7f
+Xwire_col col 0 cparasitic c=13f
 
 * loop breaks: each input follows its return node and the test signal is added in series
 * an inductor break left the operating point without convergence

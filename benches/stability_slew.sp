@@ -12,7 +12,7 @@ Ven en_pin 0 {vdd}
 Ren en_pin en 1k
 Xbuffer in out out ib en vdd 0 crail_buffer
 Ccol out 0 2p
-Xwire_col out 0 cparasitic c=20f
+Xwire_col out 0 cparasitic c=13f
 
 .control
 set num_threads=1

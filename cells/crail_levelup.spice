@@ -22,6 +22,11 @@ xstart_diode start start VDD VDD sg13_hv_pmos w=0.3u l=20u ; one drop, two left 
 xstart latch_bar VDDD start VDD sg13_hv_pmos w=0.3u l=80u ; long, since vddd can only partly turn it off
 xstart_hold latch latch_bar VSS VSS sg13_hv_nmos w=0.3u l=0.6u ; small, it only holds latch low while vddd is off
 
+* power-up bias
+* left to itself the latch resolves high early in a fast pin supply ramp, long before the stack conducts.
+* this gate couples latch_bar to vdd, so the latch resolves low from the start of the ramp.
+xstart_cap VDD latch_bar VDD VDD sg13_hv_pmos w=2u l=2u ; four times the least area that held at every corner, for mismatch and wiring
+
 * output
 xdrivep drive latch VDD VDD sg13_hv_pmos w=0.3u l=1u ; weak, evens out the rise and fall delays
 xdriven drive latch VSS VSS sg13_hv_nmos w=2u l=0.6u ; low threshold catches the slow latch rise early

@@ -153,9 +153,7 @@ def bypass(cell):
     draw.via(cell, "Metal1", "Metal5", SPINE_X, 9.8)
 
 
-def main():
-    layout = draw.new_layout()
-    cell = layout.create_cell("crail_clamp")
+def draw_clamp(cell, labels=True):
     drops = devices(cell)
     substrate(cell)
     ends = lift_units(cell)
@@ -172,10 +170,17 @@ def main():
     draw.cover(cell, "ThickGateOx", "Activ", 0.7)
 
     # ports at the edges, IN alone on the west
-    draw.label(cell, "IN", "Metal2", draw.rect(cell, "Metal2", -2.8, IN_Y - 0.15, -2.3, IN_Y + 0.15))
+    ports = {"IN": ("Metal2", draw.rect(cell, "Metal2", -2.8, IN_Y - 0.15, -2.3, IN_Y + 0.15))}
     for name, y, width in (("IBCL", 8.33, 0.3), ("EN", 2.33, 0.3), ("VDD", VDD_Y, 0.4), ("VSS", VSS_Y, 0.4)):
-        draw.label(cell, name, "Metal2", draw.rect(cell, "Metal2", EAST - 0.5, y - width / 2, EAST, y + width / 2))
+        ports[name] = ("Metal2", draw.rect(cell, "Metal2", EAST - 0.5, y - width / 2, EAST, y + width / 2))
+    if labels:
+        for name, (layer, shape) in ports.items():
+            draw.label(cell, name, layer, shape)
+    return ports
+
+
+if __name__ == "__main__":
+    layout = draw.new_layout()
+    cell = layout.create_cell("crail_clamp")
+    draw_clamp(cell)
     draw.write(layout, cell, "build/layout/crail_clamp.gds")
-
-
-main()

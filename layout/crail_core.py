@@ -780,7 +780,7 @@ def place(core, cell, ports, x, y):
     return {name: (layer, shape.transformed(shift)) for name, (layer, shape) in ports.items()}
 
 
-def draw_core(layout, core):
+def draw_core(layout, core, labels=True):
     ota_cell = layout.create_cell("crail_core_ota")
     ota = body(ota_cell)
     bank_cell = layout.create_cell("crail_core_bank")
@@ -810,12 +810,15 @@ def draw_core(layout, core):
         draw.rect(core, "Metal3", low.left, ota_top - 0.4, low.right, strap + 0.2)
         via_at(core, low.center().x, strap, 1, 2)
         ports[name] = ("Metal2", pya.DBox(high.left, strap - 0.5, high.right, strap + 0.5))
+
+    if labels:
+        for name, (layer, shape) in ports.items():
+            draw.label(core, name, layer, shape)
     return ports
 
 
 if __name__ == "__main__":
     layout = draw.new_layout()
     core = layout.create_cell("crail_core")
-    for name, (layer, shape) in draw_core(layout, core).items():
-        draw.label(core, name, layer, shape)
+    draw_core(layout, core)
     draw.write(layout, core, "build/layout/crail_core.gds")

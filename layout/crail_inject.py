@@ -51,7 +51,7 @@ def switches(cell, x, y):
     return spots, ground, supply, east
 
 
-def draw_inject(layout, cell):
+def draw_inject(cell, labels=True):
     x, y = 0.0, -13.0
     spots, ground, supply, east = switches(cell, x, y)
 
@@ -63,7 +63,7 @@ def draw_inject(layout, cell):
     draw.cut(cell, "TopVia1", strap_x, 11.7, 0.42)
     draw.rect(cell, "Metal5", strap_x - 0.5, 11.2, strap_x + 0.5, 12.2)
     draw.cut(cell, "Via4", strap_x, 11.7, 0.19)
-    draw.label(cell, "IN", "Metal4", draw.rect(cell, "Metal4", strap_x - 0.5, 11.2, strap_x + 0.5, 12.2))
+    ports = {"IN": ("Metal4", draw.rect(cell, "Metal4", strap_x - 0.5, 11.2, strap_x + 0.5, 12.2))}
 
     # bottom plate (T) down to the switches' track west of them
     riser_x = x - 1.6
@@ -80,15 +80,19 @@ def draw_inject(layout, cell):
             draw.wire(cell, "Metal3", spot_x, spot_y, spot_x, track_y, 0.3)
             draw.via(cell, "Metal2", "Metal3", spot_x, track_y)
         if net in ("TESTEN", "VTEST"):
-            draw.label(cell, net, "Metal2", track)
+            ports[net] = ("Metal2", track)
 
-    draw.label(cell, "VSS", "Metal1", draw.rect(cell, "Metal1", x - 1.4, ground[0] + 0.1, x - 0.6, ground[1] - 0.1))
-    draw.label(cell, "VDD", "Metal1", draw.rect(cell, "Metal1", east - 1.3, supply[0] + 0.1, east - 0.5, supply[1] - 0.1))
+    ports["VSS"] = ("Metal1", draw.rect(cell, "Metal1", x - 1.4, ground[0] + 0.1, x - 0.6, ground[1] - 0.1))
+    ports["VDD"] = ("Metal1", draw.rect(cell, "Metal1", east - 1.3, supply[0] + 0.1, east - 0.5, supply[1] - 0.1))
     draw.cover(cell, "ThickGateOx", "Activ", 0.7)
+    if labels:
+        for name, (layer, shape) in ports.items():
+            draw.label(cell, name, layer, shape)
+    return ports
 
 
 if __name__ == "__main__":
     layout = draw.new_layout()
     cell = layout.create_cell("crail_inject")
-    draw_inject(layout, cell)
+    draw_inject(cell)
     draw.write(layout, cell, "build/layout/crail_inject.gds")

@@ -122,12 +122,13 @@ def pull_ups(cell):
     drivep = draw.mos(cell, "pmosHV", 0.3, 1, 1, 22.1, PMOS_Y)
     outp = draw.mos(cell, "pmosHV", 6, 0.5, 2, 25.1, PMOS_Y)
     diode = draw.mos(cell, "pmosHV", 0.3, 20, 1, 72.83, PMOS_Y)
+    start_cap = draw.mos(cell, "pmosHV", 2, 2, 1, 18.6, PMOS_Y)
     start = draw.mos(cell, "pmosHV", 0.3, 80, 1, 12.83, START_Y)
     draw.tap(cell, "ntap1", 9.45, RAIL_Y, 84.06, vertical=False)
     draw.rect(cell, "NWell", 8.83, PMOS_Y - 0.62, 94.13, START_Y + 0.92)
     ports["VDD"] = ("Metal1", draw.rect(cell, "Metal1", 30.0, RAIL_Y + 0.2, 31.0, RAIL_Y + 0.8))
 
-    for dev, sources in [(up, (0,)), (up_bar, (0,)), (drivep, (0,)), (outp, (0, 2)), (diode, (0,))]:
+    for dev, sources in [(up, (0,)), (up_bar, (0,)), (drivep, (0,)), (outp, (0, 2)), (diode, (0,)), (start_cap, (0, 1))]:
         for index in sources:
             draw.strip_to(cell, dev, dev["strips"][index], RAIL_Y + 0.5)
     for dev in (up, up_bar, drivep, outp):
@@ -145,6 +146,11 @@ def pull_ups(cell):
     draw.gate_bus(cell, drivep, [0], -1)
     bus = draw.gate_bus(cell, outp, [0, 1], -1)
     draw.rect(cell, "Metal1", 24.27, bus.bottom, bus.right, bus.top)
+
+    # power-up bias gate, onto the latch_bar riser
+    bus = draw.gate_bus(cell, start_cap, [0], -1)
+    draw.rect(cell, "Metal1", bus.right, bus.bottom, 21.95, bus.top)
+    bus_via(cell, 21.75, P_BUS)
 
     # start stack: the diode's gate and drain, then up to the start device's source
     bus = draw.gate_bus(cell, diode, [0], -1)
@@ -167,11 +173,11 @@ def latch_tracks(cell):
     draw.rect(cell, "Metal1", 22.82, N_BUS - 0.13, 23.08, P_BUS + 0.13)
     draw.via(cell, "Metal1", "Metal3", 22.95, LATCH)
 
-    # latch_bar on its track, to the hold gate
+    # latch_bar on its track, to the hold gate and the power-up bias gate
     draw.wire(cell, "Metal3", 12.98, LATCH_BAR, 21.75, LATCH_BAR, 0.3)
     draw.via(cell, "Metal2", "Metal3", 12.98, LATCH_BAR)
     bus_via(cell, 21.75, N_BUS)
-    draw.wire(cell, "Metal2", 21.75, N_BUS, 21.75, LATCH_BAR, 0.3)
+    draw.wire(cell, "Metal2", 21.75, N_BUS, 21.75, P_BUS, 0.3)
     draw.via(cell, "Metal2", "Metal3", 21.75, LATCH_BAR)
 
     # drive, from the drains across to the output stage's gates

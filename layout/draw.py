@@ -165,4 +165,4 @@ def label(cell, name, layer, box):
 def write(layout, cell, path):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
-    print(cell.name, cell.dbbox().width(), "x", cell.dbbox().height(), "um")
+    print(cell.name, "%.2f x %.2f um" % (cell.dbbox().width(), cell.dbbox().height()))

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 AMPS_SLOW = 1.0003e-6
 AMPS_FAST = 10e-6
 APD_FARADS = 1e-12
-WIRE_IN = 60e-15
-WIRE_OUT = 30e-15
+WIRE_IN = 33e-15
+WIRE_OUT = 7e-15
 RATE = 10e-6 / 2.4e-12
 FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error", re.I | re.M)
 

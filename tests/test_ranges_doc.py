@@ -31,11 +31,11 @@ def test_the_table_gives_each_range_its_currents_and_capacitance(tmp_path):
     text = (tmp_path / "ranges.md").read_text()
     row = next(line for line in text.splitlines() if line.startswith("| 0.3 pF"))
     assert "| 0.125 uA |" in row
-    assert "| 110 fF |" in row
+    assert "| 83 fF |" in row
     assert "1.25 uA (1.87 uA: 1.60 %)" in row
     assert "1.87 uA (highest run)" in row
     row = next(line for line in text.splitlines() if line.startswith("| 2.4 pF"))
-    assert "| 1 uA |" in row and "| 140 fF |" in row and "10 uA (15 uA: 1.60 %)" in row
+    assert "| 1 uA |" in row and "| 113 fF |" in row and "10 uA (15 uA: 1.60 %)" in row
 
 
 def test_a_missing_run_fails(tmp_path):

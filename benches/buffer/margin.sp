@@ -8,7 +8,7 @@ Rinp inp_pin inp 1k
 
 Xbuffer inp inn col ib en vdd 0 crail_buffer
 Ccol col 0 2p
-Xwire_col col 0 cparasitic c=20f
+Xwire_col col 0 cparasitic c=13f
 
 * loop break: INN follows COL with the test signal in series
 Ebreak inn drive col 0 1

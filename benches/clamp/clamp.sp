@@ -14,8 +14,8 @@ Vrelease release 0 pwl(0 1 1u 1 1.01u 0)
 Rapd in apd 1k
 Capd apd 0 1p
 Iapd apd 0 pwl(0 300p 2u 300p 2.01u 20.0003u 7.01u 20.0003u 7.02u 300p)
-* the rest of the channel on IN: bump pad and route 60 fF, core input 60 fF, grounded test unit 150 fF
-Cload in 0 270f
+* the rest of the channel on IN: bump pad and route 33 fF, core input 32 fF, grounded test unit 150 fF
+Cload in 0 215f
 
 * standby: EN low and the whole 5 uA pin current in IBCL
 Ibcl_standby vdd ibcl_standby 5u

@@ -23,7 +23,7 @@ Xcore in in out vref ibias ibbuf ibcl 0 b0 b1 b2 b3 en vdd 0 crail_core
 Xclamp in ibcl en vdd 0 crail_clamp
 Xbuffer out col col ibbuf en vdd 0 crail_buffer
 Ccol col 0 2p
-Cwire_col col 0 20f
+Cwire_col col 0 13f
 
 * test unit: plate at 2 V, then grounded at 6 us
 Vvtest vtest_pin 0 2.0

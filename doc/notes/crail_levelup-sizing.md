@@ -1,6 +1,6 @@
 # Level shifter sizing at the ss_cold_hv crossing
 
-crail_levelup takes a sequencer output from the 1.2 V core domain to a 3.3 V pin. Two sg13_lv inverters on VDDD make the complement and a buffered copy of IN. Each drives the gate of an sg13_hv NMOS pull-down, which only ever sees the core supply and so uses the shortest HV length (0.45 um). The pull-downs work against a cross-coupled HV PMOS pair on VDD, and the latch output reaches OUT through two HV inverters. A start stack of two HV PMOS holds the latch in the state with OUT low while VDDD is absent. Every HV gate that can reach VDD has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). The kit's HV and LV subcircuits both compute as, ad, ps and pd when these are left at zero, and `show` on the folded pull-down gives as = 2.04 pm² and ad = 1.14 pm².
+crail_levelup takes a sequencer output from the 1.2 V core domain to a 3.3 V pin. Two sg13_lv inverters on VDDD make the complement and a buffered copy of IN. Each drives the gate of an sg13_hv NMOS pull-down, which only ever sees the core supply and so uses the shortest HV length (0.45 um). The pull-downs work against a cross-coupled HV PMOS pair on VDD, and the latch output reaches OUT through two HV inverters. A start stack of two HV PMOS holds the latch in the state with OUT low while VDDD is absent, and a PMOS gate from latch_bar to VDD makes the latch resolve that way during a fast pin supply ramp (crail_levelup-supply-ramp.md). Every HV gate that can reach VDD has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). The kit's HV and LV subcircuits both compute as, ad, ps and pd when these are left at zero, and `show` on the folded pull-down gives as = 2.04 pm² and ad = 1.14 pm².
 
 OUT settles low without a core supply because low is the deasserted level of every output (RST, B0 to B3, TESTEN), which leaves the bank's switches open and the test plate grounded until the sequencer runs.
 
