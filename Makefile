@@ -18,7 +18,7 @@ layout:
 	for block in $(BLOCKS); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
 
 layout-png: layout
-	$(KLAYOUT) -r scripts/plot_layout.py
+	for block in $(BLOCKS); do GDS=build/layout/$$block.gds PNG=doc/$${block}_layout.png $(KLAYOUT) -r scripts/plot_layout.py || exit 1; done
 
 # the channel benches run the sequencer in icarus inside ngspice
 logic: build/logic/crail_sequencer_cosim.vvp

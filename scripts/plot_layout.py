@@ -1,4 +1,4 @@
-"""PNG of the drawn core for the README, written by `make layout-png` (run in klayout -zz -r)."""
+"""PNG of a drawn block for the README, written by `make layout-png` (run in klayout -zz -r)."""
 
 import os
 
