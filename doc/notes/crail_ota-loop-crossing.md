@@ -25,6 +25,8 @@ The folded cascode crosses at its input pair's transconductance times the feedba
 
 Attempts 2 to 4 ran on copies of the tree at commit ca9901f outside the repository, with the node guesses renamed to the schematic hierarchy (`signoff sim signoff/crail.toml stability --corner tt,ff_hot --samples 0 --schematic`). In reset the feedback factor is near one, so any added transconductance raises that crossing toward the fold and mirror poles first.
 
+5. The drawn channel. With every block drawn, the extracted buffer input (26.5 fF) and the channel's own route (7 fF) replace the schematic buffer and the 30 fF estimate on CTIA, so the load on OUT barely moved. `signoff sim signoff/crail.toml stability --corner tt,ss_cold,ff_hot --samples 0` on commit 45122c7 gave 13.26 / 15.31 / 10.62 MHz on 0.3 pF and 22.79 / 25.61 / 18.57 MHz on 2.4 pF (tt / ss_cold / ff_hot), with the CTIA margin at 68.1 degrees or more. The drawing gives nothing back, because OUT's load is the array's own.
+
 ## Status
 
 No OTA change is taken. The 15 MHz target on 0.3 pF is out of reach at ff_hot within the reset margin and the power budget, and the 2.4 pF target at ff_hot would need attempt 2 for a 0.6 MHz gain at 4 degrees of reset margin. Every binding row holds with the crossings above, and the stability bench prints them at every corner (ota_ugf_mhz_mode0 to mode3).
