@@ -8,11 +8,11 @@ import tomllib
 from pathlib import Path
 
 SOURCES = {
-    "model": "model against transistors, core extracted",
+    "model": "model against transistors, blocks extracted",
     "logic": "RTL in Icarus, model",
     "flow": "routed netlist, OpenSTA",
 }
-TRANSISTORS = "transistors, core extracted"
+TRANSISTORS = "transistors, blocks extracted"
 STATUS = {"pass": "met", "fail": "missed", "error": "not measured", "open": "not measured"}
 
 
@@ -29,14 +29,14 @@ def rows_of(config):
     return rows
 
 
-def source(figure, name):
+def source(figure, name, transistors):
     bench = figure.split(".")[0]
     if name == "model_gain_typ":
-        return "model alone, parameters from the extracted core"
-    return SOURCES.get(bench, TRANSISTORS)
+        return "model alone, parameters from the extracted blocks"
+    return SOURCES.get(bench, transistors)
 
 
-def table(config, values, items):
+def table(config, values, items, transistors=TRANSISTORS):
     by_row = {}
     with open(values) as handle:
         for record in csv.DictReader(handle):
@@ -55,7 +55,7 @@ def table(config, values, items):
         found = [float(record["value"]) for record in by_row.get(name, [])]
         spread = f"{min(found):.5g} to {max(found):.5g}" if len(found) > 1 else ""
         label = about + (f", {samples} mismatch samples" if samples else "")
-        lines.append(f"| {label} | {bound} | {worst} | {unit} | {where} | {spread} | {status} | {source(figure, name)} |")
+        lines.append(f"| {label} | {bound} | {worst} | {unit} | {where} | {spread} | {status} | {source(figure, name, transistors)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -63,6 +63,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("config", type=Path)
     parser.add_argument("run", type=Path, help="the run's folder, such as build/signoff/crail")
+    parser.add_argument("--transistors", default=TRANSISTORS, help="what the transistor rows were simulated on")
     args = parser.parse_args()
     import json
     report = json.loads((args.run / "report.json").read_text())
@@ -77,7 +78,7 @@ def main():
                 name = head.split(" ")[2].rstrip(",")
                 items[name] = {"status": "fail" if " missed" in head else "pass", "text": text}
     try:
-        print(table(args.config, args.run / "spec" / "values.csv", items), end="")
+        print(table(args.config, args.run / "spec" / "values.csv", items, args.transistors), end="")
     except (OSError, KeyError, ValueError) as error:
         sys.exit(f"table failed: {error}")
 

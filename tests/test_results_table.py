@@ -40,7 +40,7 @@ def test_rows_carry_their_worst_range_and_source(tmp_path):
     items = {"gain": {"status": "pass", "text": "10.7 % (at most 15) at ss_cold; 2 values from 1.97 to 10.7"},
              "model": {"status": "fail", "text": "2.5 % (at most 2) at tt"}}
     lines = results_table.table(config, values, items).splitlines()
-    assert lines[2] == "| column slope | at most 15 | 10.7 | % | ss_cold | 1.97 to 10.7 | met | transistors, core extracted |"
+    assert lines[2] == "| column slope | at most 15 | 10.7 | % | ss_cold | 1.97 to 10.7 | met | transistors, blocks extracted |"
     assert lines[3].startswith("| model against transistors | at most 2 | 2.5 | % | tt |  | missed | model against")
 
 
@@ -48,3 +48,12 @@ def test_a_row_missing_from_the_report_fails(tmp_path):
     config, values = project(tmp_path)
     with pytest.raises(SystemExit, match="model"):
         results_table.table(config, values, {"gain": {"status": "pass", "text": "1 % (at most 15) at tt"}})
+
+
+def test_transistor_rows_name_what_they_ran_on(tmp_path):
+    config, values = project(tmp_path)
+    items = {"gain": {"status": "pass", "text": "10.7 % (at most 15) at ss_cold; 2 values from 1.97 to 10.7"},
+             "model": {"status": "pass", "text": "0.13 % (at most 2) at tt"}}
+    lines = results_table.table(config, values, items, "whole channel extracted").splitlines()
+    assert lines[2].endswith("| met | whole channel extracted |")
+    assert lines[3].endswith("| model against transistors, blocks extracted |")

@@ -23,14 +23,14 @@ The photocurrent leaves the integrating node IN, which the OTA holds at VREF (0.
 
 | subcircuit | file | content |
 |---|---|---|
-| crail_clamp | cells/crail_clamp.spice | clamp NMOS, its diode-connected replica on an rppd lift, gate bypass, and a switched twin of the replica that takes 3 uA of the steered bias in standby |
+| crail_clamp | cells/crail_clamp.spice, layout/crail_clamp.py | clamp NMOS, its diode-connected replica on an rppd lift, gate bypass, and a switched twin of the replica that takes 3 uA of the steered bias in standby |
 | crail_ota | cells/crail_ota.spice | PMOS-input folded cascode with a wide-swing cascode bias made from IBIAS, hands bias currents to the buffer and the clamp. In standby its bias gates sit on their rails and IBIAS is steered into the clamp replica |
 | crail_bank | cells/crail_bank.spice | 30 cap_cmim units of 150 fF, range switches, plate-reset switches and their gating, reset switch |
-| crail_core | cells/crail_core.spice, layout/crail_core.py | crail_ota and crail_bank, with the OTA input INM as a port of its own; the drawn block |
-| crail_buffer | cells/crail_buffer.spice | rail-to-rail class-AB unity-gain buffer with a common-source push-pull output, inverting input INN as a port of its own; the pair hand-over lies below VREF, so the NMOS pair follows over the whole swing. In standby it draws no current and its output devices hang from switched rails, so COL is released |
-| crail_inject | cells/crail_inject.spice | 150 fF test unit, transmission gate to VTEST, grounding NMOS |
-| crail_channel | cells/crail_channel.spice | the five blocks and the wire loads on IN, CTIA and COL |
-| crail_levelup | cells/crail_levelup.spice | level shifter from the 1.2 V core to a 3.3 V pin, sg13_lv input stage and sg13_hv cross-coupled latch, output low while the core supply is absent |
+| crail_core | cells/crail_core.spice, layout/crail_core.py | crail_ota and crail_bank, with the OTA input INM as a port of its own, drawn as one block |
+| crail_buffer | cells/crail_buffer.spice, layout/crail_buffer.py | rail-to-rail class-AB unity-gain buffer with a common-source push-pull output, inverting input INN as a port of its own; the pair hand-over lies below VREF, so the NMOS pair follows over the whole swing. In standby it draws no current and its output devices hang from switched rails, so COL is released |
+| crail_inject | cells/crail_inject.spice, layout/crail_inject.py | 150 fF test unit, transmission gate to VTEST, grounding NMOS |
+| crail_channel | cells/crail_channel.spice, layout/crail_channel.py | the four blocks above the shifters, drawn with the IN bump pad. benches/channel.spi joins the drawn blocks in the same way for signoff/crail.toml, with the channel's extracted wiring as lumped loads on IN, CTIA and COL |
+| crail_levelup | cells/crail_levelup.spice, layout/crail_levelup.py | level shifter from the 1.2 V core to a 3.3 V pin, sg13_lv input stage and sg13_hv cross-coupled latch, output low while the core supply is absent, also through a fast pin-supply ramp |
 | crail_sequencer | rtl/crail_sequencer.sv | reset and integration periods in clock cycles, serial settings register, the four-frame test mode with two SAMPLE strobes in each frame, standby with its 5 us wake before release, and correlated double sampling in normal frames |
 | crail_channel_model | model/crail_channel_model.sv | real-number model of the channel with its EN input, with parameters written by the model bench at each corner |
 
