@@ -14,7 +14,7 @@ save v(col) v(in) v(rst)
 foreach label 1u 20u
   let amps = $label
   let swing = 2.4e-12 * 1.75 / amps
-  let stop = 1.2e-6 + swing
+  let stop = 0.4e-6 + swing
   let largest = swing / 3000
   alter iapd dc = amps
   tran $&largest $&stop 0 $&largest

@@ -2,7 +2,7 @@
 
 * a second source that switches the photocurrent on at release
 .param step=0
-Istep apd 0 pwl(0 0 1.01u 0 1.02u {step})
+Istep apd 0 pwl(0 0 0.21u 0 0.22u {step})
 
 .control
 set num_threads=1
@@ -13,7 +13,7 @@ save v(col) v(in) v(rst)
 foreach label 20n 200n 1u 3u 10u
   let amps = $label
   let swing = 2.4e-12 * 1.75 / amps
-  let stop = 1.2e-6 + swing
+  let stop = 0.4e-6 + swing
   let largest = swing / 3000
   alter iapd dc = amps
   tran $&largest $&stop 0 $&largest
@@ -25,7 +25,7 @@ alterparam step = 10u
 reset
 alter iapd dc = 0
 let swing = 2.4e-12 * 1.75 / 10u
-let stop = 1.2e-6 + swing
+let stop = 0.4e-6 + swing
 let largest = swing / 3000
 tran $&largest $&stop 0 $&largest
 wrdata linearity_release_10u.dat v(col) v(in) v(rst)
