@@ -11,11 +11,12 @@ Vb0 b0_pin 0 {range == 0 ? vdd : 0}
 Vb1 b1_pin 0 {range == 1 ? vdd : 0}
 Vb2 b2_pin 0 {range == 2 ? vdd : 0}
 Vb3 b3_pin 0 {range == 3 ? vdd : 0}
-Vrst rst_pin 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+* the operating point is the settled reset, so 0.2 us of it is enough
+Vrst rst_pin 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
 
 * step runs: the tester pin falls from 2.0 V after release
 Vtesten testen_pin 0 {reference == 1 ? 0 : vdd}
-Vvtest vtest_pin 0 pwl(0 {reference == 1 ? 0 : 2.0} 1.6u {reference == 1 ? 0 : 2.0} 1.61u 0)
+Vvtest vtest_pin 0 pwl(0 {reference == 1 ? 0 : 2.0} 0.8u {reference == 1 ? 0 : 2.0} 0.81u 0)
 Ven en_pin 0 {vdd}
 
 * integration runs: about 1 uA through 10 Mohm, cut off in the step runs
@@ -31,12 +32,12 @@ foreach range 0 1 2 3
   alterparam range = $range
   alterparam reference = 0
   reset
-  tran 1n 2.8u 0 2n
+  tran 1n 2.0u 0 2n
   wrdata testmode_step_b{$range}.dat v(col) v(rst) v(vtest)
   destroy all
   alterparam reference = 1
   reset
-  let stop = 1.05u + 0.6u * 2^$range
+  let stop = 0.25u + 0.6u * 2^$range
   tran 1n $&stop 0 2n
   wrdata testmode_ramp_b{$range}.dat v(col) v(rst) v(apd)
   destroy all
