@@ -35,9 +35,23 @@ test: layout logic rules pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the channel's configuration takes most of the time, so the others run beside it on two cores,
+# one after another; each log is printed whole once every run has ended
+MAIN_CONFIG := signoff/crail.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff:
 	cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@rm -rf build/logs; mkdir -p build/logs
+	@(start=$$(date +%s); signoff run $(MAIN_CONFIG) > build/logs/crail.log 2>&1; echo $$? > build/logs/crail.status; \
+	  echo "signoff/crail.toml took $$(( $$(date +%s) - start )) s" >> build/logs/crail.log) & \
+	for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); start=$$(date +%s); \
+	  signoff run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	  echo "$$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; done; \
+	wait; status=0; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "$$config did not pass"; status=1; }; done; \
+	exit $$status
 
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 CROSSINGS_RUN := signoff sim crossings/crossings.toml channel stability overload testmode --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings

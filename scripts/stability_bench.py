@@ -10,9 +10,11 @@ operating point, and converge with another step to the same level and margin
 of STEPS, and each lost attempt is printed and counted. Any other failure, a point lost at every
 step, or a level away from where its configuration puts it fails the bench.
 
-In a mismatch sample (SIGNOFF_SEED set) the CTIA loop is not run, because only the buffer's margin
-has a row with samples. A row that asked for the CTIA margin under mismatch would then find no
-figure and fail.
+In a mismatch sample (SIGNOFF_SEED set) the CTIA loop and the slew deck are not run, because only
+the buffer's margin has a row with samples, and the buffer loop runs at the lowest, middle and
+highest of its seven levels. The margin falls steadily with the level at every corner, so the
+highest level is the worst one and the other two bound the spread. A row that asked for the CTIA
+margin under mismatch would then find no figure and fail.
 """
 
 import os
@@ -29,6 +31,7 @@ from scripts.model_bench import deck  # noqa: E402
 STEPS = ("0.5u", "0.4u", "0.7u")
 MODES = (0, 1, 2, 3)
 HOLDS = tuple(0.2e-9 * level - 0.05e-9 for level in range(1, 8))
+SAMPLED_LEVELS = (1, 4, 7)
 HOLD_OHMS = 1e9
 REFERENCE = 0.8
 CTIA_SWING = (0.95, 2.15)
@@ -149,13 +152,16 @@ def main():
         sweep(ota, folder, lost, "ota", "out_dc_v", [(f"mode{mode}", [("mode", mode)], mode) for mode in MODES],
               check_ctia)
     buffer = deck("benches/stability_buffer.sp", folder, header, netlist)
+    levels = [(level, hold) for level, hold in enumerate(HOLDS, start=1) if not sampled() or level in SAMPLED_LEVELS]
     sweep(buffer, folder, lost, "buffer", "in_dc_v",
-          [(f"level{level}", [("hold", f"{hold:.4g}")], hold) for level, hold in enumerate(HOLDS, start=1)],
-          check_buffer)
+          [(f"level{level}", [("hold", f"{hold:.4g}")], hold) for level, hold in levels], check_buffer)
 
-    slew = deck("benches/stability_slew.sp", folder, header, netlist)
-    for name, value in run(slew, folder, "slew", [], SLEW, lost, steps=(None,)).items():
-        print(f"{name} = {value:.6g}")
+    if sampled():
+        print("the slew deck is not run in a mismatch sample")
+    else:
+        slew = deck("benches/stability_slew.sp", folder, header, netlist)
+        for name, value in run(slew, folder, "slew", [], SLEW, lost, steps=(None,)).items():
+            print(f"{name} = {value:.6g}")
 
     for line in lost:
         print(f"lost attempt: {line}")

@@ -168,7 +168,8 @@ def test_a_mismatch_sample_runs_the_buffer_loop_alone(monkeypatch, tmp_path, cap
         monkeypatch.setenv(name, value)
     stability_bench.main()
     out = capsys.readouterr().out
-    assert not any(log.startswith("ota") for log in asked)
+    assert not any(log.startswith("ota") or log.startswith("slew") for log in asked)
+    assert sorted(log.split("_")[1] for log in asked) == ["level1", "level4", "level7"]
     assert "buffer_pm_deg = 70" in out and "ota_pm_deg" not in out
 
 
