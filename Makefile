@@ -2,7 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/crail.sim.channel/spec/channel/tt
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# the kit's PCell library writes a preprocessed copy of some of its modules to a fixed name in the
+# temporary folder and deletes it after loading, so two KLayout runs at once (fault builds run side
+# by side) can load a file that the other has just removed. Each run gets a folder of its own.
+KLAYOUT = TMPDIR=$$(mktemp -d) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all channel layout layout-png logic rules test pytest signoff crossings levelup-crossing model-sweep ranges datasheet-plots clean
 

@@ -51,7 +51,7 @@ RST, B0 to B3, TESTEN and EN are driven from crail_sequencer through crail_level
 | column load | | 2 | | pF |
 | clock | | 20 | | MHz |
 
-The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The smaller ranges reach 1 % of slope error at lower currents, because the column slews at the same rate on every range. The linear current of each range is given under Linear range. On a pin-supply-first power-up the level shifters hold RST, B0 to B3, TESTEN and EN low until VDDD is present (doc/levelup_crossing.md), so the channel comes up in standby.
+The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The smaller ranges reach 1 % of slope error at lower currents, because the column slews at the same rate on every range. The linear current of each range is given under Linear range. On a pin-supply-first power-up the level shifters hold RST, B0 to B3, TESTEN and EN low until VDDD is present, also through a pin-supply ramp as short as 2 us, so the channel comes up in standby (doc/levelup_crossing.md and the power-up row of signoff/levelup.toml).
 
 ## Results
 
@@ -129,9 +129,39 @@ Input-referred noise density on the 0.3 pF range (the noise bench at tt, core ex
 
 A 1 uA cycle, 20 uA for 5 us, reset, and 1 uA again, on 2.4 pF (the overload bench at tt, core extracted). The clamp holds IN near 0.1 V, and the cycle after the overload has the same slope as the one before it.
 
+## Layout
+
+![layout of crail_channel](crail_channel_layout.png)
+
+crail_channel, 350.37 x 255.98 um (89,688 um2), drawn from its drawn blocks with the IN bump pad, a 30 um flip-chip octagon on TopMetal2 west of the OTA with no device under it. The core sits at the origin with the bank above the OTA, the buffer east of it, the clamp under the OTA, and the injector under the pad. Outside its blocks the channel adds 32.8 fF to IN (about 12 fF of it the pad), 6.8 fF to CTIA and 12.9 fF to COL, and no coupling between IN and CTIA or COL (the wiring bench of signoff/channel.toml).
+
+| block | size (um) | area (um2) |
+|---|---|---|
+| crail_core | 199.40 x 169.33 | 33,764 |
+| crail_buffer | 135.02 x 136.74 | 18,463 |
+| crail_clamp | 54.20 x 72.86 | 3,949 |
+| crail_inject | 30.90 x 31.00 | 958 |
+| crail_levelup, each of seven | 94.80 x 15.50 | 1,469 |
+
 ![layout of crail_core](crail_core_layout.png)
 
-crail_core, the drawn OTA and bank (199.40 x 169.33 um).
+crail_core, the OTA and the bank with its common-centroid array of 30 units in a ring of dummies.
+
+![layout of crail_buffer](crail_buffer_layout.png)
+
+crail_buffer, with both input pairs common-centroid and their end dummies, and the class-AB stacks beside the output devices they copy.
+
+![layout of crail_clamp](crail_clamp_layout.png)
+
+crail_clamp, with the clamp, its replica and the standby twin side by side in one orientation, the lift units under them and the gate bypass above.
+
+![layout of crail_inject](crail_inject_layout.png)
+
+crail_inject, with the test unit strapped as a bank unit.
+
+![layout of crail_levelup](crail_levelup_layout.png)
+
+crail_levelup, with the thin core-side inverters in their own well outside the thick-oxide marker.
 
 ## Linear range
 
