@@ -103,3 +103,123 @@ crail_inject has its test unit strapped exactly as a bank unit, its top plate (I
 
 crail_levelup has the thin core-side inverters in a VDDD well outside the thick-oxide marker, the two pull-downs and the two latch PMOS each alike and side by side, and the capacitor that sets the latch low at power-up in the pull-up row.
 
+## Ports of crail_channel
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V, 0 V | analog supply, ground and substrate |
+| VREF | input | 0.8 V | integrating-node reference |
+| IBIAS | input | 5 uA into the pin | master bias current |
+| IN | input | VREF | APD cathode bump |
+| COL | output | VREF to VREF + 1.5 V | column line, 2 pF |
+| RST | input | 0 or VDD, active high | reset, 1 us or more |
+| B0 to B3 | input | 0 or VDD | 0.3, 0.6, 1.2 and 2.4 pF, changed only while RST is high |
+| TESTEN, VTEST | input | 0 or VDD, 0 to 2.0 V | test capacitor enable and tester pin |
+| EN | input | 0 or VDD, active high | operation when high, standby when low |
+
+## Results
+
+The figures below are from `make test` at commit edc0488, run by .ci/run in a clean clone beside ../shared with an empty HOME, in 29.5 minutes on 8 cores, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. Both ended SIGNOFF PASS, with every planted fault caught. The commits after edc0488 change the docs and plots and give the buffer slew deck a node shunt (86bef79). A second clean-clone run on 86bef79 also ended SIGNOFF PASS on both configurations, in 27.7 minutes. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report. In every transistor figure crail_core is simulated from its extracted layout (C-only, flat), while the clamp, buffer, injector and level shifters are simulated from their schematics with estimated wire loads. signoff calls such a figure "on the schematic" because part of the channel is still schematic. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
+
+| row | limit | worst | unit | where | range | status | from |
+|---|---|---|---|---|---|---|---|
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56481 | % | tt |  | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.1933 | % | ss_cold | 2.5648 to 11.193 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.369826 | % | ff_hot vdd=3.0 | 0.27311 to 0.36983 | met | transistors, core extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.297019 | mV | ff_hot vdd=3.0 | 0.16424 to 0.29702 | met | transistors, core extracted |
+| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 211.544 | e- rms | tt |  | met | transistors, core extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.321103 | % | ff_hot | 0.23022 to 0.3211 | met | transistors, core extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.449655 | % | tt sample 4 | 0.11778 to 0.44966 | met | transistors, core extracted |
+| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735997 | V | ff_hot | 0.66384 to 0.736 | met | transistors, core extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.721845 | V | tt sample 1 | 0.6799 to 0.72184 | met | transistors, core extracted |
+| slope error from 1 us after reset release, after the overload | at most 1 | 2.05623e-05 | % | ss_cold | 1.354e-05 to 2.0562e-05 | met | transistors, core extracted |
+| supply power at 3.3 V | at most 500 | 415.36 | uW | tt |  | met | transistors, core extracted |
+| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.153282 | % | ff_hot | 0.127 to 0.15328 | met | model against transistors, core extracted |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 68.1623 | deg | ff_hot | 68.162 to 70.817 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line | at least 60 | 70.7663 | deg | ff_hot | 70.766 to 84.59 | met | transistors, core extracted |
+| self-checking sequencer bench around the channel model | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
+| Icarus reset test, unknown outputs after reset | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
+| stock OpenROAD flow, routed sequencer | at most 0 | 0 |  | tt |  | met | routed netlist, OpenSTA |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 36.1986 | ns | tt |  | met | routed netlist, OpenSTA |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0874 | ns | tt |  | met | routed netlist, OpenSTA |
+| noise_stretch | at most 250 | 211.544 | e- rms | tt |  | met (stretch) | transistors, core extracted |
+| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.631907 | % | ss_cold vdd=3.0 | 0.39522 to 0.63191 | met (stretch) | transistors, core extracted |
+| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.691433 | % | ff_hot | 0.57455 to 0.69143 | met | transistors, core extracted |
+| supply power with EN low, IBIAS drawn from VDD and 300 pA of dark current | at most 25 | 16.5095 | uW | tt |  | met | transistors, core extracted |
+| integrating node below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us | at most 1 | 0.743102 | V | ff_hot | 0.66492 to 0.7431 | met | transistors, core extracted |
+| current into or out of COL with EN low, column held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.614013 | nA | ff_hot | 0.042544 to 0.61401 | met | transistors, core extracted |
+| column slope at 1 uA on 0.6 pF in the first frame after EN rises, 5 us before release, against the next frame | at most 1 | 3.99629e-05 | % | ss_cold | 1.1949e-07 to 3.9963e-05 | met | transistors, core extracted |
+| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 68.9642 | deg | ff_hot sample 6 | 68.964 to 88.092 | met | transistors, core extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.330092 | % | tt vdd=3.0 sample 9 | 0.27097 to 0.33009 | met | transistors, core extracted |
+| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0741011 | mV | ss_cold | 0.059367 to 0.074101 | met | model against transistors, core extracted |
+| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.219324 | % | ff_hot | 0.15263 to 0.21932 | met | model against transistors, core extracted |
+| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.72519 | % | tt |  | met | model alone, parameters from the extracted core |
+| supply power at 3.3 V, with 10 percent of margin under the specification's 500 uW | at most 450 | 415.36 | uW | tt |  | met | transistors, core extracted |
+| supply power at each corner's supply, printed; the specification bounds it at typical alone | at most 500 | 476.173 | uW | ff_hot | 354.36 to 476.17 | met (stretch) | transistors, core extracted |
+
+Every binding row and every project row is met, and both stretch rows are met (211.5 e- of noise, 0.40 to 0.63 % at 20 uA). signoff/pending lists one item, the CTIA loop crossing budget below. In the mismatch samples of the stability bench only the buffer loop runs, because only its row has samples.
+
+The drawn core alone (signoff/core.toml, same run): DRC clean, LVS match, core_gain 2.69 % at tt, 11.30 % at ss_cold and 7.77 % at ff_hot (at most 15 %), area 33,764 um2. signoff's fault check caught every planted fault in the same run:
+
+| fault | patch | caught by |
+|---|---|---|
+| clamp gate on the replica's source | tests/faults/clamp_gate_on_source.patch | overload_clamp |
+| C1 built from three units in the bank schematic and the layout script | tests/faults/bank_c1_three_units.patch | gain_typ, and model_gain_typ (the model's own slope) |
+| one C1 unit wired to the C2 plate | tests/faults/bank_unit_on_c2_plate.patch | LVS of crail_core |
+| test mode skips the third capacitor | tests/faults/test_mode_skips_c2.patch | sequencer_bench |
+
+Other figures of the same run, printed by the benches and not rows:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply power (uW, at the corner's supply) | 415.4 | 354.4 | 476.2 |
+| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 13.30 / 22.83 | 15.36 / 25.65 | 10.65 / 18.61 |
+| CTIA loop crossover in reset / on all four (MHz) | 24.89 / 23.82 | 27.71 / 26.68 | 20.44 / 19.48 |
+| buffer lag change over 0.95 to 2.3 V at 4.2 V/us (mV) | 3.88 | 4.94 | 4.26 |
+| buffer slew, steepest (V/us) | 11.8 | 12.1 | 11.2 |
+| 1 uA ramp, largest distance from a straight line over 0.95 to 2.3 V (mV, 3.0 V) | 0.062 | 0.072 | 0.120 |
+| 10 uA ramp, the same (mV, 3.0 V) | 0.53 | 0.84 | 0.90 |
+| 10 uA slope error with the current switched on at release (%, 3.0 V) | 0.286 | 0.260 | 0.350 |
+| standby supply power (uW, IBIAS from VDD) | 16.5 | 15.0 | 18.1 |
+| IN below VREF in standby, 300 pA dark / 20 uA overload (V) | 0.296 / 0.699 | 0.323 / 0.665 | 0.248 / 0.743 |
+| COL leakage in standby, worst of 0, 0.8, 2.3 V and VDD (nA) | 0.049 | 0.043 | 0.614 |
+| first frame after EN rises 5 us before release, slope error (%) | 1.2e-7 | 4.0e-5 | 6.5e-6 |
+| test-mode column steps with the sequencer, C0 / C1 / C2 / C3 (mV) | 982.9 / 491.5 / 244.8 / 123.2 | 984.3 / 492.3 / 245.3 / 123.3 | 981.0 / 490.6 / 244.3 / 123.0 |
+| largest switch gate-source voltage (V) | 3.19 | 2.86 | 3.54 |
+
+The CTIA loop crosses under the 15 MHz planned on 0.3 pF at tt and ff_hot and under the 20 MHz planned on 2.4 pF at ff_hot. About 210 fF of the 239 fF left on OUT comes with the array itself, and the OTA changes tried to close the gap cost the reset margin or the power (doc/notes/crail_ota-loop-crossing.md). Every row holds with these crossings. The largest gate-source voltage on a switch at IN is 3.54 V at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and doc/datasheet.md states this exposure.
+
+The linear current and input capacitance of each range are in doc/ranges.md, written by `make ranges` on the tree of commit e699fb8 (the circuits of edc0488). The model sweep (doc/model_linearity.txt and .png) was rerun by `make model-sweep` on the same circuits. The level shifter's own crossing (ss, -40 C, 1.08 V core, 3.6 V pins) is run outside CI by `make levelup-crossing` and kept in doc/levelup_crossing.md. The crossings of process, supply, temperature and passive corners are in doc/crossings.md, written by `make crossings` on the circuits of edc0488 with the slew deck's node shunt added. Every row holds at the five crossings, with phase margins of 67.3 degrees or more (CTIA) and 68.6 degrees or more (buffer). The gain_typ figures above 3 % there come from the MIM corners and that row holds at tt alone.
+
+![column ramp](doc/channel_ramp.png)
+
+The ramp is the channel bench at tt (1 uA on 0.6 pF, with the sequencer setting reset and range) of the same run, plotted by scripts/plot_ramp.py, which `make` also runs on its own channel run.
+
+## Use
+
+The project needs the `signoff` command of this machine, which runs the benches at every corner and judges each figure against the specification's limits. Only SIGNOFF PASS, the last line of `signoff run`, is a sign-off. Items still open are listed in signoff/pending, which `make test` prints.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/crail.toml | models | every row of the specification (signoff/crail.limits.toml, a copy of the locked file) and the project's own rows, on the channel with every block simulated from its extracted layout |
+| signoff/core.toml | analog | DRC, LVS and the gain of crail_core alone (signoff/core.limits.toml, locked) |
+| signoff/channel.toml | analog | DRC and LVS of crail_channel, and its gain, linearity, input change, overload and wiring on the whole extracted channel |
+| signoff/buffer.toml, clamp.toml, inject.toml, levelup.toml | analog | DRC, LVS and one short bench of each block alone (margin, excursion, test charge, delay and power-up) |
+
+signoff/diff.limits.toml holds the locked rows of the differential channel, which is not built yet and is listed in signoff/pending. The block configurations include signoff/include/corners.toml, the same three corners as the locked files, and carry their own rows. `make test` runs signoff/crail.toml on all cores and the other configurations one after another beside it on two cores, and prints every log and each configuration's time at the end.
+
+    make                   # channel at typical, writes doc/channel_ramp.png and the layout pictures
+    make layout            # draws every block and the channel into build/layout/
+    make logic             # compiles the sequencer for d_cosim into build/logic
+    make layout-png        # a picture of each drawn block in doc/
+    make rules             # LU.b and wide-line spacing measured on every drawn block, fails on a violation
+    make test              # layout, logic, rules, script tests, then signoff run on each configuration in signoff/
+    make crossings         # shortest benches at the crossing corners, writes doc/crossings.md
+    make levelup-crossing  # level shifter at ss -40 C with a 1.08 V core and 3.6 V pins, writes doc/levelup_crossing.md
+    make model-sweep       # model slope error from 20 nA to 20 uA on every range, writes doc/model_linearity.png
+    make ranges            # linear current and input capacitance of each range on the extracted core, writes doc/ranges.md
+    make datasheet-plots   # datasheet curves from the tt runs of the last signoff run
+
+Python 3 with numpy, matplotlib, pytest and klayout, KLayout with the kit's PCells, ngspice with the kit's OSDI models and XSPICE's d_cosim, Icarus Verilog, OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT are needed. .ci/run installs the Python packages and calls `make test`.
+
+Design failures met on the way, with cause and fix, are kept in doc/notes/. The review of the plan is doc/design_review.rst.
