@@ -380,7 +380,4 @@ def draw_buffer(cell):
 
 
 if __name__ == "__main__":
-    layout = draw.new_layout()
-    top = layout.create_cell("crail_buffer")
-    draw_buffer(top)
-    draw.write(layout, top, "build/layout/crail_buffer.gds")
+    draw.build("crail_buffer", draw_buffer)

@@ -87,7 +87,7 @@ def draw_channel(top):
 
     # blocks
     core_cell = layout.create_cell("crail_core")
-    core = place(top, core_cell, 0, 0, crail_core.draw_core(layout, core_cell, labels=False))
+    core = place(top, core_cell, 0, 0, crail_core.draw_core(core_cell, labels=False))
     clamp_cell = layout.create_cell("crail_clamp")
     clamp = place(top, clamp_cell, CLAMP_X, CLAMP_Y, crail_clamp.draw_clamp(clamp_cell, labels=False))
     inject_cell = layout.create_cell("crail_inject")
@@ -283,13 +283,9 @@ def draw_channel(top):
     for net in ("RST", "B0", "B1", "B2", "B3"):
         ports[net] = core[net]
 
-    for name, (layer, box) in ports.items():
-        draw.label(top, name, layer, box)
+    draw.labels(top, ports)
     return ports
 
 
 if __name__ == "__main__":
-    layout = draw.new_layout()
-    top = layout.create_cell("crail_channel")
-    draw_channel(top)
-    draw.write(layout, top, "build/layout/crail_channel.gds")
+    draw.build("crail_channel", draw_channel)

@@ -174,13 +174,9 @@ def draw_clamp(cell, labels=True):
     for name, y, width in (("IBCL", 8.33, 0.3), ("EN", 2.33, 0.3), ("VDD", VDD_Y, 0.4), ("VSS", VSS_Y, 0.4)):
         ports[name] = ("Metal2", draw.rect(cell, "Metal2", EAST - 0.5, y - width / 2, EAST, y + width / 2))
     if labels:
-        for name, (layer, shape) in ports.items():
-            draw.label(cell, name, layer, shape)
+        draw.labels(cell, ports)
     return ports
 
 
 if __name__ == "__main__":
-    layout = draw.new_layout()
-    cell = layout.create_cell("crail_clamp")
-    draw_clamp(cell)
-    draw.write(layout, cell, "build/layout/crail_clamp.gds")
+    draw.build("crail_clamp", draw_clamp)

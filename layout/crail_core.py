@@ -780,7 +780,8 @@ def place(core, cell, ports, x, y):
     return {name: (layer, shape.transformed(shift)) for name, (layer, shape) in ports.items()}
 
 
-def draw_core(layout, core, labels=True):
+def draw_core(core, labels=True):
+    layout = core.layout()
     ota_cell = layout.create_cell("crail_core_ota")
     ota = body(ota_cell)
     bank_cell = layout.create_cell("crail_core_bank")
@@ -812,13 +813,9 @@ def draw_core(layout, core, labels=True):
         ports[name] = ("Metal2", pya.DBox(high.left, strap - 0.5, high.right, strap + 0.5))
 
     if labels:
-        for name, (layer, shape) in ports.items():
-            draw.label(core, name, layer, shape)
+        draw.labels(core, ports)
     return ports
 
 
 if __name__ == "__main__":
-    layout = draw.new_layout()
-    core = layout.create_cell("crail_core")
-    draw_core(layout, core)
-    draw.write(layout, core, "build/layout/crail_core.gds")
+    draw.build("crail_core", draw_core)

@@ -86,13 +86,9 @@ def draw_inject(cell, labels=True):
     ports["VDD"] = ("Metal1", draw.rect(cell, "Metal1", east - 1.3, supply[0] + 0.1, east - 0.5, supply[1] - 0.1))
     draw.cover(cell, "ThickGateOx", "Activ", 0.7)
     if labels:
-        for name, (layer, shape) in ports.items():
-            draw.label(cell, name, layer, shape)
+        draw.labels(cell, ports)
     return ports
 
 
 if __name__ == "__main__":
-    layout = draw.new_layout()
-    cell = layout.create_cell("crail_inject")
-    draw_inject(cell)
-    draw.write(layout, cell, "build/layout/crail_inject.gds")
+    draw.build("crail_inject", draw_inject)

@@ -186,9 +186,7 @@ def latch_tracks(cell):
     draw.via(cell, "Metal1", "Metal2", 24.4, DRIVE)
 
 
-def main():
-    layout = draw.new_layout()
-    cell = layout.create_cell("crail_levelup")
+def draw_levelup(cell):
     ports = core_side(cell)
     ports.update(pull_downs(cell))
     ports.update(pull_ups(cell))
@@ -197,9 +195,9 @@ def main():
     # thick oxide over the hv devices only, clear of the thin inverters
     draw.rect(cell, "ThickGateOx", THIN_EDGE, TAP_Y - 0.5, 94.5, START_Y + 1.2)
 
-    for name, (layer, box) in ports.items():
-        draw.label(cell, name, layer, box)
-    draw.write(layout, cell, "build/layout/crail_levelup.gds")
+    draw.labels(cell, ports)
+    return ports
 
 
-main()
+if __name__ == "__main__":
+    draw.build("crail_levelup", draw_levelup)

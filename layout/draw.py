@@ -166,3 +166,16 @@ def write(layout, cell, path):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
     print(cell.name, "%.2f x %.2f um" % (cell.dbbox().width(), cell.dbbox().height()))
+
+
+def labels(cell, ports):
+    for name, (layer, box) in ports.items():
+        label(cell, name, layer, box)
+
+
+def build(name, function):
+    # one block alone in a layout of its own, written to build/layout
+    layout = new_layout()
+    cell = layout.create_cell(name)
+    function(cell)
+    write(layout, cell, "build/layout/%s.gds" % name)
