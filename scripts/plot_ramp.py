@@ -20,7 +20,7 @@ def main(record, picture):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=90)
     top.plot(time * 1e6, col, color="tab:blue")
     top.set_ylabel("COL (V)")
-    top.set_title("1 uA on 0.6 pF at tt, core extracted")
+    top.set_title("1 uA on 0.6 pF at tt, blocks extracted")
     top.grid(alpha=0.3)
     bottom.plot(time * 1e6, (vin - 0.8) * 1e3, color="tab:red")
     bottom.set_ylabel("IN - 0.8 V (mV)")

@@ -23,7 +23,10 @@ def rows_of(config):
     if "include" in data:
         rows.update(rows_of(config.parent.parent / data["include"]))
     for row in data.get("spec", []):
-        bound = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+        if "max" in row and "min" in row:
+            bound = f"{row['min']:g} to {row['max']:g}"
+        else:
+            bound = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
         rows[row["name"]] = (row["figure"], bound, row.get("unit", ""), row.get("about", row["name"]),
                              row.get("stretch", False), row.get("samples"))
     return rows
@@ -49,9 +52,9 @@ def table(config, values, items, transistors=TRANSISTORS):
         status = STATUS.get(item["status"], item["status"]) + (" (stretch)" if stretch else "")
         text = item.get("text", "")
         worst, where = "", ""
-        if " at " in text and item["status"] in ("pass", "fail"):
+        if ") at " in text and item["status"] in ("pass", "fail"):
             worst = text.split(" ")[0]
-            where = text.split(" at ", 1)[1].split(";")[0]
+            where = text.split(") at ", 1)[1].split(";")[0]
         found = [float(record["value"]) for record in by_row.get(name, [])]
         spread = f"{min(found):.5g} to {max(found):.5g}" if len(found) > 1 else ""
         label = about + (f", {samples} mismatch samples" if samples else "")

@@ -57,3 +57,14 @@ def test_transistor_rows_name_what_they_ran_on(tmp_path):
     lines = results_table.table(config, values, items, "whole channel extracted").splitlines()
     assert lines[2].endswith("| met | whole channel extracted |")
     assert lines[3].endswith("| model against transistors, blocks extracted |")
+
+
+def test_a_row_bounded_on_both_sides_gives_its_band_and_corner(tmp_path):
+    config, values = project(tmp_path)
+    config.write_text('include = "signoff/x.limits.toml"\n[[spec]]\nname = "charge"\nfigure = "charge.ct_ff"\n'
+                      'min = 127.5\nmax = 172.5\nunit = "fF"\n')
+    items = {"gain": {"status": "pass", "text": "10.7 % (at most 15) at ss_cold"},
+             "model": {"status": "pass", "text": "0.13 % (at most 2) at tt"},
+             "charge": {"status": "pass", "text": "166.9 fF (at least 127.5, at most 172.5) at ss_cold; 3 values"}}
+    line = results_table.table(config, values, items).splitlines()[-1]
+    assert line.startswith("| charge | 127.5 to 172.5 | 166.9 | fF | ss_cold |")

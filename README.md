@@ -119,81 +119,108 @@ crail_levelup has the thin core-side inverters in a VDDD well outside the thick-
 
 ## Results
 
-The figures below are from `make test` at commit edc0488, run by .ci/run in a clean clone beside ../shared with an empty HOME, in 29.5 minutes on 8 cores, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. Both ended SIGNOFF PASS, with every planted fault caught. The commits after edc0488 change the docs and plots and give the buffer slew deck a node shunt (86bef79). A second clean-clone run on 86bef79 also ended SIGNOFF PASS on both configurations, in 27.7 minutes. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report. In every transistor figure crail_core is simulated from its extracted layout (C-only, flat), while the clamp, buffer, injector and level shifters are simulated from their schematics with estimated wire loads. signoff calls such a figure "on the schematic" because part of the channel is still schematic. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
+The figures below are from `make test` at commit 39e5e7e, run by .ci/run in a clean clone beside ../shared with an empty HOME, in 34.1 minutes on 8 cores, which ran `signoff run` on every configuration in signoff/. Each ended SIGNOFF PASS, with every planted fault caught. The tables were written by `python3 scripts/results_table.py CONFIG build/signoff/NAME` from that run's reports (with `--transistors` naming what the block rows ran on). In signoff/crail.toml every block of the channel is simulated from its own extracted layout (C-only, flat), joined by benches/channel.spi with the channel's own extracted wiring as lumped loads ("transistors, blocks extracted", which signoff calls configured). signoff/channel.toml simulates the whole extracted channel, the wiring between its blocks included. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
+
+The commits after 39e5e7e change the docs and the results-table script, label the ports of every block through one shared helper (every GDS unchanged by an XOR of every layer), and take 2000 instead of 3000 steps across each linearity ramp, which moved the linearity figures at tt and ff_hot by less than 0.0001 % in a separate run (`signoff sim signoff/crail.toml linearity --corner tt,ff_hot --samples 0`).
+
+### The channel, signoff/crail.toml
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56481 | % | tt |  | met | transistors, core extracted |
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.1933 | % | ss_cold | 2.5648 to 11.193 | met | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.369826 | % | ff_hot vdd=3.0 | 0.27311 to 0.36983 | met | transistors, core extracted |
-| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.297019 | mV | ff_hot vdd=3.0 | 0.16424 to 0.29702 | met | transistors, core extracted |
-| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 211.544 | e- rms | tt |  | met | transistors, core extracted |
-| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.321103 | % | ff_hot | 0.23022 to 0.3211 | met | transistors, core extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.449655 | % | tt sample 4 | 0.11778 to 0.44966 | met | transistors, core extracted |
-| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735997 | V | ff_hot | 0.66384 to 0.736 | met | transistors, core extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.721845 | V | tt sample 1 | 0.6799 to 0.72184 | met | transistors, core extracted |
-| slope error from 1 us after reset release, after the overload | at most 1 | 2.05623e-05 | % | ss_cold | 1.354e-05 to 2.0562e-05 | met | transistors, core extracted |
-| supply power at 3.3 V | at most 500 | 415.36 | uW | tt |  | met | transistors, core extracted |
-| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.153282 | % | ff_hot | 0.127 to 0.15328 | met | model against transistors, core extracted |
-| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 68.1623 | deg | ff_hot | 68.162 to 70.817 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line | at least 60 | 70.7663 | deg | ff_hot | 70.766 to 84.59 | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56791 | % | tt |  | met | transistors, blocks extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.1971 | % | ss_cold | 2.5679 to 11.197 | met | transistors, blocks extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.354728 | % | ff_hot vdd=3.0 | 0.25826 to 0.35473 | met | transistors, blocks extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.273375 | mV | ff_hot vdd=3.0 | 0.15264 to 0.27337 | met | transistors, blocks extracted |
+| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 209.834 | e- rms | tt |  | met | transistors, blocks extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.308876 | % | ff_hot | 0.2169 to 0.30888 | met | transistors, blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.507133 | % | tt sample 2 | 0.079635 to 0.50713 | met | transistors, blocks extracted |
+| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735842 | V | ff_hot | 0.66368 to 0.73584 | met | transistors, blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.720677 | V | tt sample 1 | 0.68073 to 0.72068 | met | transistors, blocks extracted |
+| slope error from 1 us after reset release, after the overload | at most 1 | 2.45791e-05 | % | ss_cold | 8.7498e-06 to 2.4579e-05 | met | transistors, blocks extracted |
+| supply power at 3.3 V | at most 500 | 414.114 | uW | tt |  | met | transistors, blocks extracted |
+| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.148993 | % | ff_hot | 0.11948 to 0.14899 | met | model against transistors, blocks extracted |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 68.0087 | deg | ff_hot | 68.009 to 70.665 | met | transistors, blocks extracted |
+| column buffer phase margin into the 2 pF column line | at least 60 | 66.6105 | deg | ff_hot | 66.611 to 78.513 | met | transistors, blocks extracted |
 | self-checking sequencer bench around the channel model | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | Icarus reset test, unknown outputs after reset | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | stock OpenROAD flow, routed sequencer | at most 0 | 0 |  | tt |  | met | routed netlist, OpenSTA |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 36.1986 | ns | tt |  | met | routed netlist, OpenSTA |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0874 | ns | tt |  | met | routed netlist, OpenSTA |
-| noise_stretch | at most 250 | 211.544 | e- rms | tt |  | met (stretch) | transistors, core extracted |
-| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.631907 | % | ss_cold vdd=3.0 | 0.39522 to 0.63191 | met (stretch) | transistors, core extracted |
-| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.691433 | % | ff_hot | 0.57455 to 0.69143 | met | transistors, core extracted |
-| supply power with EN low, IBIAS drawn from VDD and 300 pA of dark current | at most 25 | 16.5095 | uW | tt |  | met | transistors, core extracted |
-| integrating node below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us | at most 1 | 0.743102 | V | ff_hot | 0.66492 to 0.7431 | met | transistors, core extracted |
-| current into or out of COL with EN low, column held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.614013 | nA | ff_hot | 0.042544 to 0.61401 | met | transistors, core extracted |
-| column slope at 1 uA on 0.6 pF in the first frame after EN rises, 5 us before release, against the next frame | at most 1 | 3.99629e-05 | % | ss_cold | 1.1949e-07 to 3.9963e-05 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 68.9642 | deg | ff_hot sample 6 | 68.964 to 88.092 | met | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.330092 | % | tt vdd=3.0 sample 9 | 0.27097 to 0.33009 | met | transistors, core extracted |
-| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0741011 | mV | ss_cold | 0.059367 to 0.074101 | met | model against transistors, core extracted |
-| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.219324 | % | ff_hot | 0.15263 to 0.21932 | met | model against transistors, core extracted |
-| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.72519 | % | tt |  | met | model alone, parameters from the extracted core |
-| supply power at 3.3 V, with 10 percent of margin under the specification's 500 uW | at most 450 | 415.36 | uW | tt |  | met | transistors, core extracted |
-| supply power at each corner's supply, printed; the specification bounds it at typical alone | at most 500 | 476.173 | uW | ff_hot | 354.36 to 476.17 | met (stretch) | transistors, core extracted |
+| noise_stretch | at most 250 | 209.834 | e- rms | tt |  | met (stretch) | transistors, blocks extracted |
+| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.469766 | % | tt vdd=3.0 | 0.4367 to 0.46977 | met (stretch) | transistors, blocks extracted |
+| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.691323 | % | ff_hot | 0.57421 to 0.69132 | met | transistors, blocks extracted |
+| supply power with EN low, IBIAS drawn from VDD and 300 pA of dark current | at most 25 | 16.511 | uW | tt |  | met | transistors, blocks extracted |
+| integrating node below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us | at most 1 | 0.742933 | V | ff_hot | 0.66478 to 0.74293 | met | transistors, blocks extracted |
+| current into or out of COL with EN low, column held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.47371 | nA | ff_hot | 0.1499 to 0.47371 | met | transistors, blocks extracted |
+| column slope at 1 uA on 0.6 pF in the first frame after EN rises, 5 us before release, against the next frame | at most 1 | 0.000107301 | % | ff_hot | 1.4985e-05 to 0.0001073 | met | transistors, blocks extracted |
+| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 61.9159 | deg | ff_hot sample 7 | 61.916 to 82.328 | met | transistors, blocks extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.322616 | % | tt vdd=3.0 sample 8 | 0.26645 to 0.32262 | met | transistors, blocks extracted |
+| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0623917 | mV | ss_cold | 0.043702 to 0.062392 | met | model against transistors, blocks extracted |
+| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.207456 | % | ff_hot | 0.14038 to 0.20746 | met | model against transistors, blocks extracted |
+| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.72313 | % | tt |  | met | model alone, parameters from the extracted blocks |
+| supply power at 3.3 V, with 10 percent of margin under the specification's 500 uW | at most 450 | 414.114 | uW | tt |  | met | transistors, blocks extracted |
+| supply power at each corner's supply, printed; the specification bounds it at typical alone | at most 500 | 474.891 | uW | ff_hot | 353.57 to 474.89 | met (stretch) | transistors, blocks extracted |
 
-Every binding row and every project row is met, and both stretch rows are met (211.5 e- of noise, 0.40 to 0.63 % at 20 uA). signoff/pending lists one item, the CTIA loop crossing budget below. In the mismatch samples of the stability bench only the buffer loop runs, because only its row has samples.
+Every binding row and every project row is met, and both stretch rows are met (209.8 e- of noise, 0.44 to 0.47 % at 20 uA). signoff/pending lists the CTIA loop crossing budget below and the differential channel and photon-counting mode, which are not built yet. The buffer's margin under mismatch is the row with the least room: 61.9 degrees in its worst sample at ff_hot against 68.96 degrees on the schematic buffer, because the drawn buffer's fold nodes and output gates carry 5 to 8 degrees of margin away (doc/notes/crail_buffer-layout-track-coupling.md). In the mismatch samples of the stability bench only the buffer loop runs, at its lowest, middle and highest level, because only its row has samples and its margin falls steadily with the level.
 
-The drawn core alone (signoff/core.toml, same run): DRC clean, LVS match, core_gain 2.69 % at tt, 11.30 % at ss_cold and 7.77 % at ff_hot (at most 15 %), area 33,764 um2. signoff's fault check caught every planted fault in the same run:
+### The drawn channel, signoff/channel.toml
+
+| row | limit | worst | unit | where | range | status | from |
+|---|---|---|---|---|---|---|---|
+| whole extracted channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56776 | % | tt |  | met | whole channel extracted |
+| whole extracted channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.197 | % | ss_cold | 2.5678 to 11.197 | met | whole channel extracted |
+| whole extracted channel, slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.354683 | % | ff_hot vdd=3.0 | 0.25866 to 0.35468 | met | whole channel extracted |
+| whole extracted channel, integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.272604 | mV | ff_hot vdd=3.0 | 0.15263 to 0.2726 | met | whole channel extracted |
+| whole extracted channel, integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735849 | V | ff_hot | 0.66368 to 0.73585 | met | whole channel extracted |
+| whole extracted channel, slope error from 1 us after reset release, after the overload | at most 1 | 4.06844e-05 | % | ss_cold | 8.9355e-06 to 4.0684e-05 | met | whole channel extracted |
+
+DRC clean and LVS match on the whole channel, area 89,688 um2. Every row agrees with the same row of signoff/crail.toml within 0.01 %, 0.001 mV and 0.001 V, so the wiring between the blocks, which the leaves of signoff/crail.toml see only as lumped loads, moves no figure.
+
+### The blocks alone
+
+| row | limit | worst | unit | where | range | status | from |
+|---|---|---|---|---|---|---|---|
+| extracted core alone, output slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.2977 | % | ss_cold | 2.6869 to 11.298 | met | crail_core extracted alone |
+| phase margin of the column buffer as a follower into 2 pF plus 13 fF of wire, worst of 0.95, 1.55 and 2.3 V | at least 60 | 65.4261 | deg | ff_hot | 65.426 to 75.836 | met | crail_buffer extracted alone |
+| phase margin of the column buffer as a follower into 2 pF, in every one of ten fixed-seed mismatch samples, 10 mismatch samples | at least 60 | 63.1829 | deg | ff_hot sample 4 | 63.183 to 77.978 | met | crail_buffer extracted alone |
+| VREF minus the lowest input level under a 20 uA, 5 us overload from the APD model, EN high, 2 uA into IBCL | at most 1 | 0.744658 | V | ff_hot | 0.66616 to 0.74466 | met | crail_clamp extracted alone |
+| extracted injector alone, test charge per volt at VTEST 2.0 V, within 15 percent of the 150 fF unit | 127.5 to 172.5 | 166.9 | fF | ss_cold | 136.47 to 166.9 | met | crail_inject extracted alone |
+| extracted shifter alone, 50 % of IN to 50 % of the pin behind 1 kohm and 400 fF, worse of rise and fall, 20 MHz clock with 1 ns edges | at most 10 | 4.54331 | ns | ss_cold | 4.2362 to 4.5433 | met | crail_levelup extracted alone |
+| extracted shifter alone, highest OUT or pin with the core supply absent while the pin supply ramps from 0 in 2 us and in 100 us, worse of the two | at most 0.3 | 0.0234817 | V | ff_hot | 0.0097693 to 0.023482 | met | crail_levelup extracted alone |
+
+Each block's configuration passes DRC and LVS. signoff's fault check caught every planted fault in the same run:
 
 | fault | patch | caught by |
 |---|---|---|
-| clamp gate on the replica's source | tests/faults/clamp_gate_on_source.patch | overload_clamp |
+| clamp gate on the replica's source, in the clamp schematic and its layout script | tests/faults/clamp_gate_on_source.patch | overload_clamp |
 | C1 built from three units in the bank schematic and the layout script | tests/faults/bank_c1_three_units.patch | gain_typ, and model_gain_typ (the model's own slope) |
 | one C1 unit wired to the C2 plate | tests/faults/bank_unit_on_c2_plate.patch | LVS of crail_core |
 | test mode skips the third capacitor | tests/faults/test_mode_skips_c2.patch | sequencer_bench |
 
-Other figures of the same run, printed by the benches and not rows:
+Other figures of the same run, printed by the benches of signoff/crail.toml and not rows:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply power (uW, at the corner's supply) | 415.4 | 354.4 | 476.2 |
-| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 13.30 / 22.83 | 15.36 / 25.65 | 10.65 / 18.61 |
-| CTIA loop crossover in reset / on all four (MHz) | 24.89 / 23.82 | 27.71 / 26.68 | 20.44 / 19.48 |
-| buffer lag change over 0.95 to 2.3 V at 4.2 V/us (mV) | 3.88 | 4.94 | 4.26 |
-| buffer slew, steepest (V/us) | 11.8 | 12.1 | 11.2 |
-| 1 uA ramp, largest distance from a straight line over 0.95 to 2.3 V (mV, 3.0 V) | 0.062 | 0.072 | 0.120 |
-| 10 uA ramp, the same (mV, 3.0 V) | 0.53 | 0.84 | 0.90 |
-| 10 uA slope error with the current switched on at release (%, 3.0 V) | 0.286 | 0.260 | 0.350 |
-| standby supply power (uW, IBIAS from VDD) | 16.5 | 15.0 | 18.1 |
+| supply power (uW, at the corner's supply) | 414.1 | 353.6 | 474.9 |
+| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 14.01 / 23.57 | 16.24 / 26.56 | 11.16 / 19.14 |
+| buffer lag change over 0.95 to 2.3 V at 4.2 V/us (mV) | 3.78 | 4.71 | 4.33 |
+| buffer slew, steepest (V/us) | 11.8 | 12.1 | 11.0 |
+| 1 uA ramp, largest distance from a straight line over 0.95 to 2.3 V (mV, 3.0 V) | 0.059 | 0.067 | 0.119 |
+| 10 uA ramp, the same (mV, 3.0 V) | 0.41 | 0.90 | 0.88 |
+| 10 uA slope error with the current switched on at release (%, 3.0 V) | 0.279 | 0.248 | 0.343 |
+| standby supply power (uW, IBIAS from VDD) | 16.5 | 15.0 | 18.0 |
 | IN below VREF in standby, 300 pA dark / 20 uA overload (V) | 0.296 / 0.699 | 0.323 / 0.665 | 0.248 / 0.743 |
-| COL leakage in standby, worst of 0, 0.8, 2.3 V and VDD (nA) | 0.049 | 0.043 | 0.614 |
-| first frame after EN rises 5 us before release, slope error (%) | 1.2e-7 | 4.0e-5 | 6.5e-6 |
-| test-mode column steps with the sequencer, C0 / C1 / C2 / C3 (mV) | 982.9 / 491.5 / 244.8 / 123.2 | 984.3 / 492.3 / 245.3 / 123.3 | 981.0 / 490.6 / 244.3 / 123.0 |
+| COL leakage in standby, worst of 0, 0.8, 2.3 V and VDD (nA) | 0.179 | 0.150 | 0.474 |
+| test-mode column steps with the sequencer, C0 / C1 / C2 / C3 (mV) | 989.8 / 495.0 / 246.5 / 124.0 | 990.6 / 495.4 / 246.8 / 124.1 | 988.7 / 494.4 / 246.2 / 123.9 |
 | largest switch gate-source voltage (V) | 3.19 | 2.86 | 3.54 |
 
-The CTIA loop crosses under the 15 MHz planned on 0.3 pF at tt and ff_hot and under the 20 MHz planned on 2.4 pF at ff_hot. About 210 fF of the 239 fF left on OUT comes with the array itself, and the OTA changes tried to close the gap cost the reset margin or the power (doc/notes/crail_ota-loop-crossing.md). Every row holds with these crossings. The largest gate-source voltage on a switch at IN is 3.54 V at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and doc/datasheet.md states this exposure.
+The CTIA loop crosses under the 15 MHz planned on 0.3 pF at tt and ff_hot and under the 20 MHz planned on 2.4 pF at ff_hot. About 210 fF of the 239 fF left on OUT comes with the array itself, and the OTA changes tried to close the gap cost the reset margin or the power (doc/notes/crail_ota-loop-crossing.md, which also records the crossings on the drawn channel). Every row holds with these crossings. The largest gate-source voltage on a switch at IN is 3.54 V at ff_hot with a 3.6 V supply, above the 3.3 V that the kit rates for these lengths, and doc/datasheet.md states this exposure.
 
-The linear current and input capacitance of each range are in doc/ranges.md, written by `make ranges` on the tree of commit e699fb8 (the circuits of edc0488). The model sweep (doc/model_linearity.txt and .png) was rerun by `make model-sweep` on the same circuits. The level shifter's own crossing (ss, -40 C, 1.08 V core, 3.6 V pins) is run outside CI by `make levelup-crossing` and kept in doc/levelup_crossing.md. The crossings of process, supply, temperature and passive corners are in doc/crossings.md, written by `make crossings` on the circuits of edc0488 with the slew deck's node shunt added. Every row holds at the five crossings, with phase margins of 67.3 degrees or more (CTIA) and 68.6 degrees or more (buffer). The gain_typ figures above 3 % there come from the MIM corners and that row holds at tt alone.
+The crossings of process, supply, temperature and passive corners are in doc/crossings.md, written by `make crossings` on the drawn blocks (commit a5c8f3e's circuits with the bench changes up to 1f67171). Every row holds at the five crossings, with phase margins of 67.2 degrees or more (CTIA) and 64.4 degrees or more (buffer, ff at 125 C and 3.0 V). The gain_typ figures above 3 % there come from the MIM corners and that row holds at tt alone. The level shifter's own crossing (ss, -40 C, 1.08 V core, 3.6 V pins) is run by `make levelup-crossing` on its extracted layout and kept in doc/levelup_crossing.md. The linear current and input capacitance of each range in doc/ranges.md were written by `make ranges` on the tree of commit e699fb8, with the core drawn and the other blocks still schematic, and the model sweep (doc/model_linearity.txt and .png) by `make model-sweep` on the same circuits. Neither was rerun on the drawn blocks.
 
 ![column ramp](doc/channel_ramp.png)
 
-The ramp is the channel bench at tt (1 uA on 0.6 pF, with the sequencer setting reset and range) of the same run, plotted by scripts/plot_ramp.py, which `make` also runs on its own channel run.
+The ramp is the channel bench at tt (1 uA on 0.6 pF, with the sequencer setting reset and range) of the clean-clone run of 39e5e7e, plotted by scripts/plot_ramp.py, which `make` also runs on its own channel run.
 
 ## Use
 

@@ -55,79 +55,99 @@ The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The 
 
 ## Results
 
-All figures are from `make test` at commit edc0488, run by .ci/run in a clean clone with an empty HOME in 29.5 minutes on 8 cores, which ran `signoff run` on signoff/core.toml and signoff/crail.toml. The table was written by `python3 scripts/results_table.py signoff/crail.toml build/signoff/crail` from that run's report, and its last column says what each figure was simulated on. "Transistors, core extracted" means crail_core from its extracted layout (C-only) with the other blocks from their schematics and estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt, the buffer margin at all three corners.
+All figures are from `make test` at commit 39e5e7e, run by .ci/run in a clean clone with an empty HOME in 34.1 minutes on 8 cores, which ran `signoff run` on every configuration in signoff/. Each ended SIGNOFF PASS. The tables were written by `python3 scripts/results_table.py` from that run's reports, and their last column says what each figure was simulated on. "Transistors, blocks extracted" means every block of the channel from its own extracted layout (C-only), joined by the channel's own extracted wiring as lumped loads. "Whole channel extracted" means the drawn channel extracted as one, and "extracted alone" a block by itself. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt, the buffer margin at all three corners.
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56481 | % | tt |  | met | transistors, core extracted |
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.1933 | % | ss_cold | 2.5648 to 11.193 | met | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.369826 | % | ff_hot vdd=3.0 | 0.27311 to 0.36983 | met | transistors, core extracted |
-| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.297019 | mV | ff_hot vdd=3.0 | 0.16424 to 0.29702 | met | transistors, core extracted |
-| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 211.544 | e- rms | tt |  | met | transistors, core extracted |
-| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.321103 | % | ff_hot | 0.23022 to 0.3211 | met | transistors, core extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.449655 | % | tt sample 4 | 0.11778 to 0.44966 | met | transistors, core extracted |
-| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735997 | V | ff_hot | 0.66384 to 0.736 | met | transistors, core extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.721845 | V | tt sample 1 | 0.6799 to 0.72184 | met | transistors, core extracted |
-| slope error from 1 us after reset release, after the overload | at most 1 | 2.05623e-05 | % | ss_cold | 1.354e-05 to 2.0562e-05 | met | transistors, core extracted |
-| supply power at 3.3 V | at most 500 | 415.36 | uW | tt |  | met | transistors, core extracted |
-| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.153282 | % | ff_hot | 0.127 to 0.15328 | met | model against transistors, core extracted |
-| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 68.1623 | deg | ff_hot | 68.162 to 70.817 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line | at least 60 | 70.7663 | deg | ff_hot | 70.766 to 84.59 | met | transistors, core extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56791 | % | tt |  | met | transistors, blocks extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.1971 | % | ss_cold | 2.5679 to 11.197 | met | transistors, blocks extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.354728 | % | ff_hot vdd=3.0 | 0.25826 to 0.35473 | met | transistors, blocks extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.273375 | mV | ff_hot vdd=3.0 | 0.15264 to 0.27337 | met | transistors, blocks extracted |
+| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 209.834 | e- rms | tt |  | met | transistors, blocks extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.308876 | % | ff_hot | 0.2169 to 0.30888 | met | transistors, blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.507133 | % | tt sample 2 | 0.079635 to 0.50713 | met | transistors, blocks extracted |
+| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735842 | V | ff_hot | 0.66368 to 0.73584 | met | transistors, blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.720677 | V | tt sample 1 | 0.68073 to 0.72068 | met | transistors, blocks extracted |
+| slope error from 1 us after reset release, after the overload | at most 1 | 2.45791e-05 | % | ss_cold | 8.7498e-06 to 2.4579e-05 | met | transistors, blocks extracted |
+| supply power at 3.3 V | at most 500 | 414.114 | uW | tt |  | met | transistors, blocks extracted |
+| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.148993 | % | ff_hot | 0.11948 to 0.14899 | met | model against transistors, blocks extracted |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 68.0087 | deg | ff_hot | 68.009 to 70.665 | met | transistors, blocks extracted |
+| column buffer phase margin into the 2 pF column line | at least 60 | 66.6105 | deg | ff_hot | 66.611 to 78.513 | met | transistors, blocks extracted |
 | self-checking sequencer bench around the channel model | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | Icarus reset test, unknown outputs after reset | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | stock OpenROAD flow, routed sequencer | at most 0 | 0 |  | tt |  | met | routed netlist, OpenSTA |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 36.1986 | ns | tt |  | met | routed netlist, OpenSTA |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0874 | ns | tt |  | met | routed netlist, OpenSTA |
-| noise_stretch | at most 250 | 211.544 | e- rms | tt |  | met (stretch) | transistors, core extracted |
-| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.631907 | % | ss_cold vdd=3.0 | 0.39522 to 0.63191 | met (stretch) | transistors, core extracted |
-| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.691433 | % | ff_hot | 0.57455 to 0.69143 | met | transistors, core extracted |
-| supply power with EN low, IBIAS drawn from VDD and 300 pA of dark current | at most 25 | 16.5095 | uW | tt |  | met | transistors, core extracted |
-| integrating node below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us | at most 1 | 0.743102 | V | ff_hot | 0.66492 to 0.7431 | met | transistors, core extracted |
-| current into or out of COL with EN low, column held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.614013 | nA | ff_hot | 0.042544 to 0.61401 | met | transistors, core extracted |
-| column slope at 1 uA on 0.6 pF in the first frame after EN rises, 5 us before release, against the next frame | at most 1 | 3.99629e-05 | % | ss_cold | 1.1949e-07 to 3.9963e-05 | met | transistors, core extracted |
-| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 68.9642 | deg | ff_hot sample 6 | 68.964 to 88.092 | met | transistors, core extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.330092 | % | tt vdd=3.0 sample 9 | 0.27097 to 0.33009 | met | transistors, core extracted |
-| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0741011 | mV | ss_cold | 0.059367 to 0.074101 | met | model against transistors, core extracted |
-| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.219324 | % | ff_hot | 0.15263 to 0.21932 | met | model against transistors, core extracted |
-| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.72519 | % | tt |  | met | model alone, parameters from the extracted core |
-| supply power at 3.3 V, with 10 percent of margin under the specification's 500 uW | at most 450 | 415.36 | uW | tt |  | met | transistors, core extracted |
-| supply power at each corner's supply, printed; the specification bounds it at typical alone | at most 500 | 476.173 | uW | ff_hot | 354.36 to 476.17 | met (stretch) | transistors, core extracted |
+| noise_stretch | at most 250 | 209.834 | e- rms | tt |  | met (stretch) | transistors, blocks extracted |
+| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.469766 | % | tt vdd=3.0 | 0.4367 to 0.46977 | met (stretch) | transistors, blocks extracted |
+| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.691323 | % | ff_hot | 0.57421 to 0.69132 | met | transistors, blocks extracted |
+| supply power with EN low, IBIAS drawn from VDD and 300 pA of dark current | at most 25 | 16.511 | uW | tt |  | met | transistors, blocks extracted |
+| integrating node below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us | at most 1 | 0.742933 | V | ff_hot | 0.66478 to 0.74293 | met | transistors, blocks extracted |
+| current into or out of COL with EN low, column held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.47371 | nA | ff_hot | 0.1499 to 0.47371 | met | transistors, blocks extracted |
+| column slope at 1 uA on 0.6 pF in the first frame after EN rises, 5 us before release, against the next frame | at most 1 | 0.000107301 | % | ff_hot | 1.4985e-05 to 0.0001073 | met | transistors, blocks extracted |
+| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 61.9159 | deg | ff_hot sample 7 | 61.916 to 82.328 | met | transistors, blocks extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.322616 | % | tt vdd=3.0 sample 8 | 0.26645 to 0.32262 | met | transistors, blocks extracted |
+| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0623917 | mV | ss_cold | 0.043702 to 0.062392 | met | model against transistors, blocks extracted |
+| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.207456 | % | ff_hot | 0.14038 to 0.20746 | met | model against transistors, blocks extracted |
+| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.72313 | % | tt |  | met | model alone, parameters from the extracted blocks |
+| supply power at 3.3 V, with 10 percent of margin under the specification's 500 uW | at most 450 | 414.114 | uW | tt |  | met | transistors, blocks extracted |
+| supply power at each corner's supply, printed; the specification bounds it at typical alone | at most 500 | 474.891 | uW | ff_hot | 353.57 to 474.89 | met (stretch) | transistors, blocks extracted |
 
-Every binding row is met and both configurations end SIGNOFF PASS. Both stretch rows are met. The drawn core alone meets core_gain (at most 15 %) with 2.69 % at tt, 11.30 % at ss_cold and 7.77 % at ff_hot, with DRC clean and LVS matched.
+Every binding row is met. Both stretch rows are met.
+
+| row | limit | worst | unit | where | range | status | from |
+|---|---|---|---|---|---|---|---|
+| whole extracted channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56776 | % | tt |  | met | whole channel extracted |
+| whole extracted channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.197 | % | ss_cold | 2.5678 to 11.197 | met | whole channel extracted |
+| whole extracted channel, slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.354683 | % | ff_hot vdd=3.0 | 0.25866 to 0.35468 | met | whole channel extracted |
+| whole extracted channel, integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.272604 | mV | ff_hot vdd=3.0 | 0.15263 to 0.2726 | met | whole channel extracted |
+| whole extracted channel, integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735849 | V | ff_hot | 0.66368 to 0.73585 | met | whole channel extracted |
+| whole extracted channel, slope error from 1 us after reset release, after the overload | at most 1 | 4.06844e-05 | % | ss_cold | 8.9355e-06 to 4.0684e-05 | met | whole channel extracted |
+
+| row | limit | worst | unit | where | range | status | from |
+|---|---|---|---|---|---|---|---|
+| extracted core alone, output slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.2977 | % | ss_cold | 2.6869 to 11.298 | met | crail_core extracted alone |
+| phase margin of the column buffer as a follower into 2 pF plus 13 fF of wire, worst of 0.95, 1.55 and 2.3 V | at least 60 | 65.4261 | deg | ff_hot | 65.426 to 75.836 | met | crail_buffer extracted alone |
+| phase margin of the column buffer as a follower into 2 pF, in every one of ten fixed-seed mismatch samples, 10 mismatch samples | at least 60 | 63.1829 | deg | ff_hot sample 4 | 63.183 to 77.978 | met | crail_buffer extracted alone |
+| VREF minus the lowest input level under a 20 uA, 5 us overload from the APD model, EN high, 2 uA into IBCL | at most 1 | 0.744658 | V | ff_hot | 0.66616 to 0.74466 | met | crail_clamp extracted alone |
+| extracted injector alone, test charge per volt at VTEST 2.0 V, within 15 percent of the 150 fF unit | 127.5 to 172.5 | 166.9 | fF | ss_cold | 136.47 to 166.9 | met | crail_inject extracted alone |
+| extracted shifter alone, 50 % of IN to 50 % of the pin behind 1 kohm and 400 fF, worse of rise and fall, 20 MHz clock with 1 ns edges | at most 10 | 4.54331 | ns | ss_cold | 4.2362 to 4.5433 | met | crail_levelup extracted alone |
+| extracted shifter alone, highest OUT or pin with the core supply absent while the pin supply ramps from 0 in 2 us and in 100 us, worse of the two | at most 0.3 | 0.0234817 | V | ff_hot | 0.0097693 to 0.023482 | met | crail_levelup extracted alone |
 
 | other figure, same run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply power, operation (uW, at the corner's supply) | 415.4 | 354.4 | 476.2 |
-| supply power, standby (uW, IBIAS from VDD) | 16.5 | 15.0 | 18.1 |
-| COL leakage in standby (nA) | 0.049 | 0.043 | 0.614 |
-| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 13.30 / 22.83 | 15.36 / 25.65 | 10.65 / 18.61 |
-| buffer slew, steepest (V/us) | 11.8 | 12.1 | 11.2 |
-| 10 uA ramp, largest distance from a straight line (mV, 3.0 V) | 0.53 | 0.84 | 0.90 |
-| loads of the extracted core with no range selected, OUT / IN (fF) | 238.8 / 28.7 | 239.8 / 28.8 | 235.7 / 28.6 |
-| model parameters: C0 / C1 / C2 / C3 from the extracted core (fF) | 308.3 / 616.7 / 1238.2 / 2461.2 | | |
-| model parameters: C_T from crail_inject (fF), OTA gain at 1.55 V | 150.3, 82 dB | | |
+| supply power, operation (uW, at the corner's supply) | 414.1 | 353.6 | 474.9 |
+| supply power, standby (uW, IBIAS from VDD) | 16.5 | 15.0 | 18.0 |
+| COL leakage in standby (nA) | 0.179 | 0.150 | 0.474 |
+| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 14.01 / 23.57 | 16.24 / 26.56 | 11.16 / 19.14 |
+| buffer slew, steepest (V/us) | 11.8 | 12.1 | 11.0 |
+| 10 uA ramp, largest distance from a straight line (mV, 3.0 V) | 0.41 | 0.90 | 0.88 |
+| loads of the extracted core with no range selected, OUT / IN (fF) | 238.8 / 28.7 | | |
+| extracted wiring of the channel outside its blocks, IN / CTIA / COL (fF) | 32.8 / 6.8 / 12.9 | | |
+| model parameters: C0 / C1 / C2 / C3 from the extracted core (fF) | 308.3 / 616.6 / 1238.2 / 2461.2 | | |
+| model parameters: C_T from crail_inject (fF), OTA gain at 1.55 V | 151.5, 82 dB | | |
 
 The CTIA loop crosses below its planned 15 MHz on 0.3 pF at tt and ff_hot and below 20 MHz on 2.4 pF at ff_hot. Every row holds with these crossings, and signoff/pending lists the shortfall.
 
 ## Curves
 
-The ramps, noise, overload and sequence curves are the tt runs of the sign-off run above, drawn by `make datasheet-plots`. The slope-error curve is the model sweep of `make model-sweep`, run on the circuits of commit edc0488.
+The ramps, noise, overload and sequence curves are the tt runs of the sign-off run above, drawn by `make datasheet-plots`. The slope-error curve is the model sweep of `make model-sweep`, run on the circuits of commit edc0488, before the blocks other than the core were drawn.
 
 ![ramps on each range](datasheet_ramps.png)
 
-Constant-current ramps through 10 Mohm from -9.2 V on each range (the testmode bench at tt, core extracted).
+Constant-current ramps through 10 Mohm from -9.2 V on each range (the testmode bench at tt, blocks extracted).
 
 ![slope error against current](model_linearity.png)
 
-Slope error against the slope at 1 uA on the same range, from 20 nA to 20 uA, computed by the model with its tt parameters (`make model-sweep`, doc/model_linearity.txt). The model's slope agrees with the transistors within the figures of the model rows above. Above 10 uA it is not compared with the transistors, and the linearity20 bench reads 0.40 to 0.63 % at 20 uA on 2.4 pF where the model reads 0.19 %. doc/ranges.md gives the transistor figures for every range. The rise on the small ranges at high current comes from the buffer slew and, on 0.3 pF, from the settling of the loop at the start of the swing.
+Slope error against the slope at 1 uA on the same range, from 20 nA to 20 uA, computed by the model with its tt parameters (`make model-sweep`, doc/model_linearity.txt). The model's slope agrees with the transistors within the figures of the model rows above. Above 10 uA it is not compared with the transistors, and the linearity20 bench reads 0.44 to 0.47 % at 20 uA on 2.4 pF where the model read 0.19 %. doc/ranges.md gives the transistor figures for every range. The rise on the small ranges at high current comes from the buffer slew and, on 0.3 pF, from the settling of the loop at the start of the swing.
 
 ![input noise density](datasheet_noise.png)
 
-Input-referred noise density on the 0.3 pF range (the noise bench at tt, core extracted). ngspice has no periodic noise analysis, so this is a .noise estimate with the integrator held by a noiseless 1 Gohm, excluding reset kT/C and APD shot noise.
+Input-referred noise density on the 0.3 pF range (the noise bench at tt, blocks extracted). ngspice has no periodic noise analysis, so this is a .noise estimate with the integrator held by a noiseless 1 Gohm, excluding reset kT/C and APD shot noise.
 
 ![overload and recovery](datasheet_overload.png)
 
-A 1 uA cycle, 20 uA for 5 us, reset, and 1 uA again, on 2.4 pF (the overload bench at tt, core extracted). The clamp holds IN near 0.1 V, and the cycle after the overload has the same slope as the one before it.
+A 1 uA cycle, 20 uA for 5 us, reset, and 1 uA again, on 2.4 pF (the overload bench at tt, blocks extracted). The clamp holds IN near 0.1 V, and the cycle after the overload has the same slope as the one before it.
 
 ## Layout
 
@@ -174,7 +194,7 @@ The column slews at the same rate on every range, so the current up to which the
 | 1.2 pF | 357 fF | 10 uA | 12.5 uA, 6.41 to 6.59 % |
 | 2.4 pF | 381 fF | 20 uA | 25 uA, 15.6 to 23.3 % |
 
-The input capacitance is that of IN without the feedback capacitor and the APD: the extracted core with the input pair's gate, the clamp, the 150 fF test capacitor and the 60 fF estimate for the bump pad. It adds to the APD's 1 pF in the noise gain and the feedback factor. The currents were run at 1, 5, 10, 12, 15, 20 and 25 times the reference, so the limit lies between the last two columns.
+The input capacitance is that of IN without the feedback capacitor and the APD: the extracted core with the input pair's gate, the clamp, the 150 fF test capacitor and the 60 fF estimate for the bump pad. The table was written before the other blocks were drawn, and the drawn channel puts 32.8 fF of pad and route on IN in place of that estimate, so each input capacitance is about 27 fF lower, which only raises the feedback factor. `make ranges` has not been rerun on the drawn blocks. It adds to the APD's 1 pF in the noise gain and the feedback factor. The currents were run at 1, 5, 10, 12, 15, 20 and 25 times the reference, so the limit lies between the last two columns.
 
 ## Standby
 
@@ -221,7 +241,7 @@ In a normal frame, RST is high for reset_cycles, B selects the range one cycle a
 
 ![test-mode sequence](datasheet_sequence.png)
 
-The test mode with the sequencer acting in ngspice, through XSPICE bridges at the 1.2 V level and the level shifters, on the transistor channel (the sequence bench at tt, core extracted). reset_cycles 20, integrate_cycles 20, step_cycles 8, VTEST 2.0 V.
+The test mode with the sequencer acting in ngspice, through XSPICE bridges at the 1.2 V level and the level shifters, on the transistor channel (the sequence bench at tt, blocks extracted). reset_cycles 20, integrate_cycles 20, step_cycles 8, VTEST 2.0 V.
 
 ## Switch gate exposure
 
@@ -238,12 +258,12 @@ The feedback capacitances are checked in test mode, and the resistor method serv
 
 | range | step at tt (mV) | step over the corners (mV) | ratio to 2.4 pF at tt (%) | ratio over the corners (%) | unit count (%) |
 |---|---|---|---|---|---|
-| C0, 0.3 pF | 982.9 | 981.0 to 984.3 | 12.53 | 12.53 to 12.54 | 12.5 |
-| C1, 0.6 pF | 491.5 | 490.6 to 492.3 | 25.06 | 25.05 to 25.06 | 25 |
-| C2, 1.2 pF | 244.8 | 244.3 to 245.3 | 50.31 | 50.29 to 50.35 | 50 |
-| C3, 2.4 pF | 123.2 | 123.0 to 123.3 | 100 |  | 100 |
+| C0, 0.3 pF | 989.8 | 988.7 to 990.6 | 12.53 | 12.53 to 12.53 | 12.5 |
+| C1, 0.6 pF | 495.0 | 494.4 to 495.4 | 25.06 | 25.05 to 25.06 | 25 |
+| C2, 1.2 pF | 246.5 | 246.2 to 246.8 | 50.31 | 50.29 to 50.35 | 50 |
+| C3, 2.4 pF | 124.0 | 123.9 to 124.1 | 100 |  | 100 |
 
-The steps come from the sequence bench, with the sequencer acting and VTEST at 2.0 V, at tt, ss_cold and ff_hot. C_T is the same 150 fF MIM unit as the bank, so the steps hardly move with the MIM corner, and the ratios depend on the matching of the units and on the wiring of each range. A part passes when each ratio lies within 1 % of the ratio found by the resistor method below, the limit of the specification. The channel meets that with 0.321 % worst over the corners and 0.450 % worst over ten mismatch samples (the testmode bench, which steps VTEST from the bench). The ratios also lie within 0.70 % of the unit counts 2, 4, 8 and 16 at every corner, because the extracted wiring adds most to the smallest capacitor. A step missing or near zero on one range points to a broken range switch or plate.
+The steps come from the sequence bench, with the sequencer acting and VTEST at 2.0 V, at tt, ss_cold and ff_hot. C_T is the same 150 fF MIM unit as the bank, so the steps hardly move with the MIM corner, and the ratios depend on the matching of the units and on the wiring of each range. A part passes when each ratio lies within 1 % of the ratio found by the resistor method below, the limit of the specification. The channel meets that with 0.309 % worst over the corners and 0.507 % worst over ten mismatch samples (the testmode bench, which steps VTEST from the bench). The ratios also lie within 0.70 % of the unit counts 2, 4, 8 and 16 at every corner, because the extracted wiring adds most to the smallest capacitor. A step missing or near zero on one range points to a broken range switch or plate.
 
 Resistor method: with RST released and the range selected, draw the range's reference current from IN through 10 Mohm, measure V(IN), and take the current as (V(IN) - V_source) / 10 Mohm. The reference currents ramp COL at 0.42 V/us on every range, a twentieth or less of the range's linear current under Linear range.
 

@@ -25,7 +25,7 @@ The folded cascode crosses at its input pair's transconductance times the feedba
 
 Attempts 2 to 4 ran on copies of the tree at commit ca9901f outside the repository, with the node guesses renamed to the schematic hierarchy (`signoff sim signoff/crail.toml stability --corner tt,ff_hot --samples 0 --schematic`). In reset the feedback factor is near one, so any added transconductance raises that crossing toward the fold and mirror poles first.
 
-5. The drawn channel. With every block drawn, the extracted buffer input (26.5 fF) and the channel's own route (7 fF) replace the schematic buffer and the 30 fF estimate on CTIA, so the load on OUT barely moved. `signoff sim signoff/crail.toml stability --corner tt,ss_cold,ff_hot --samples 0` on commit 45122c7 gave 13.26 / 15.31 / 10.62 MHz on 0.3 pF and 22.79 / 25.61 / 18.57 MHz on 2.4 pF (tt / ss_cold / ff_hot), with the CTIA margin at 68.1 degrees or more. The drawing gives nothing back, because OUT's load is the array's own.
+5. The drawn channel. With every block drawn, the stability fixture takes the loads of the drawn channel: the extracted buffer input (26.5 fF) and the channel's own route on CTIA (7 fF against the 30 fF estimate), and 33 fF of pad and route on IN against 60 fF, which raises the feedback factor. With the extracted blocks but the old estimates, `signoff sim signoff/crail.toml stability --corner tt,ss_cold,ff_hot --samples 0` on commit 45122c7 gave 13.26 / 15.31 / 10.62 MHz on 0.3 pF and 22.79 / 25.61 / 18.57 MHz on 2.4 pF (tt / ss_cold / ff_hot). With the drawn channel's loads, the clean-clone run of commit 39e5e7e gave 14.01 / 16.24 / 11.16 MHz on 0.3 pF and 23.57 / 26.56 / 19.14 MHz on 2.4 pF, with the CTIA margin at 68.0 degrees or more. The budget is still missed on 0.3 pF at tt and ff_hot and on 2.4 pF at ff_hot, because OUT's load is the array's own.
 
 ## Status
 
