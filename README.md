@@ -119,9 +119,9 @@ crail_levelup has the thin core-side inverters in a VDDD well outside the thick-
 
 ## Results
 
-The figures below are from `make test` at commit 39e5e7e, run by .ci/run in a clean clone beside ../shared with an empty HOME, in 34.1 minutes on 8 cores, which ran `signoff run` on every configuration in signoff/. Each ended SIGNOFF PASS, with every planted fault caught. The tables were written by `python3 scripts/results_table.py CONFIG build/signoff/NAME` from that run's reports (with `--transistors` naming what the block rows ran on). In signoff/crail.toml every block of the channel is simulated from its own extracted layout (C-only, flat), joined by benches/channel.spi with the channel's own extracted wiring as lumped loads ("transistors, blocks extracted", which signoff calls configured). signoff/channel.toml simulates the whole extracted channel, the wiring between its blocks included. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
+The figures below are from `make test` at commit 10dd6c8, run by .ci/run in a clean clone beside ../shared with an empty HOME, in 27.2 minutes on 8 cores (signoff/crail.toml 1594 s, the other configurations 1175 s beside it), which ran `signoff run` on every configuration in signoff/. Each ended SIGNOFF PASS, with every planted fault caught. The tables were written by `python3 scripts/results_table.py CONFIG build/signoff/NAME` from that run's reports (with `--transistors` naming what the block rows ran on). In signoff/crail.toml every block of the channel is simulated from its own extracted layout (C-only, flat), joined by benches/channel.spi with the channel's own extracted wiring as lumped loads ("transistors, blocks extracted", which signoff calls configured). signoff/channel.toml simulates the whole extracted channel, the wiring between its blocks included. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
 
-The commits after 39e5e7e change the docs and the results-table script, label the ports of every block through one shared helper (every GDS unchanged by an XOR of every layer), and take 2000 instead of 3000 steps across each linearity ramp, which moved the linearity figures at tt and ff_hot by less than 0.0001 % in a separate run (`signoff sim signoff/crail.toml linearity --corner tt,ff_hot --samples 0`).
+The commits after 10dd6c8 change only the README and the datasheet. An earlier clean-clone run, of commit 39e5e7e with 3000 steps across each linearity ramp, also ended SIGNOFF PASS on every configuration, in 34.1 minutes while other work shared the machine, and its linearity figures differ from these by less than 0.0001 %. The curves and the column ramp below are from that run.
 
 ### The channel, signoff/crail.toml
 
@@ -129,8 +129,8 @@ The commits after 39e5e7e change the docs and the results-table script, label th
 |---|---|---|---|---|---|---|---|
 | whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56791 | % | tt |  | met | transistors, blocks extracted |
 | whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.1971 | % | ss_cold | 2.5679 to 11.197 | met | transistors, blocks extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.354728 | % | ff_hot vdd=3.0 | 0.25826 to 0.35473 | met | transistors, blocks extracted |
-| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.273375 | mV | ff_hot vdd=3.0 | 0.15264 to 0.27337 | met | transistors, blocks extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.354711 | % | ff_hot vdd=3.0 | 0.25832 to 0.35471 | met | transistors, blocks extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.273407 | mV | ff_hot vdd=3.0 | 0.15263 to 0.27341 | met | transistors, blocks extracted |
 | input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 209.834 | e- rms | tt |  | met | transistors, blocks extracted |
 | test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.308876 | % | ff_hot | 0.2169 to 0.30888 | met | transistors, blocks extracted |
 | the same under mismatch, 10 mismatch samples | at most 1 | 0.507133 | % | tt sample 2 | 0.079635 to 0.50713 | met | transistors, blocks extracted |
@@ -147,14 +147,14 @@ The commits after 39e5e7e change the docs and the results-table script, label th
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 36.1986 | ns | tt |  | met | routed netlist, OpenSTA |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0874 | ns | tt |  | met | routed netlist, OpenSTA |
 | noise_stretch | at most 250 | 209.834 | e- rms | tt |  | met (stretch) | transistors, blocks extracted |
-| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.469766 | % | tt vdd=3.0 | 0.4367 to 0.46977 | met (stretch) | transistors, blocks extracted |
+| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.469417 | % | tt vdd=3.0 | 0.43644 to 0.46942 | met (stretch) | transistors, blocks extracted |
 | test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.691323 | % | ff_hot | 0.57421 to 0.69132 | met | transistors, blocks extracted |
 | supply power with EN low, IBIAS drawn from VDD and 300 pA of dark current | at most 25 | 16.511 | uW | tt |  | met | transistors, blocks extracted |
 | integrating node below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us | at most 1 | 0.742933 | V | ff_hot | 0.66478 to 0.74293 | met | transistors, blocks extracted |
 | current into or out of COL with EN low, column held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.47371 | nA | ff_hot | 0.1499 to 0.47371 | met | transistors, blocks extracted |
 | column slope at 1 uA on 0.6 pF in the first frame after EN rises, 5 us before release, against the next frame | at most 1 | 0.000107301 | % | ff_hot | 1.4985e-05 to 0.0001073 | met | transistors, blocks extracted |
 | column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 61.9159 | deg | ff_hot sample 7 | 61.916 to 82.328 | met | transistors, blocks extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.322616 | % | tt vdd=3.0 sample 8 | 0.26645 to 0.32262 | met | transistors, blocks extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.322614 | % | tt vdd=3.0 sample 8 | 0.26643 to 0.32261 | met | transistors, blocks extracted |
 | real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0623917 | mV | ss_cold | 0.043702 to 0.062392 | met | model against transistors, blocks extracted |
 | real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.207456 | % | ff_hot | 0.14038 to 0.20746 | met | model against transistors, blocks extracted |
 | real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.72313 | % | tt |  | met | model alone, parameters from the extracted blocks |
@@ -169,8 +169,8 @@ Every binding row and every project row is met, and both stretch rows are met (2
 |---|---|---|---|---|---|---|---|
 | whole extracted channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56776 | % | tt |  | met | whole channel extracted |
 | whole extracted channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.197 | % | ss_cold | 2.5678 to 11.197 | met | whole channel extracted |
-| whole extracted channel, slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.354683 | % | ff_hot vdd=3.0 | 0.25866 to 0.35468 | met | whole channel extracted |
-| whole extracted channel, integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.272604 | mV | ff_hot vdd=3.0 | 0.15263 to 0.2726 | met | whole channel extracted |
+| whole extracted channel, slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.354648 | % | ff_hot vdd=3.0 | 0.25874 to 0.35465 | met | whole channel extracted |
+| whole extracted channel, integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.272637 | mV | ff_hot vdd=3.0 | 0.15262 to 0.27264 | met | whole channel extracted |
 | whole extracted channel, integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735849 | V | ff_hot | 0.66368 to 0.73585 | met | whole channel extracted |
 | whole extracted channel, slope error from 1 us after reset release, after the overload | at most 1 | 4.06844e-05 | % | ss_cold | 8.9355e-06 to 4.0684e-05 | met | whole channel extracted |
 
