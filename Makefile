@@ -38,16 +38,17 @@ test: layout logic rules pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the channel's configuration takes most of the time, so the others run beside it on two cores,
-# one after another; each log is printed whole once every run has ended
+# signoff/crail.toml takes most of the time, so the others run beside it on two cores, one after
+# another; each log is printed whole once every run has ended
 MAIN_CONFIG := signoff/crail.toml
+MAIN_NAME := $(notdir $(basename $(MAIN_CONFIG)))
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 signoff:
 	cat signoff/pending
 	@rm -rf build/logs; mkdir -p build/logs
-	@(start=$$(date +%s); signoff run $(MAIN_CONFIG) > build/logs/crail.log 2>&1; echo $$? > build/logs/crail.status; \
-	  echo "signoff/crail.toml took $$(( $$(date +%s) - start )) s" >> build/logs/crail.log) & \
+	@(start=$$(date +%s); signoff run $(MAIN_CONFIG) > build/logs/$(MAIN_NAME).log 2>&1; echo $$? > build/logs/$(MAIN_NAME).status; \
+	  echo "$(MAIN_CONFIG) took $$(( $$(date +%s) - start )) s" >> build/logs/$(MAIN_NAME).log) & \
 	for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); start=$$(date +%s); \
 	  signoff run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
 	  echo "$$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; done; \
