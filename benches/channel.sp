@@ -19,7 +19,7 @@ set wr_vecnames
 * the shifters' latches stop newton and gmin stepping, so the operating point comes from a transient
 optran 0 0 0 10n 20u 0
 save v(col) v(in) v(rst) v(b1) v(sample)
-tran 1n 4.4u 0 2n
+tran 1n 6.4u 0 2n
 wrdata channel.dat v(col) v(in) v(rst) v(b1) v(sample)
 .endc
 .end

@@ -59,10 +59,10 @@ module crail_sequencer (
     if (!reset_n)  en <= 1'b1;
     else if (!sen) en <= !standby;
 
-  // wake counts whole cycles since en rose, so a release on the edge after it is full comes WAKE_CYCLES
-  // after en rose. It starts full after reset, so the first frame after reset does not wait.
+  // wake counts whole cycles since en rose, or since the sequencer left reset, so a release on the edge
+  // after it is full comes WAKE_CYCLES after either
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)                        wake <= WAKE_CYCLES - 7'd1;
+    if (!reset_n)                        wake <= 7'd0;
     else if (!en)                        wake <= 7'd0;
     else if (wake != WAKE_CYCLES - 7'd1) wake <= wake + 7'd1;
 

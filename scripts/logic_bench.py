@@ -11,9 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER = "rtl/crail_sequencer.sv"
 MODEL = "model/crail_channel_model.sv"
 
+# a figure printed by both benches is their sum
 BENCHES = (
-    ("sequencer_tb", ["benches/logic/crail_sequencer_tb.sv", SEQUENCER, MODEL], "failures"),
-    ("reset_tb", ["benches/logic/crail_sequencer_reset_tb.sv", SEQUENCER], "unknown_outputs"),
+    ("sequencer_tb", ["benches/logic/crail_sequencer_tb.sv", SEQUENCER, MODEL], ("failures",)),
+    ("reset_tb", ["benches/logic/crail_sequencer_reset_tb.sv", SEQUENCER], ("failures", "unknown_outputs")),
 )
 
 
@@ -66,12 +67,13 @@ def main(argv=None):
     # the benches' own lines stay in the logs, so that signoff reads only the two counts
     figures = {}
     try:
-        for name, sources, figure in BENCHES:
+        for name, sources, names in BENCHES:
             output = simulate(work, name, sources, plusargs)
             for line in output.splitlines():
                 if line.startswith("FAIL") or line.startswith("unknown output"):
                     print(line, file=sys.stderr)
-            figures[figure] = parse_count(output, figure)
+            for figure in names:
+                figures[figure] = figures.get(figure, 0) + parse_count(output, figure)
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1

@@ -41,6 +41,20 @@ def test_nonzero_exit_fails_even_with_a_count(tmp_path):
     assert "failures = 0" in (tmp_path / "vvp.log").read_text()
 
 
+def test_failures_of_both_benches_add_up(tmp_path, monkeypatch, capsys):
+    outputs = iter(["failures = 3\n", "unknown_outputs = 1\nfailures = 2\n"])
+    monkeypatch.setattr(logic_bench, "simulate", lambda *args: next(outputs))
+    assert logic_bench.main(["--work", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "failures = 5\nunknown_outputs = 1\n"
+
+
+def test_reset_bench_without_failures_line_fails(tmp_path, monkeypatch, capsys):
+    outputs = iter(["failures = 0\n", "unknown_outputs = 0\n"])
+    monkeypatch.setattr(logic_bench, "simulate", lambda *args: next(outputs))
+    assert logic_bench.main(["--work", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
 def test_no_figure_is_printed_when_a_bench_fails(tmp_path, monkeypatch, capsys):
     outputs = iter(["failures = 0\n", "checks = 10\n"])
     monkeypatch.setattr(logic_bench, "simulate", lambda *args: next(outputs))

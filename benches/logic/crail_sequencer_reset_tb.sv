@@ -5,6 +5,8 @@ module crail_sequencer_reset_tb;
   localparam real PERIOD = 50.0;
   localparam int SEED = 7;
   localparam int RESETS = 20;
+  localparam int WAKE_CYCLES = 100;
+  localparam int SYNC_CYCLES = 2;
 
   logic       clk;
   logic       rst_n;
@@ -22,6 +24,10 @@ module crail_sequencer_reset_tb;
   int unknown = 0;
   int checks = 0;
   int seed = SEED;
+  int failures = 0;
+  int releases = 0;
+  int since_reset = 0;
+  logic rst_last = 1'b1;
 
   crail_sequencer sequencer (.*);
 
@@ -29,6 +35,21 @@ module crail_sequencer_reset_tb;
     wait (clock_on);
     #(PERIOD / 2) clk = 1'b1;
     #(PERIOD / 2) clk = 1'b0;
+  end
+
+  // releases with en high, in whole cycles since rst_n rose
+  always @(posedge rst_n) since_reset = 0;
+  always @(posedge clk) since_reset++;
+
+  always @(negedge clk) begin
+    if (rst_n === 1'b1 && en === 1'b1 && rst_last === 1'b1 && rst === 1'b0) begin
+      releases++;
+      if (since_reset < SYNC_CYCLES + WAKE_CYCLES) begin
+        failures++;
+        $display("FAIL at %.0f ns: release %0d cycles after rst_n rose", $realtime, since_reset);
+      end
+    end
+    rst_last = rst;
   end
 
   string names [9] = '{"en", "busy", "sample", "testen", "b[0]", "b[1]", "b[2]", "b[3]", "rst"};
@@ -117,8 +138,13 @@ module crail_sequencer_reset_tb;
     end
 
     if (checks < 1000) $fatal(1, "only %0d checks made", checks);
-    $display("checks = %0d", checks);
+    if (releases == 0) begin
+      failures++;
+      $display("FAIL at %.0f ns: no release after any reset", $realtime);
+    end
+    $display("checks = %0d, releases = %0d", checks, releases);
     $display("unknown_outputs = %0d", unknown);
+    $display("failures = %0d", failures);
     $finish;
   end
 

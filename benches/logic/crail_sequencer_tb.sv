@@ -514,8 +514,11 @@ module crail_sequencer_tb;
   endtask
 
   initial begin
+    // the sequencer leaves reset on the second edge after rst_n rises, and its first release must wait as
+    // long as after en rises
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
+    en_rise = cycle + 2;
     repeat (4) @(negedge clk);
     if (rst !== 1'b1 || busy !== 1'b0 || sample !== 1'b0 || testen !== 1'b0)
       fail("outputs not idle after reset");

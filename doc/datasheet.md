@@ -200,7 +200,7 @@ The input capacitance is that of IN without the feedback capacitor and the APD: 
 
 With EN low the OTA and the buffer draw no current, every bias gate of both sits on its rail, the OTA output is held low and COL is released, so that channels in standby can share one column line. The output devices of the buffer hang from switched rails (a PMOS header and an NMOS footer), which settle at levels set by leakage in standby. The 5 uA of IBIAS is steered into the clamp's replica, where a matched twin takes 3 uA of it, so the replica keeps its 2 uA and the clamp holds IN as it does in operation. RST must be low in standby, because the reset switch would otherwise join IN to the held-low OTA output and the clamp would feed that path. crail_sequencer holds RST low while its standby field is set, and the level shifters hold every pin low while VDDD is absent.
 
-After EN rises, the first frame has the slope of normal operation when EN rises 5 us or more before reset release. crail_sequencer holds the reset of a frame until 100 clock cycles after EN rose, except for the first frame after its own reset, so a power-up must keep RST_N low or START off for 5 us after VDDD is present.
+After EN rises, the first frame has the slope of normal operation when EN rises 5 us or more before reset release. crail_sequencer holds the reset of a frame until 100 clock cycles after EN rose, and the first frame after its own reset until 100 cycles after RST_N rose, so RST_N must be held low until VDDD is present.
 
 ## Correlated double sampling
 

@@ -20,7 +20,7 @@ crail_sequencer (rtl/crail_sequencer.sv) runs the channel's reset and integratio
 
 ## Reset
 
-While rst_n is low, every output is at its idle value (rst 1, b 0001, testen 0, sample 0, busy 0, en 1) and the settings register holds its defaults, so standby and cds are clear. The values are set asynchronously, so they hold before the clock runs. The sequencer leaves reset on the second rising clock edge after rst_n rises. A reset asserted during a frame raises rst and sets b in the same instant, so the result of that frame is lost.
+While rst_n is low, every output is at its idle value (rst 1, b 0001, testen 0, sample 0, busy 0, en 1) and the settings register holds its defaults, so standby and cds are clear. The values are set asynchronously, so they hold before the clock runs. The sequencer leaves reset on the second rising clock edge after rst_n rises, and its first release comes 100 cycles (5 µs) or more after that edge, as after standby (see Standby). A reset asserted during a frame raises rst and sets b in the same instant, so the result of that frame is lost.
 
 ## Settings register
 
@@ -91,13 +91,13 @@ For each frame k, the tester takes the column step as the second sample minus th
 
 en is low while the standby field is set, which puts the channel's OTA and buffer out of operation and releases COL (R32). en follows the field on the first rising clock edge at which sen is low, so it holds its level while a load shifts bits through the field. In standby rst is low, as it is while VDDD is absent, because the reset switch would otherwise join IN to the OTA output, which standby holds low, and the clamp would feed that path with about 23 uA. testen, sample and busy are low, start is ignored and b keeps its last value. rst falls on the first edge after en and rises again on the first edge after en rises. The settings register can still be loaded, and a load that clears standby raises en on the first edge after sen falls.
 
-The channel meets its normal slope only when reset is released 5 µs or more after EN rises. The sequencer therefore counts cycles from the edge W at which en rises, and no release comes before W + 100 (5 µs). A frame started earlier keeps rst high until then, so its first release comes at the later of E + reset_length and W + 100. The following frames of a test sequence are not delayed.
+The channel meets its normal slope only when reset is released 5 µs or more after EN rises. The sequencer therefore counts cycles from the edge W at which en rises, or at which the sequencer leaves reset, and no release comes before W + 100 (5 µs). A frame started earlier keeps rst high until then, so its first release comes at the later of E + reset_length and W + 100. The following frames of a test sequence are not delayed.
 
-The count starts full at reset, so the first frame after reset is not held. At power-up EN rises with VDDD, and rst_n or start must be held so that the first release comes 5 µs or more after VDDD is up.
+Because en is high in reset and the count restarts when the sequencer leaves it, the first release after any reset, including one asserted in standby and the one at power-up, waits for the channel. At power-up EN rises with VDDD, and rst_n must be held low until VDDD is up, which the sequencer's own flip-flops need anyway.
 
 ## Co-simulation
 
-In the channel and sequence benches, benches/logic/crail_sequencer_cosim.sv runs the sequencer in Icarus inside ngspice (d_cosim, built by `make logic`), and benches/logic/sequencer.spi bridges it at the 1.2 V core level. rst, b, testen and en reach the channel's pins through crail_levelup. The output vector is, from its left bit, rst, b3, b2, b1, b0, testen, sample, busy and en. scripts/logic_stimulus.py writes the sources of clk, rst_n, sen, sdi and start for one set of fields, and the settings files of both benches have standby and cds clear, with the frame starting at 2125 ns.
+In the channel and sequence benches, benches/logic/crail_sequencer_cosim.sv runs the sequencer in Icarus inside ngspice (d_cosim, built by `make logic`), and benches/logic/sequencer.spi bridges it at the 1.2 V core level. rst, b, testen and en reach the channel's pins through crail_levelup. The output vector is, from its left bit, rst, b3, b2, b1, b0, testen, sample, busy and en. scripts/logic_stimulus.py writes the sources of clk, rst_n, sen, sdi and start for one set of fields, and the settings files of both benches have standby and cds clear, with the frame starting at 2125 ns. The first release waits for the wake, so in both benches it comes at 5125 ns, 100 cycles after the sequencer leaves reset. The sequence bench takes a sine clock (`--clock sine`), which sets no breakpoints in the solver. Its rising edges pass mid-supply at the same times as those of the pulse clock, but the sequencer sees each one at the first time point after it, up to one maximum step (20 ns) late, and always before the data moves on the falling edge.
 
 ## Verification
 
@@ -105,11 +105,11 @@ The sequencer is simulated in Icarus Verilog by two benches, which scripts/logic
 
 benches/logic/crail_sequencer_tb.sv runs the sequencer on the channel model (model/crail_channel_model.sv) with its built-in parameters. It loads the settings serially and checks the reset and integration lengths in clock cycles, the clamped values, the test step delay, the order C0 to C3 and the two samples of every test frame, and that b and testen move only inside the reset (the test step aside). Test runs are made with OTA offsets of 0 and ±5 mV in the model, and each step ratio step_3/step_k must equal loop_capacitance(k)/loop_capacitance(3) of the model within 0.1 %. The input current is zero in the test runs. A normal frame on the 1.2 pF range at 100 nA checks the time of sample and the column slope against the model (within 0.5 %), and is repeated after random bits are shifted in during the frame. With cds clear a normal frame must strobe once. With cds set the same frame must strobe twice, at R + step_length − 1 and R + integrate_length, and the slope between the two samples must match the model within 0.5 %. A test sequence with cds set must keep the test frame timing and ratios. Every wait is bounded in clock cycles, so a sequencer that stops or a model that never moves ends with failures.
 
-The standby runs load standby, then start twice, and 20 µA flows into IN. No frame may start, and on every cycle with en low testen, sample and busy must be low, and rst low from the second such cycle on. A second load that keeps standby must leave en low on every cycle of the load. A third load clears standby, start follows it at once, and the frame must release exactly at the later of E + reset_length and W + 100. Every release of the whole bench is checked to come 100 cycles or more after en last rose, and the least such gap is printed.
+The standby runs load standby, then start twice, and 20 µA flows into IN. No frame may start, and on every cycle with en low testen, sample and busy must be low, and rst low from the second such cycle on. A second load that keeps standby must leave en low on every cycle of the load. A third load clears standby, start follows it at once, and the frame must release exactly at the later of E + reset_length and W + 100. Every release of the whole bench is checked to come 100 cycles or more after en last rose or after the sequencer left reset, and the least such gap is printed. The first test sequence starts before that count is full, so its first release must come exactly 100 cycles after the sequencer left reset.
 
 The model takes EN as an input. While EN is low its OTA and buffer are off, so the OTA delivers no current to CTIA and COL keeps its value, and the output driven is low. IN and CTIA then move only with the input charge and the clamp current, so under a current IN settles where the clamp holds it, at clamp_onset − I/clamp_slope. The model counts every reset release that comes with EN high within wake_time (5 µs) after EN rose, in early_releases, and prints it. A release with EN low starts no frame and is not counted. An EN that is high from the start is taken as awake. In standby the bench checks that driven is low, that COL has not moved and that IN is within 5 mV of the clamp level, and after standby it checks the slope of the first frame. The model on the sequencer must count no early release, and a second model driven by the bench must count the release 4 µs after EN rose and not the one with EN low.
 
-benches/logic/crail_sequencer_reset_tb.sv starts with every input and flip-flop unknown, asserts rst_n before the clock runs, and checks every output for x or z during reset, for 100 cycles after release, and 20 further resets asserted at random points of test-mode runs and of standby. en is one of the outputs checked, and it must be high after each reset.
+benches/logic/crail_sequencer_reset_tb.sv starts with every input and flip-flop unknown, asserts rst_n before the clock runs, and checks every output for x or z during reset, for 100 cycles after release, and 20 further resets asserted at random points of test-mode runs and of standby. en is one of the outputs checked, and it must be high after each reset. Every fall of rst with en high must come 102 cycles or more after rst_n rose (the two cycles of the synchroniser and the 100 of the wake), and each one earlier counts as a failure, as does a run with no release at all. scripts/logic_bench.py adds these failures to those of the first bench.
 
 | figure | result | limit |
 |---|---|---|
