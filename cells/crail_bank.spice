@@ -1,42 +1,45 @@
 .subckt crail_bank IN OUT RST B0 B1 B2 B3 VDD VSS
 
+* 9.88 um units of 146 fF, which come to 150 fF with the model's perimeter term and the
+* extracted wiring
+
 * c0, two 150 fF units for 0.3 pF
-xc0_1 x0 OUT cap_cmim w=10u l=10u mm_ok=1
-xc0_2 x0 OUT cap_cmim w=10u l=10u mm_ok=1
+xc0_1 x0 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc0_2 x0 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
 
 * c1, four 150 fF units for 0.6 pF
-xc1_1 x1 OUT cap_cmim w=10u l=10u mm_ok=1
-xc1_2 x1 OUT cap_cmim w=10u l=10u mm_ok=1
-xc1_3 x1 OUT cap_cmim w=10u l=10u mm_ok=1
-xc1_4 x1 OUT cap_cmim w=10u l=10u mm_ok=1
+xc1_1 x1 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc1_2 x1 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc1_3 x1 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc1_4 x1 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
 
 * c2, eight 150 fF units for 1.2 pF
-xc2_1 x2 OUT cap_cmim w=10u l=10u mm_ok=1
-xc2_2 x2 OUT cap_cmim w=10u l=10u mm_ok=1
-xc2_3 x2 OUT cap_cmim w=10u l=10u mm_ok=1
-xc2_4 x2 OUT cap_cmim w=10u l=10u mm_ok=1
-xc2_5 x2 OUT cap_cmim w=10u l=10u mm_ok=1
-xc2_6 x2 OUT cap_cmim w=10u l=10u mm_ok=1
-xc2_7 x2 OUT cap_cmim w=10u l=10u mm_ok=1
-xc2_8 x2 OUT cap_cmim w=10u l=10u mm_ok=1
+xc2_1 x2 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc2_2 x2 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc2_3 x2 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc2_4 x2 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc2_5 x2 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc2_6 x2 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc2_7 x2 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc2_8 x2 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
 
 * c3, sixteen 150 fF units for 2.4 pF
-xc3_1 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_2 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_3 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_4 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_5 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_6 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_7 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_8 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_9 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_10 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_11 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_12 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_13 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_14 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_15 x3 OUT cap_cmim w=10u l=10u mm_ok=1
-xc3_16 x3 OUT cap_cmim w=10u l=10u mm_ok=1
+xc3_1 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_2 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_3 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_4 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_5 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_6 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_7 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_8 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_9 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_10 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_11 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_12 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_13 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_14 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_15 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
+xc3_16 x3 OUT cap_cmim w=9.88u l=9.88u mm_ok=1
 
 * range switches
 * the drain goes on IN because the inner diffusion of two fingers has the smaller junction.

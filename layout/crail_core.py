@@ -375,6 +375,10 @@ PITCH_Y = 19.6
 GAP_X = PITCH_X / 2 + 5.0
 SOUTH, NORTH = -4.0, 124.0
 
+# capacitor unit side, um. The model's perimeter term and the extracted wiring add about 3.6 fF
+# to the 146 fF of each plate, which brings the extracted C1 to 600 fF at tt.
+UNIT = 9.88
+
 # bus tracks in each channel, named by the row above it, um. C0 and C1 have channels 2 and 4
 # to themselves, away from C2 and C3, and are joined between them through the gaps at LINKS.
 TRACKS = {1: {3: 16.2, 2: 13.0}, 2: {1: 35.0, 0: 32.4}, 3: {3: 52.8, 2: 55.2},
@@ -432,6 +436,8 @@ def draw_bank(layout, cell):
 
     # capacitor units, with a ring of dummies on VSS
     columns, rows = 10, 6
+    # the east routing starts where the plate of a 10 um unit would end, so that the switches and
+    # ports keep their places whatever the unit side
     edge = (columns - 1) * PITCH_X + 10.6
     riser_x = {1: -5.0, 2: -10.0, 3: -15.0}
     drop_x = {plate: edge + 2.9 + 3.5 * plate for plate in range(4)}
@@ -441,7 +447,8 @@ def draw_bank(layout, cell):
     for row in range(rows):
         for column in range(columns):
             ux, uy = column * PITCH_X, row * PITCH_Y
-            draw.place(cell, "cmim", {"w": "10u", "l": "10u"}, ux, uy)
+            unit = draw.place(cell, "cmim", {"w": "%gu" % UNIT, "l": "%gu" % UNIT}, ux, uy)
+            top_plate = unit.dbbox_per_layer(layout.layer(*draw.LAYERS["TopMetal1"]))
             inner = 1 <= column <= 8 and 1 <= row <= 4
             plate = PLAN[row - 1][column - 1] if inner else None
             plates[row, column] = plate
@@ -451,13 +458,13 @@ def draw_bank(layout, cell):
             # share a channel never meet.
             channel = strap_channel(row, plate)
             side = -1 if channel == row else 1
-            xc = ux + 5.0 + 0.75 * side
-            edge_y = uy - 0.6 if side < 0 else uy + 10.6
-            pad_y = uy - 1.7 if side < 0 else uy + 11.7
+            xc = ux + UNIT / 2 + 0.75 * side
+            edge_y = uy - 0.6 if side < 0 else uy + UNIT + 0.6
+            pad_y = uy - 1.7 if side < 0 else uy + UNIT + 1.7
             if side < 0:
-                draw.rect(cell, "TopMetal1", xc - 1.0, pad_y - 0.7, xc + 1.0, uy + 0.5)
+                draw.rect(cell, "TopMetal1", xc - 1.0, pad_y - 0.7, xc + 1.0, uy + top_plate.bottom + 0.5)
             else:
-                draw.rect(cell, "TopMetal1", xc - 1.0, uy + 9.5, xc + 1.0, pad_y + 0.7)
+                draw.rect(cell, "TopMetal1", xc - 1.0, uy + top_plate.top - 0.5, xc + 1.0, pad_y + 0.7)
             draw.cut(cell, "TopVia1", xc, pad_y, 0.42)
             draw.rect(cell, "Metal5", xc - 0.5, pad_y - 0.5, xc + 0.5, pad_y + 0.5)
             if plate is None:
@@ -476,16 +483,16 @@ def draw_bank(layout, cell):
         uy = row * PITCH_Y
         for column in range(columns - 1):
             gx = column * PITCH_X + GAP_X
-            span = PITCH_X / 2 - 5.5
+            link_left, link_right = column * PITCH_X + UNIT + 0.5, (column + 1) * PITCH_X - 0.5
             left, right = plates[row, column], plates[row, column + 1]
             ring = row in (0, rows - 1)
             if ring and (row, column) != (0, OUT_GAP):
-                draw.rect(cell, "Metal5", gx - span, uy + 3.6, gx + span, uy + 6.6)
+                draw.rect(cell, "Metal5", link_left, uy + 3.6, link_right, uy + 6.6)
             elif not ring and left is not None and right is not None:
-                draw.rect(cell, "Metal5", gx - span, uy + 3.6, gx + span, uy + 6.6)
+                draw.rect(cell, "Metal5", link_left, uy + 3.6, link_right, uy + 6.6)
             elif not ring and column in OUT_LINKS and (left is not None or right is not None):
-                draw.rect(cell, "Metal5", gx - span if left is not None else gx - 0.5, uy + 3.6,
-                     gx + span if right is not None else gx + 0.5, uy + 6.6)
+                draw.rect(cell, "Metal5", link_left if left is not None else gx - 0.5, uy + 3.6,
+                     link_right if right is not None else gx + 0.5, uy + 6.6)
     for column in OUT_LINKS:
         gx = column * PITCH_X + GAP_X
         draw.rect(cell, "Metal5", gx - 0.5, PITCH_Y + 3.6, gx + 0.5, 4 * PITCH_Y + 6.6)
@@ -748,7 +755,7 @@ def draw_bank(layout, cell):
     draw.via(cell, "Metal3", "Metal4", gate_x, track_y["RST"])
     draw.rect(cell, "Metal4", gate_x - 0.2, track_y["RST"] - 0.25, line_x["RST"] + 0.2, track_y["RST"] + 0.25)
     tab_x = 8 * PITCH_X + 9.0
-    draw.rect(cell, "Metal5", tab_x - 1.0, 4 * PITCH_Y + 10.5, tab_x + 1.0, 4 * PITCH_Y + 15.5)
+    draw.rect(cell, "Metal5", tab_x - 1.0, 4 * PITCH_Y + UNIT + 0.5, tab_x + 1.0, 4 * PITCH_Y + 15.5)
     draw.cut(cell, "Via4", tab_x, 4 * PITCH_Y + 15.0, 0.19)
     draw.rect(cell, "Metal4", tab_x - 0.5, 4 * PITCH_Y + 14.6, strips[0] + 0.5, 4 * PITCH_Y + 15.6)
     draw.via(cell, "Metal2", "Metal4", strips[0], 4 * PITCH_Y + 15.1)
