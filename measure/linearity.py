@@ -12,11 +12,17 @@ WINDOWS = ((0.95, 2.15), (2.15, 2.30))
 INPUT_WINDOW = (0.95, 2.15)
 
 
-def ramp(path, output="v(col)"):
+def ramp(path, output="v(col)", node="v(in)"):
+    time, col, inputs, release = ramps(path, output, [node])
+    return time, col, inputs[0], release
+
+
+def ramps(path, output, nodes):
+    """A record's time, output, integrating nodes and reset release."""
     data = read(path)
     time = column(data, "time", path)
     release = falling_edge(time, column(data, "v(rst)", path))
-    return time, column(data, output, path), column(data, "v(in)", path), release
+    return time, column(data, output, path), [column(data, node, path) for node in nodes], release
 
 
 def window_slopes(time, col, release, windows=WINDOWS):
@@ -57,14 +63,16 @@ def measure(folder, argv):
     parser.add_argument("--reference", default="1u")
     parser.add_argument("--deviation", nargs="*", default=[], help="currents whose straight-line deviation is printed")
     parser.add_argument("--release-step", nargs="*", default=[], help="currents also run from zero at release")
+    parser.add_argument("--column", default="v(col)", help="the output that is judged")
+    parser.add_argument("--inputs", nargs="+", default=["v(in)"], help="integrating nodes, the worst is printed")
     parser.add_argument("currents", nargs="+")
     args = parser.parse_args(argv)
 
     slopes, changes, figures = {}, [], {}
     for label in args.currents:
-        time, col, vin, release = ramp(folder / f"{args.prefix}_{label}.dat")
+        time, col, nodes, release = ramps(folder / f"{args.prefix}_{label}.dat", args.column, args.inputs)
         windows = slopes[units.value(label)] = window_slopes(time, col, release)
-        changes.append(input_change_mv(time, col, vin, release))
+        changes += [input_change_mv(time, col, vin, release) for vin in nodes]
         print(f"at {label}A the slopes are " + ", ".join(f"{each:.6g}" for each in windows) + " V/s")
         if label in args.deviation:
             figures[f"line_deviation_{label}_mv"] = line_deviation_mv(time, col, release)
@@ -73,7 +81,7 @@ def measure(folder, argv):
 
     # the photocurrent switched on at release, judged against the same reference slope
     for label in args.release_step:
-        time, col, _, release = ramp(folder / f"{args.prefix}_release_{label}.dat")
+        time, col, _, release = ramps(folder / f"{args.prefix}_release_{label}.dat", args.column, args.inputs)
         stepped = {reference: slopes[reference], units.value(label): window_slopes(time, col, release)}
         figures[f"release_step_{label}_slope_error_pct"] = slope_error_pct(stepped, reference)
     return figures

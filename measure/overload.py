@@ -1,6 +1,8 @@
 """Clamp excursion under overload, and the recovery slope against a reference cycle at equal times after release."""
 
 import argparse
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -29,24 +31,45 @@ def measure(folder, argv):
     parser.add_argument("--width", type=float, default=0.2e-6)
     parser.add_argument("--top", type=float, default=2.30)
     parser.add_argument("--settle", type=float, default=0.5e-6)
+    parser.add_argument("--records", nargs="*", default=["overload.dat"], help="records with a reference and a recovery cycle")
+    parser.add_argument("--excursion-records", nargs="*", default=[], help="records whose excursion alone is judged")
+    parser.add_argument("--column", default="v(col)", help="the output whose slopes are compared")
+    parser.add_argument("--inputs", nargs="+", default=["v(in)"], help="integrating nodes, the worst is judged")
+    parser.add_argument("--extremes", nargs="*", default=[], help="columns whose lowest and highest levels are printed")
     args = parser.parse_args(argv)
 
-    path = folder / "overload.dat"
-    data = read(path)
-    time, col, vin = column(data, "time", path), column(data, "v(col)", path), column(data, "v(in)", path)
-    edges = falling_edges(time, column(data, "v(rst)", path))
-    if len(edges) != 2:
-        raise MeasureError(f"{path}: expected two reset releases, found {len(edges)}")
-    reference = windowed_slopes(time, col, edges[0], args.delay, args.width, args.top)
-    recovered = windowed_slopes(time, col, edges[1], args.delay, args.width, args.top)
-    print(f"{min(len(reference), len(recovered))} windows of {args.width * 1e6:g} us compared")
+    excursions, recoveries, gates, figures = [], [], [], {}
+    judged = [(record, True) for record in args.records] + [(record, False) for record in args.excursion_records]
+    for record, recovery in judged:
+        path = folder / record
+        data = read(path)
+        time = column(data, "time", path)
+        if recovery:
+            col = column(data, args.column, path)
+            edges = falling_edges(time, column(data, "v(rst)", path))
+            if len(edges) != 2:
+                raise MeasureError(f"{path}: expected two reset releases, found {len(edges)}")
+            reference = windowed_slopes(time, col, edges[0], args.delay, args.width, args.top)
+            recovered = windowed_slopes(time, col, edges[1], args.delay, args.width, args.top)
+            print(f"{record}: {min(len(reference), len(recovered))} windows of {args.width * 1e6:g} us compared")
+            recoveries.append(recovery_error_pct(reference, recovered))
 
-    late = time >= args.settle
-    excursion = np.abs(vin[late] - column(data, "v(vref)", path)[late])
-    gate = column(data, "v(vdd)", path)[late] - vin[late]
-    return {"node_excursion_v": excursion.max(),
-            "recovery_error_pct": recovery_error_pct(reference, recovered),
-            "switch_vgs_max_v": gate.max()}
+        late = time >= args.settle
+        vref, vdd = column(data, "v(vref)", path)[late], column(data, "v(vdd)", path)[late]
+        for node in args.inputs:
+            vin = column(data, node, path)[late]
+            excursions.append(np.abs(vin - vref).max())
+            gates.append((vdd - vin).max())
+        stem = Path(record).stem
+        for name in args.extremes:
+            level = column(data, name, path)[late]
+            label = re.sub(r"\W+", "_", name).strip("_")
+            figures[f"{stem}_{label}_min_v"] = level.min()
+            figures[f"{stem}_{label}_max_v"] = level.max()
+    if not recoveries:
+        raise MeasureError("no record with a recovery cycle")
+    return {"node_excursion_v": max(excursions), "recovery_error_pct": max(recoveries),
+            "switch_vgs_max_v": max(gates), **figures}
 
 
 if __name__ == "__main__":

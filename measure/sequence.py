@@ -26,10 +26,11 @@ def unit_ratio_error_pct(steps):
 def measure(folder, argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--record", default="sequence.dat")
+    parser.add_argument("--column", default="v(col)")
     args = parser.parse_args(argv)
     path = folder / args.record
     data = read(path)
-    steps = column_steps(column(data, "time", path), column(data, "v(col)", path), column(data, "v(sample)", path))
+    steps = column_steps(column(data, "time", path), column(data, args.column, path), column(data, "v(sample)", path))
     figures = {f"step_c{frame}_mv": step * 1e3 for frame, step in enumerate(steps)}
     figures.update({f"ratio_c{frame}_pct": steps[3] / step * 100 for frame, step in enumerate(steps)})
     figures["ratio_error_pct"] = unit_ratio_error_pct(steps)

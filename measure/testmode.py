@@ -11,10 +11,10 @@ RANGES = (0, 1, 2, 3)
 FIT = (0.95, 2.15)
 
 
-def step_height(path, settle=0.8e-6, span=0.15e-6):
+def step_height(path, settle=0.8e-6, span=0.15e-6, output="v(col)"):
     """Column step when VTEST falls, from the mean levels before the edge and after it has settled."""
     data = read(path)
-    time, col = column(data, "time", path), column(data, "v(col)", path)
+    time, col = column(data, "time", path), column(data, output, path)
     edge = falling_edge(time, column(data, "v(vtest)", path), after=falling_edge(time, column(data, "v(rst)", path)))
     before = (time > edge - span - 0.05e-6) & (time < edge - 0.05e-6)
     after = (time > edge + settle) & (time < edge + settle + span)
@@ -23,12 +23,12 @@ def step_height(path, settle=0.8e-6, span=0.15e-6):
     return col[after].mean() - col[before].mean()
 
 
-def integrated_capacitance(path, ohms, source):
+def integrated_capacitance(path, ohms, source, output="v(col)", node="v(apd)"):
     """Feedback capacitance as charge over column voltage, with the charge integrated from the measured source current."""
     data = read(path)
-    time, col = column(data, "time", path), column(data, "v(col)", path)
+    time, col = column(data, "time", path), column(data, output, path)
     release = falling_edge(time, column(data, "v(rst)", path))
-    current = (column(data, "v(apd)", path) - source) / ohms
+    current = (column(data, node, path) - source) / ohms
     charge = cumulative(time, current)
     start, stop = swing_window(time, col, *FIT, release)
     volts_per_coulomb = slope(charge, col, np.interp(start, time, charge), np.interp(stop, time, charge))
@@ -55,9 +55,12 @@ def measure(folder, argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--ohms", required=True)
     parser.add_argument("--source", required=True, type=float)
+    parser.add_argument("--column", default="v(col)")
+    parser.add_argument("--apd", default="v(apd)", help="the node that the source resistor feeds")
     args = parser.parse_args(argv)
-    steps = {index: step_height(folder / f"testmode_step_b{index}.dat") for index in RANGES}
-    capacitances = {index: integrated_capacitance(folder / f"testmode_ramp_b{index}.dat", units.value(args.ohms), args.source)
+    steps = {index: step_height(folder / f"testmode_step_b{index}.dat", output=args.column) for index in RANGES}
+    capacitances = {index: integrated_capacitance(folder / f"testmode_ramp_b{index}.dat", units.value(args.ohms), args.source,
+                                                  args.column, args.apd)
                     for index in RANGES}
     for index in RANGES:
         if steps[index] <= 0:

@@ -60,3 +60,39 @@ def test_one_release_alone_fails(tmp_path):
 def test_a_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         overload.measure(tmp_path, [])
+
+
+def pair_record(path, floor_s, floor_r, releases=(FIRST, SECOND)):
+    time = np.linspace(0, 15.6e-6, 15601)
+    col = np.full_like(time, 0.8)
+    for release in releases:
+        col = np.where(time >= release, np.clip(0.8 + RATE * (time - release), None, 2.9), col)
+    overload_on = (time > 5.2e-6) & (time < 10.2e-6)
+    write(path, {"time": time, "pair": col, "v(ins)": np.where(overload_on, floor_s, 0.8),
+                 "v(inr)": np.where(overload_on, floor_r, 0.8), "v(vref)": np.full_like(time, 0.8),
+                 "v(rst)": reset_pin(time, list(releases), rises=[10.2e-6]), "v(vdd)": np.full_like(time, 3.0)})
+
+
+@pytest.mark.parametrize("floors", [(0.1, 0.5), (0.5, 0.1)])
+def test_the_worse_input_of_a_pair_is_judged_in_either_order(tmp_path, floors):
+    pair_record(tmp_path / "a.dat", *floors)
+    figures = overload.measure(tmp_path, ["--records", "a.dat", "--column", "pair", "--inputs", "v(ins)", "v(inr)",
+                                          "--extremes", "v(inr)"])
+    assert figures["node_excursion_v"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["a_v_inr_min_v"] == pytest.approx(floors[1], abs=1e-6)
+
+
+def test_an_excursion_record_needs_no_recovery_cycle(tmp_path):
+    pair_record(tmp_path / "a.dat", 0.6, 0.6)
+    pair_record(tmp_path / "b.dat", 0.6, -0.05, releases=(FIRST,))
+    figures = overload.measure(tmp_path, ["--records", "a.dat", "--excursion-records", "b.dat", "--column", "pair",
+                                          "--inputs", "v(ins)", "v(inr)"])
+    assert figures["node_excursion_v"] == pytest.approx(0.85, abs=1e-6)
+    assert figures["recovery_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_excursion_records_alone_fail(tmp_path):
+    pair_record(tmp_path / "b.dat", 0.6, 0.6)
+    with pytest.raises(MeasureError, match="no record with a recovery cycle"):
+        overload.measure(tmp_path, ["--records", "--excursion-records", "b.dat", "--column", "pair",
+                                    "--inputs", "v(ins)", "v(inr)"])

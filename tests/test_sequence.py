@@ -8,7 +8,7 @@ from records import write
 STEPS = (1.0, 0.5, 0.25, 0.125)
 
 
-def record(folder, steps=STEPS, strobes=2, offset=0.003):
+def record(folder, steps=STEPS, strobes=2, offset=0.003, name="v(col)"):
     """Four 2 us frames: the column waits at VREF plus an offset, steps at 0.8 us and settles."""
     time = np.arange(0, 8e-6, 1e-9)
     col = np.full_like(time, 0.8 + offset)
@@ -19,7 +19,7 @@ def record(folder, steps=STEPS, strobes=2, offset=0.003):
         col[inside] += step * np.clip((time[inside] - begin - 0.8e-6) / 0.1e-6, 0, 1)
         for when in (0.6e-6, 1.8e-6)[:strobes]:
             sample[(time >= begin + when) & (time < begin + when + 50e-9)] = 1.2
-    return write(folder / "sequence.dat", {"time": time, "v(col)": col, "v(sample)": sample})
+    return write(folder / "sequence.dat", {"time": time, name: col, "v(sample)": sample})
 
 
 def test_steps_and_ratios_are_read_per_frame(tmp_path):
@@ -59,3 +59,16 @@ def test_the_unit_ratio_error_is_the_worst_range(tmp_path):
     assert sequence.measure(tmp_path, [])["ratio_error_pct"] == pytest.approx(1.0, rel=1e-3)
     record(tmp_path, steps=(1.0 / 0.98, 0.5, 0.25, 0.125))
     assert sequence.measure(tmp_path, [])["ratio_error_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_the_column_can_be_named(tmp_path):
+    record(tmp_path, steps=(1.0, 0.5, 0.25, 0.125 * 1.02), name="pair")
+    figures = sequence.measure(tmp_path, ["--column", "pair"])
+    assert figures["step_c3_mv"] == pytest.approx(127.5, rel=1e-4)
+    assert figures["ratio_error_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_a_missing_column_fails(tmp_path):
+    record(tmp_path, name="pair")
+    with pytest.raises(MeasureError, match="no column v\\(col\\)"):
+        sequence.measure(tmp_path, [])
