@@ -38,23 +38,27 @@ test: layout logic rules pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# signoff/crail.toml takes most of the time, so the others run beside it on two cores, one after
-# another; each log is printed whole once every run has ended
-MAIN_CONFIG := signoff/crail.toml
-MAIN_NAME := $(notdir $(basename $(MAIN_CONFIG)))
-SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+# signoff/crail.toml and signoff/diff.toml take most of the time, so they run side by side on five and
+# three cores while the other configurations run one after another on two. The machine is then
+# oversubscribed by two threads, which keeps every core busy until the last configuration ends. Each
+# log is printed whole once every run has ended, with each configuration's summed bench time
+MAIN_CONFIGS := signoff/crail.toml:5 signoff/diff.toml:3
+SIDE_CONFIGS := $(filter-out $(foreach entry,$(MAIN_CONFIGS),$(firstword $(subst :, ,$(entry)))),$(CONFIGS))
+CONFIG_NAMES := $(notdir $(basename $(CONFIGS)))
 
 signoff:
 	cat signoff/pending
 	@rm -rf build/logs; mkdir -p build/logs
-	@(start=$$(date +%s); signoff run $(MAIN_CONFIG) > build/logs/$(MAIN_NAME).log 2>&1; echo $$? > build/logs/$(MAIN_NAME).status; \
-	  echo "$(MAIN_CONFIG) took $$(( $$(date +%s) - start )) s" >> build/logs/$(MAIN_NAME).log) & \
+	@for entry in $(MAIN_CONFIGS); do config=$${entry%%:*}; cores=$${entry##*:}; name=$$(basename $$config .toml); \
+	  (start=$$(date +%s); signoff run $$config -j $$cores > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	  echo "$$config took $$(( $$(date +%s) - start )) s on $$cores cores" >> build/logs/$$name.log) & done; \
 	for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); start=$$(date +%s); \
 	  signoff run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
-	  echo "$$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; done; \
+	  echo "$$config took $$(( $$(date +%s) - start )) s on 2 cores" >> build/logs/$$name.log; done; \
 	wait; status=0; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/logs/$$name.log; \
 	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "$$config did not pass"; status=1; }; done; \
+	$(PYTHON) scripts/bench_time.py $(CONFIG_NAMES) || status=1; \
 	exit $$status
 
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs

@@ -117,6 +117,35 @@ crail_levelup has the thin core-side inverters in a VDDD well outside the thick-
 | TESTEN, VTEST | input | 0 or VDD, 0 to 2.0 V | test capacitor enable and tester pin |
 | EN | input | 0 or VDD, active high | operation when high, standby when low |
 
+## Differential channel
+
+```
+          clamp, test unit      bank S (INS to OUTS)
+            |                +----------||----------+
+ APD S -----+---- INS -------+--(-)              (+)-+-- OUTS --[buffer]-- COLP, 2 pF
+                                  crail_ota_fd
+ APD R -----+---- INR -------+--(-)              (+)-+-- OUTR --[buffer]-- COLN, 2 pF
+ (blind)    |                +----------||----------+
+          clamp, idle unit      bank R (INR to OUTR)
+                     input common mode held at VREF
+```
+
+crail_diff_channel integrates the signal APD's current against a blind APD of the same array, masked from light and on the same anode. Both inputs are held at VREF, so the blind APD's dark current, VREF noise and supply steps reach both outputs alike and leave the difference COLP - COLN. Each side of the fully differential folded cascode is an inverting integrator with its own bank, driven by the same range and reset bits. A common-mode loop senses the pair's tail against a replica of one pair finger whose gate sits on VREF, and sets a part of both PMOS loads, so the inputs' common mode stays at VREF and the outputs' common mode moves with the signal. The controlled part of each load is at most five times the 2.5 uA tail of the sense pair, so a load never passes its 29 uA fold sink, and an overload on one input cannot lift the other output. The INR side carries a second test unit that never steps, so both inputs carry the same capacitance. The OUTS buffer runs from three quarters of the single-ended buffer's reference and the OUTR buffer, which carries only common and slow signals, from a quarter. In standby the pin current is shared by both clamp replicas and a half replica, so each replica keeps 2 uA.
+
+| subcircuit | file | content |
+|---|---|---|
+| crail_ota_fd | cells/crail_ota_fd.spice | fully differential PMOS-input folded cascode with cascoded bias branches and tail, the input common-mode loop with its bounded load control, buffer and clamp bias, standby |
+| crail_diff_core | cells/crail_diff_core.spice | crail_ota_fd and two crail_bank, OTA inputs INMS and INMR as ports of their own, estimated wire loads from the drawn single-ended core |
+| crail_diff_channel | cells/crail_diff_channel.spice | the core, a crail_clamp on each input with its twin off, crail_buffer on each output, crail_inject on INS and an idle one on INR, wire loads from the drawn single-ended channel |
+
+crail_ota_fd and the two banks are simulated from their schematics with estimated wire loads, and the clamps, buffers, test units and level shifters from their extracted layouts.
+
+| port | direction | function |
+|---|---|---|
+| INS, INR | input | signal and blind APD bumps, held at VREF |
+| COLP, COLN | output | column pair, 2 pF each, COLP follows OUTS |
+| VREF, IBIAS, RST, B0 to B3, TESTEN, VTEST, EN, VDD, VSS | | as for crail_channel |
+
 ## Results
 
 The figures below are from `make test` at commit 10dd6c8, run by .ci/run in a clean clone beside ../shared with an empty HOME, in 27.2 minutes on 8 cores (signoff/crail.toml 1594 s, the other configurations 1175 s beside it), which ran `signoff run` on every configuration in signoff/. Each ended SIGNOFF PASS, with every planted fault caught. The tables were written by `python3 scripts/results_table.py CONFIG build/signoff/NAME` from that run's reports (with `--transistors` naming what the block rows ran on). In signoff/crail.toml every block of the channel is simulated from its own extracted layout (C-only, flat), joined by benches/channel.spi with the channel's own extracted wiring as lumped loads ("transistors, blocks extracted", which signoff calls configured). signoff/channel.toml simulates the whole extracted channel, the wiring between its blocks included. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
