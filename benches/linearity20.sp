@@ -15,7 +15,7 @@ foreach label 1u 20u
   let amps = $label
   let swing = 2.4e-12 * 1.75 / amps
   let stop = 0.4e-6 + swing
-  let largest = swing / 2000
+  let largest = swing / 1000
   alter iapd dc = amps
   tran $&largest $&stop 0 $&largest
   wrdata linearity20_{$label}.dat v(col) v(in) v(rst)

@@ -14,7 +14,7 @@ foreach label 20n 200n 1u 3u 10u
   let amps = $label
   let swing = 2.4e-12 * 1.75 / amps
   let stop = 0.4e-6 + swing
-  let largest = swing / 2000
+  let largest = swing / 1000
   alter iapd dc = amps
   tran $&largest $&stop 0 $&largest
   wrdata linearity_{$label}.dat v(col) v(in) v(rst)
@@ -26,7 +26,7 @@ reset
 alter iapd dc = 0
 let swing = 2.4e-12 * 1.75 / 10u
 let stop = 0.4e-6 + swing
-let largest = swing / 2000
+let largest = swing / 1000
 tran $&largest $&stop 0 $&largest
 wrdata linearity_release_10u.dat v(col) v(in) v(rst)
 .endc

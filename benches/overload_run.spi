@@ -17,6 +17,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(in) v(vref) v(rst) v(vdd)
-tran 1n 15.6u 0 2n
+tran 10n 15.6u 0 10n
 wrdata overload.dat v(col) v(in) v(vref) v(rst) v(vdd)
 .endc

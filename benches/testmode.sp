@@ -32,13 +32,13 @@ foreach range 0 1 2 3
   alterparam range = $range
   alterparam reference = 0
   reset
-  tran 1n 2.0u 0 2n
+  tran 5n 2.0u 0 5n
   wrdata testmode_step_b{$range}.dat v(col) v(rst) v(vtest)
   destroy all
   alterparam reference = 1
   reset
   let stop = 0.25u + 0.6u * 2^$range
-  tran 1n $&stop 0 2n
+  tran 5n $&stop 0 5n
   wrdata testmode_ramp_b{$range}.dat v(col) v(rst) v(apd)
   destroy all
 end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by hand calculation of concrete cases: headroom, range, stability and start-up at the worst corner, budgets, and CPU time. Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. Findings R14 to R16 came later, the first from a channel simulation and the other two from a second reading of the plan, and were treated in the same way. R17 to R20 came from a reading of the built netlists and waveforms of a sign-off run, R24 and R25 from a review of the layout plan, R26 from the first simulation of the extracted core, R27 from the first stability run with mismatch samples at every corner, and R28 to R32 from a review of the extracted core and of the finished channel. No limit was eased for any of them.
+The plan of the channel was reviewed before design work by hand calculation of concrete cases: headroom, range, stability and start-up at the worst corner, budgets, and CPU time. Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. Findings R14 to R16 came later, the first from a channel simulation and the other two from a second reading of the plan, and were treated in the same way. R17 to R20 came from a reading of the built netlists and waveforms of a sign-off run, R24 and R25 from a review of the layout plan, R26 from the first simulation of the extracted core, R27 from the first stability run with mismatch samples at every corner, R28 to R32 from a review of the extracted core and of the finished channel, and R33 to R37 from a review of the plan of the differential channel. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,28 @@ The plan of the channel was reviewed before design work by hand calculation of c
      - power-up and standby behaviour
      - An EN pin, driven by the sequencer through crail_levelup, puts the OTA and buffer out of operation with their bias gates on the rails and COL released behind a header and footer. IBIAS is steered into the clamp replica, whose switched twin keeps it at 2 uA. The sequencer holds RST low in standby, because the reset switch would join IN to the held-low OTA output. Standby power is 16.5 uW at tt, IN stays within 0.743 V of VREF under 20 uA, COL leaks 0.61 nA at most at ff_hot, and the first frame after EN rises 5 us before release keeps its slope within 0.0001 %. The buffer's output header costs it about 1.5 degrees of margin.
      - standby_power, standby_clamp, standby_col_leakage, wake_slope (standby bench at every corner), sequencer_bench, sequencer_reset
+   * - R33
+     - A test unit on INS alone leaves 150 fF more on INS than on INR, so a 10 mV VREF step moves OUTS - OUTR by about 5 mV on 0.3 pF, nine times the 0.55 mV that 1 % of the single-ended channel's response allows. A bump with no APD on INR would leave 1.15 pF of difference.
+     - rejection fails
+     - A second crail_inject on INR with TESTEN held low, mirror-image wiring in crail_diff_channel, the blind APD model on INR in every bench, and the rejection against an input capacitance difference in the datasheet. The differential core is not drawn yet, so no extracted input capacitance difference is printed.
+     - vref_rejection, vdd_rejection and their ten-sample rows (rejection bench, against the single-ended channel in the same run), dark_current and dark_current_mismatch
+   * - R34
+     - Under 20 uA on INS the tail follows INS down, so the common-mode loop sees a low common mode. A load that it could raise above its fold sink would drive OUTR to the top of its swing and lift INR by up to 1.4 V on 2.4 pF.
+     - overload fails on INR
+     - The controlled half of each load is at most seven times the 2.5 uA tail of the sense pair, so a load reaches 22 uA at most against its 29 uA sink. Under an overload on INS, OUTR falls instead, and INR stays above VREF - 0.42 V. The overload bench runs either input on 0.3 and 2.4 pF and prints the extremes of V(INR) and V(OUTR). See crail_ota_fd-common-mode-range.md for why the bound is seven units and not five.
+     - overload_clamp, overload_clamp_mismatch, overload_recovery (diff)
+   * - R35
+     - Two buffers as built would bring the differential channel to about 184 uA, 607 uW, against 151 uA for 500 uW.
+     - power fails
+     - The OUTS buffer runs from three quarters of the single-ended reference (1.9 uA) and the OUTR buffer, which carries only common and slow signals, from a quarter (0.6 uA). Together they drew 60.6 uA at tt, against 70 uA allowed and 55 uA aimed at, and the channel 464 uW. The slew bench prints each buffer's slew and lag change into its own 2 pF, and the stability bench both margins.
+     - power (diff), buffer_stability (worst of both), slew bench, planted fault diff_buffer_reference_full.patch
+   * - R36
+     - With two clamps on one pin current in standby, either each replica gets 1 uA, or a second 5 uA from VDD breaks the 25 uW standby budget.
+     - standby fails
+     - crail_ota_fd steers the pin current into both clamp replicas and a half replica in standby, so each replica keeps 2 uA, and each clamp's own twin stays off with its EN on VDD.
+     - standby_power, standby_clamp, standby_col_leakage (diff standby bench)
+   * - R37
+     - A differential configuration that repeats every single-ended bench with nearly twice the devices, beside about 205 core-minutes of single-ended bench time, would double the CI time.
+     - CI aim missed
+     - Mismatch samples only on the short step benches, the 20 nA ramp with its own maximum step, larger maximum steps where nothing switches fast, the sequence bench on a sine clock (a fourth of its time), and crail and diff run side by side. `make signoff` prints each configuration's summed bench time from its run folders (scripts/bench_time.py).
+     - CI time and bench times of the clean-clone run

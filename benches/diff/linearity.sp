@@ -14,7 +14,7 @@ foreach label 20n 200n 1u 3u 10u
   let amps = $label
   let swing = 2.4e-12 * 1.75 / amps
   let stop = 0.4e-6 + swing
-  let largest = swing / 2000
+  let largest = swing / 1000
   alter iapds dc = amps
   tran $&largest $&stop 0 $&largest
   let pair = v(vref) + v(colp) - v(coln)

@@ -31,14 +31,14 @@ foreach range 0 1 2 3
   alterparam range = $range
   alterparam reference = 0
   reset
-  tran 10n 2.0u 0 10n
+  tran 5n 2.0u 0 5n
   let pair = v(vref) + v(colp) - v(coln)
   wrdata testmode_step_b{$range}.dat pair v(rst) v(vtest)
   destroy all
   alterparam reference = 1
   reset
   let stop = 0.25u + 0.6u * 2^$range
-  tran 10n $&stop 0 10n
+  tran 5n $&stop 0 5n
   let pair = v(vref) + v(colp) - v(coln)
   wrdata testmode_ramp_b{$range}.dat pair v(rst) v(apds)
   destroy all

@@ -276,6 +276,29 @@ Resistor method: with RST released and the range selected, draw the range's refe
 
 The column slope over 0.95 to 2.15 V then gives C_k as current over slope. The ratio of each C_k to C_3 from this method is the reference for the test-mode ratios. It needs an external resistor and a precise source, which is why the test mode is used in production and the resistor method only on sample parts. Larger currents on the small ranges shorten the ramp and bring it nearer the buffer's slew limit, and a tester's pin capacitance at IN lowers the loop's feedback factor, which the short ramps feel first. The testmode bench, whose figures are quoted above, runs the method at 1 uA through 10 Mohm from -9.2 V on every range.
 
+## Differential channel
+
+crail_diff_channel integrates the signal APD on INS against a blind APD of the same array on INR, masked from light and on the same anode, and drives the column pair COLP and COLN. The difference COLP - COLN ramps up at I/C_k from zero, with the same ranges, swing and sequencer as the single-ended channel, and both inputs are held at VREF. The blind APD's dark current, VREF noise and supply steps reach both sides alike and leave the difference. The pins are those of crail_channel, with INS and INR in place of IN and COLP and COLN in place of COL.
+
+### Rejection and input capacitance
+
+A step ΔV on VREF moves each output by ΔV (1 + C_IN/C_k), where C_IN is the capacitance on its input without the feedback capacitor, about 1.3 pF with the APD. Both inputs carry the same on-chip capacitance (each has a test unit, and the one on INR never steps), so with equal APDs the step leaves the difference. Two APDs whose capacitances differ by ΔC move the difference by ΔV·ΔC/C_k, which the matching of the array then sets:
+
+| range | single-ended output per 10 mV on VREF | difference per 10 mV and 1 fF of ΔC | per 10 mV and 16 fF of ΔC |
+|---|---|---|---|
+| 0.3 pF | SE03 mV | 33 uV | 0.53 mV |
+| 0.6 pF | | 17 uV | 0.27 mV |
+| 1.2 pF | | 8.3 uV | 0.13 mV |
+| 2.4 pF | | 4.2 uV | 0.067 mV |
+
+The single-ended figure is that of the rejection bench at tt on 0.3 pF. With equal APD models the difference moved by REJV % of it in the worst of ten mismatch samples at tt, and by REJD % of the single-ended response for a 10 mV step on VDD.
+
+### Test procedure for the pair
+
+1. Run the test mode as for the single-ended channel, and read each step on COLP - COLN. The ratios give the ranges of the INS bank.
+2. The INR bank has no stepping unit. With both inputs open and range k selected, release RST and step VREF by 10 mV. Each output moves by 10 mV (1 + C_IN/C_k), and COLP - COLN by 10 mV·C_IN (1/C_kS - 1/C_kR), so a range of the INR bank that differs from its INS twin by x % moves the difference by about x % of the INS output's move times C_IN/(C_IN + C_k). The ranges of the two banks share one array of units, so a difference of more than a few tenths of a percent points to a broken unit, plate or switch.
+3. On sample parts, run the resistor method on INS as for the single-ended channel, and once on INR with the current drawn from INR, where COLP - COLN then ramps down.
+
 ## Model
 
 crail_channel_model (model/crail_channel_model.sv) is a real-number SystemVerilog model of the channel. It integrates the input current on C_k with the OTA's finite gain and transconductance, taken as tables against its output level, the input offset, the output range, the buffer's lag and slew, the clamp's onset and slope, reset towards the settled level, and the test charge C_T·VTEST. Its parameters are written by the model bench at each corner from runs of the extracted core (C_k, the node capacitances, the OTA tables), of crail_inject (C_T), of crail_buffer and of crail_clamp. The same bench runs the model and the transistors at 1 uA on 0.6 pF and at 10 uA on 2.4 pF and compares them (the model rows in the table above).
