@@ -55,58 +55,58 @@ The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The 
 
 ## Results
 
-All figures are from `make test` at commit 10dd6c8, run by .ci/run in a clean clone with an empty HOME in 27.2 minutes on 8 cores, which ran `signoff run` on every configuration in signoff/. Each ended SIGNOFF PASS. The tables were written by `python3 scripts/results_table.py` from that run's reports, and their last column says what each figure was simulated on. "Transistors, blocks extracted" means every block of the channel from its own extracted layout (C-only), joined by the channel's own extracted wiring as lumped loads. "Whole channel extracted" means the drawn channel extracted as one, and "extracted alone" a block by itself. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt, the buffer margin at all three corners.
+All figures are from `make test` at commit b3e2165, run by .ci/run in a clean clone with an empty HOME in about 27 minutes on 8 cores, which ran `signoff run` on every configuration in signoff/. Each ended SIGNOFF PASS. The tables were written by `python3 scripts/results_table.py` from that run's reports, and their last column says what each figure was simulated on. "Transistors, blocks extracted" means every block of the channel from its own extracted layout (C-only), joined by the channel's own extracted wiring as lumped loads. "Whole channel extracted" means the drawn channel extracted as one, and "extracted alone" a block by itself. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt, the buffer margin at all three corners.
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56791 | % | tt |  | met | transistors, blocks extracted |
-| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.1971 | % | ss_cold | 2.5679 to 11.197 | met | transistors, blocks extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.354711 | % | ff_hot vdd=3.0 | 0.25832 to 0.35471 | met | transistors, blocks extracted |
-| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.273407 | mV | ff_hot vdd=3.0 | 0.15263 to 0.27341 | met | transistors, blocks extracted |
-| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 209.834 | e- rms | tt |  | met | transistors, blocks extracted |
-| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.308876 | % | ff_hot | 0.2169 to 0.30888 | met | transistors, blocks extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.507133 | % | tt sample 2 | 0.079635 to 0.50713 | met | transistors, blocks extracted |
-| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735842 | V | ff_hot | 0.66368 to 0.73584 | met | transistors, blocks extracted |
-| the same under mismatch, 10 mismatch samples | at most 1 | 0.720677 | V | tt sample 1 | 0.68073 to 0.72068 | met | transistors, blocks extracted |
-| slope error from 1 us after reset release, after the overload | at most 1 | 2.45791e-05 | % | ss_cold | 8.7498e-06 to 2.4579e-05 | met | transistors, blocks extracted |
-| supply power at 3.3 V | at most 500 | 414.114 | uW | tt |  | met | transistors, blocks extracted |
-| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.148993 | % | ff_hot | 0.11948 to 0.14899 | met | model against transistors, blocks extracted |
-| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 68.0087 | deg | ff_hot | 68.009 to 70.665 | met | transistors, blocks extracted |
-| column buffer phase margin into the 2 pF column line | at least 60 | 66.6105 | deg | ff_hot | 66.611 to 78.513 | met | transistors, blocks extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 0.120314 | % | tt |  | met | transistors, blocks extracted |
+| whole channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.9283 | % | ff_hot | 0.12031 to 10.928 | met | transistors, blocks extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.364362 | % | ff_hot vdd=3.0 | 0.26184 to 0.36436 | met | transistors, blocks extracted |
+| integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.279877 | mV | ff_hot vdd=3.0 | 0.15432 to 0.27988 | met | transistors, blocks extracted |
+| input-referred, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 207.628 | e- rms | tt |  | met | transistors, blocks extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range | at most 1 | 0.313975 | % | ff_hot | 0.21803 to 0.31398 | met | transistors, blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.513101 | % | tt sample 2 | 0.099399 to 0.5131 | met | transistors, blocks extracted |
+| integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735962 | V | ff_hot | 0.66376 to 0.73596 | met | transistors, blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.72078 | V | tt sample 1 | 0.68083 to 0.72078 | met | transistors, blocks extracted |
+| slope error from 1 us after reset release, after the overload | at most 1 | 7.18528e-05 | % | ff_hot | 8.0219e-06 to 7.1853e-05 | met | transistors, blocks extracted |
+| supply power at 3.3 V | at most 500 | 414.276 | uW | tt |  | met | transistors, blocks extracted |
+| real-number model against transistors, slope at 1 uA on 0.6 pF | at most 2 | 0.153536 | % | ff_hot | 0.12291 to 0.15354 | met | model against transistors, blocks extracted |
+| CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 68.002 | deg | ff_hot | 68.002 to 70.657 | met | transistors, blocks extracted |
+| column buffer phase margin into the 2 pF column line | at least 60 | 66.6154 | deg | ff_hot | 66.615 to 78.53 | met | transistors, blocks extracted |
 | self-checking sequencer bench around the channel model | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | Icarus reset test, unknown outputs after reset | at most 0 | 0 |  | tt |  | met | RTL in Icarus, model |
 | stock OpenROAD flow, routed sequencer | at most 0 | 0 |  | tt |  | met | routed netlist, OpenSTA |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 36.1986 | ns | tt |  | met | routed netlist, OpenSTA |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0874 | ns | tt |  | met | routed netlist, OpenSTA |
-| noise_stretch | at most 250 | 209.834 | e- rms | tt |  | met (stretch) | transistors, blocks extracted |
-| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.469417 | % | tt vdd=3.0 | 0.43644 to 0.46942 | met (stretch) | transistors, blocks extracted |
-| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.691323 | % | ff_hot | 0.57421 to 0.69132 | met | transistors, blocks extracted |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 36.0439 | ns | tt |  | met | routed netlist, OpenSTA |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0893 | ns | tt |  | met | routed netlist, OpenSTA |
+| noise_stretch | at most 250 | 207.628 | e- rms | tt |  | met (stretch) | transistors, blocks extracted |
+| slope per unit current at 20 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.521108 | % | tt vdd=3.0 | 0.33142 to 0.52111 | met (stretch) | transistors, blocks extracted |
+| test mode run by the sequencer through the level shifters, step ratios to 2.4 pF against the unit counts | at most 1 | 0.649947 | % | ff_hot | 0.53971 to 0.64995 | met | transistors, blocks extracted |
 | supply power with EN low, IBIAS drawn from VDD and 300 pA of dark current | at most 25 | 16.511 | uW | tt |  | met | transistors, blocks extracted |
 | integrating node below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us | at most 1 | 0.742933 | V | ff_hot | 0.66478 to 0.74293 | met | transistors, blocks extracted |
 | current into or out of COL with EN low, column held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.47371 | nA | ff_hot | 0.1499 to 0.47371 | met | transistors, blocks extracted |
-| column slope at 1 uA on 0.6 pF in the first frame after EN rises, 5 us before release, against the next frame | at most 1 | 0.000107301 | % | ff_hot | 1.4985e-05 to 0.0001073 | met | transistors, blocks extracted |
-| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 61.9159 | deg | ff_hot sample 7 | 61.916 to 82.328 | met | transistors, blocks extracted |
-| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.322614 | % | tt vdd=3.0 sample 8 | 0.26643 to 0.32261 | met | transistors, blocks extracted |
-| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0623917 | mV | ss_cold | 0.043702 to 0.062392 | met | model against transistors, blocks extracted |
-| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.207456 | % | ff_hot | 0.14038 to 0.20746 | met | model against transistors, blocks extracted |
-| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.72313 | % | tt |  | met | model alone, parameters from the extracted blocks |
-| supply power at 3.3 V, with 10 percent of margin under the specification's 500 uW | at most 450 | 414.114 | uW | tt |  | met | transistors, blocks extracted |
-| supply power at each corner's supply, printed; the specification bounds it at typical alone | at most 500 | 474.891 | uW | ff_hot | 353.57 to 474.89 | met (stretch) | transistors, blocks extracted |
+| column slope at 1 uA on 0.6 pF in the first frame after EN rises, 5 us before release, against the next frame | at most 1 | 4.51015e-05 | % | ss_cold | 1.8069e-05 to 4.5102e-05 | met | transistors, blocks extracted |
+| column buffer phase margin into the 2 pF column line, under mismatch at each corner, 10 mismatch samples | at least 60 | 61.9218 | deg | ff_hot sample 7 | 61.922 to 82.349 | met | transistors, blocks extracted |
+| slope per unit current from 20 nA to 10 uA against its value at 1 uA, under mismatch, 10 mismatch samples | at most 1 | 0.331062 | % | tt vdd=3.0 sample 8 | 0.27263 to 0.33106 | met | transistors, blocks extracted |
+| real-number model against transistors, integrating node change at 10 uA on 2.4 pF | at most 0.3 | 0.0639519 | mV | ss_cold | 0.04469 to 0.063952 | met | model against transistors, blocks extracted |
+| real-number model against transistors, slope at 10 uA on 2.4 pF over 2.15 to 2.30 V | at most 0.5 | 0.214526 | % | ff_hot | 0.14502 to 0.21453 | met | model against transistors, blocks extracted |
+| real-number model alone, slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 0.0429647 | % | tt |  | met | model alone, parameters from the extracted blocks |
+| supply power at 3.3 V, with 10 percent of margin under the specification's 500 uW | at most 450 | 414.276 | uW | tt |  | met | transistors, blocks extracted |
+| supply power at each corner's supply, printed; the specification bounds it at typical alone | at most 500 | 475.06 | uW | ff_hot | 353.72 to 475.06 | met (stretch) | transistors, blocks extracted |
 
 Every binding row is met. Both stretch rows are met.
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
-| whole extracted channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 2.56776 | % | tt |  | met | whole channel extracted |
-| whole extracted channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.197 | % | ss_cold | 2.5678 to 11.197 | met | whole channel extracted |
-| whole extracted channel, slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.354648 | % | ff_hot vdd=3.0 | 0.25874 to 0.35465 | met | whole channel extracted |
-| whole extracted channel, integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.272637 | mV | ff_hot vdd=3.0 | 0.15262 to 0.27264 | met | whole channel extracted |
-| whole extracted channel, integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735849 | V | ff_hot | 0.66368 to 0.73585 | met | whole channel extracted |
-| whole extracted channel, slope error from 1 us after reset release, after the overload | at most 1 | 4.06844e-05 | % | ss_cold | 8.9355e-06 to 4.0684e-05 | met | whole channel extracted |
+| whole extracted channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 0.120377 | % | tt |  | met | whole channel extracted |
+| whole extracted channel, column slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.9284 | % | ff_hot | 0.12038 to 10.928 | met | whole channel extracted |
+| whole extracted channel, slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.364325 | % | ff_hot vdd=3.0 | 0.26218 to 0.36433 | met | whole channel extracted |
+| whole extracted channel, integrating node change between 10% and 90% of the 1.5 V swing, worst current | at most 3 | 0.279102 | mV | ff_hot vdd=3.0 | 0.1543 to 0.2791 | met | whole channel extracted |
+| whole extracted channel, integrating node distance from the reference level under a 20 uA, 5 us overload | at most 1 | 0.735968 | V | ff_hot | 0.66377 to 0.73597 | met | whole channel extracted |
+| whole extracted channel, slope error from 1 us after reset release, after the overload | at most 1 | 7.06935e-05 | % | ff_hot | 9.4034e-06 to 7.0694e-05 | met | whole channel extracted |
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
-| extracted core alone, output slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 11.2977 | % | ss_cold | 2.6869 to 11.298 | met | crail_core extracted alone |
+| extracted core alone, output slope per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 10.7729 | % | ff_hot | 0.0054743 to 10.773 | met | crail_core extracted alone |
 | phase margin of the column buffer as a follower into 2 pF plus 13 fF of wire, worst of 0.95, 1.55 and 2.3 V | at least 60 | 65.4261 | deg | ff_hot | 65.426 to 75.836 | met | crail_buffer extracted alone |
 | phase margin of the column buffer as a follower into 2 pF, in every one of ten fixed-seed mismatch samples, 10 mismatch samples | at least 60 | 63.1829 | deg | ff_hot sample 4 | 63.183 to 77.978 | met | crail_buffer extracted alone |
 | VREF minus the lowest input level under a 20 uA, 5 us overload from the APD model, EN high, 2 uA into IBCL | at most 1 | 0.744658 | V | ff_hot | 0.66616 to 0.74466 | met | crail_clamp extracted alone |
@@ -116,18 +116,18 @@ Every binding row is met. Both stretch rows are met.
 
 | other figure, same run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply power, operation (uW, at the corner's supply) | 414.1 | 353.6 | 474.9 |
+| supply power, operation (uW, at the corner's supply) | 414.3 | 353.7 | 475.1 |
 | supply power, standby (uW, IBIAS from VDD) | 16.5 | 15.0 | 18.0 |
 | COL leakage in standby (nA) | 0.179 | 0.150 | 0.474 |
-| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 14.01 / 23.57 | 16.24 / 26.56 | 11.16 / 19.14 |
+| CTIA loop crossover on 0.3 pF / 2.4 pF (MHz) | 13.91 / 23.57 | 16.12 / 26.56 | 11.08 / 19.13 |
 | buffer slew, steepest (V/us) | 11.8 | 12.1 | 11.0 |
-| 10 uA ramp, largest distance from a straight line (mV, 3.0 V) | 0.41 | 0.90 | 0.88 |
-| loads of the extracted core with no range selected, OUT / IN (fF) | 238.8 / 28.7 | | |
+| 10 uA ramp, largest distance from a straight line (mV, 3.0 V) | 0.41 | 0.97 | 0.90 |
+| loads of the extracted core with no range selected, OUT / IN (fF) | 235.9 / 28.6 | | |
 | extracted wiring of the channel outside its blocks, IN / CTIA / COL (fF) | 32.8 / 6.8 / 12.9 | | |
-| model parameters: C0 / C1 / C2 / C3 from the extracted core (fF) | 308.3 / 616.6 / 1238.2 / 2461.2 | | |
-| model parameters: C_T from crail_inject (fF), OTA gain at 1.55 V | 151.5, 82 dB | | |
+| model parameters: C0 / C1 / C2 / C3 from the extracted core (fF) | 300.2 / 600.1 / 1205.1 / 2396.2 | | |
+| model parameters: C_T from crail_inject (fF) | 151.5 | | |
 
-The CTIA loop crosses below its planned 15 MHz on 0.3 pF at tt and ff_hot and below 20 MHz on 2.4 pF at ff_hot. Every row holds with these crossings, and signoff/pending lists the shortfall.
+The CTIA loop crosses below its planned 15 MHz on 0.3 pF at tt and ff_hot and below 20 MHz on 2.4 pF at ff_hot. The differential channel's figures are under Differential channel. Every row holds with these crossings, and signoff/pending lists the shortfall.
 
 ## Curves
 
@@ -258,12 +258,12 @@ The feedback capacitances are checked in test mode, and the resistor method serv
 
 | range | step at tt (mV) | step over the corners (mV) | ratio to 2.4 pF at tt (%) | ratio over the corners (%) | unit count (%) |
 |---|---|---|---|---|---|
-| C0, 0.3 pF | 989.8 | 988.7 to 990.6 | 12.53 | 12.53 to 12.53 | 12.5 |
-| C1, 0.6 pF | 495.0 | 494.4 to 495.4 | 25.06 | 25.05 to 25.06 | 25 |
-| C2, 1.2 pF | 246.5 | 246.2 to 246.8 | 50.31 | 50.29 to 50.35 | 50 |
-| C3, 2.4 pF | 124.0 | 123.9 to 124.1 | 100 |  | 100 |
+| C0, 0.3 pF | 1016.4 | 1015.6 to 1017.1 | 12.53 | 12.53 to 12.54 | 12.5 |
+| C1, 0.6 pF | 508.6 | 508.2 to 508.9 | 25.05 | 25.04 to 25.05 | 25 |
+| C2, 1.2 pF | 253.3 | 253.0 to 253.6 | 50.29 | 50.27 to 50.33 | 50 |
+| C3, 2.4 pF | 127.4 | 127.3 to 127.5 | 100 |  | 100 |
 
-The steps come from the sequence bench, with the sequencer acting and VTEST at 2.0 V, at tt, ss_cold and ff_hot. C_T is the same 150 fF MIM unit as the bank, so the steps hardly move with the MIM corner, and the ratios depend on the matching of the units and on the wiring of each range. A part passes when each ratio lies within 1 % of the ratio found by the resistor method below, the limit of the specification. The channel meets that with 0.309 % worst over the corners and 0.507 % worst over ten mismatch samples (the testmode bench, which steps VTEST from the bench). The ratios also lie within 0.70 % of the unit counts 2, 4, 8 and 16 at every corner, because the extracted wiring adds most to the smallest capacitor. A step missing or near zero on one range points to a broken range switch or plate.
+The steps come from the sequence bench, with the sequencer acting and VTEST at 2.0 V, at tt, ss_cold and ff_hot. C_T is the same 150 fF MIM unit as the bank, so the steps hardly move with the MIM corner, and the ratios depend on the matching of the units and on the wiring of each range. A part passes when each ratio lies within 1 % of the ratio found by the resistor method below, the limit of the specification. The channel meets that with 0.314 % worst over the corners and 0.513 % worst over ten mismatch samples (the testmode bench, which steps VTEST from the bench). The ratios also lie within 0.65 % of the unit counts 2, 4, 8 and 16 at every corner, because the extracted wiring adds most to the smallest capacitor. A step missing or near zero on one range points to a broken range switch or plate.
 
 Resistor method: with RST released and the range selected, draw the range's reference current from IN through 10 Mohm, measure V(IN), and take the current as (V(IN) - V_source) / 10 Mohm. The reference currents ramp COL at 0.42 V/us on every range, a twentieth or less of the range's linear current under Linear range.
 
@@ -280,18 +280,53 @@ The column slope over 0.95 to 2.15 V then gives C_k as current over slope. The r
 
 crail_diff_channel integrates the signal APD on INS against a blind APD of the same array on INR, masked from light and on the same anode, and drives the column pair COLP and COLN. The difference COLP - COLN ramps up at I/C_k from zero, with the same ranges, swing and sequencer as the single-ended channel, and both inputs are held at VREF. The blind APD's dark current, VREF noise and supply steps reach both sides alike and leave the difference. The pins are those of crail_channel, with INS and INR in place of IN and COLP and COLN in place of COL.
 
+### Results
+
+From the clean-clone run of b3e2165, signoff/diff.toml, with crail_ota_fd and its banks simulated from their schematics with estimated wire loads and the other blocks from their extracted layouts:
+
+| row | limit | worst | unit | where | range | status | from |
+|---|---|---|---|---|---|---|---|
+| whole differential channel, slope of COLP - COLN per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 3 | 1.45095 | % | tt |  | met | transistors, OTA and banks schematic, other blocks extracted |
+| whole differential channel, slope of COLP - COLN per unit current at 1 uA on 0.6 pF against 1/0.6 pF | at most 15 | 12.4995 | % | ff_hot | 1.4509 to 12.499 | met | transistors, OTA and banks schematic, other blocks extracted |
+| differential slope per unit current from 20 nA to 10 uA against its value at 1 uA, 2.4 pF, 1.5 V swing | at most 1 | 0.669252 | % | ff_hot vdd=3.0 | 0.43972 to 0.66925 | met | transistors, OTA and banks schematic, other blocks extracted |
+| change of INS and of INR between 10% and 90% of the 1.5 V swing, worst input and current | at most 3 | 0.611095 | mV | ss_cold vdd=3.0 | 0.40304 to 0.6111 | met | transistors, OTA and banks schematic, other blocks extracted |
+| differential, input-referred at INS, 10 kHz to 1 MHz, 0.3 pF, .noise estimate without reset kT/C and APD shot noise | at most 400 | 250.496 | e- rms | tt |  | met | transistors, OTA and banks schematic, other blocks extracted |
+| test-mode capacitance ratio to 2.4 pF against constant-current integration, worst range, read differentially | at most 1 | 0.400077 | % | ss_cold | 0.34484 to 0.40008 | met | transistors, OTA and banks schematic, other blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.4066 | % | tt sample 8 | 0.2642 to 0.4066 | met | transistors, OTA and banks schematic, other blocks extracted |
+| distance of INS and of INR from the reference level under a 20 uA, 5 us overload on either input, 0.3 and 2.4 pF, worst case | at most 1 | 0.742537 | V | ff_hot | 0.69827 to 0.74254 | met | transistors, OTA and banks schematic, other blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.716343 | V | tt sample 4 | 0.67962 to 0.71634 | met | transistors, OTA and banks schematic, other blocks extracted |
+| differential slope error from 1 us after reset release, after the overload | at most 1 | 0.00015384 | % | ff_hot | 9.7167e-05 to 0.00015384 | met | transistors, OTA and banks schematic, other blocks extracted |
+| supply power at 3.3 V | at most 500 | 465.284 | uW | tt |  | met | transistors, OTA and banks schematic, other blocks extracted |
+| differential CTIA loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 78.285 | deg | ss_cold | 78.285 to 78.686 | met | transistors, OTA and banks schematic, other blocks extracted |
+| input common-mode loop phase margin, worst of reset, 0.3 pF and all four capacitors | at least 60 | 66.5686 | deg | ff_hot | 66.569 to 68.538 | met | transistors, OTA and banks schematic, other blocks extracted |
+| column buffer phase margin into the 2 pF column line, worst of both buffers | at least 60 | 63.5776 | deg | ff_hot | 63.578 to 71.307 | met | transistors, OTA and banks schematic, other blocks extracted |
+| both outputs from a supply ramp with RST high, started at either rail: distance from their settled level 5 us after the supply reaches its minimum | at most 10 | 0.0004 | mV | ss_cold | 0.0003 to 0.0004 | met | transistors, OTA and banks schematic, other blocks extracted |
+| noise_stretch | at most 250 | 250.496 | e- rms | tt |  | missed (stretch) | transistors, OTA and banks schematic, other blocks extracted |
+| change of OUTS - OUTR under a 10 mV VREF step on 0.3 pF, against the change of the single-ended channel's OUT in the same run | at most 1 | 1.052e-05 | % | ff_hot | 2.879e-06 to 1.052e-05 | met | transistors, OTA and banks schematic, other blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.121062 | % | tt sample 1 | 0.014156 to 0.12106 | met | transistors, OTA and banks schematic, other blocks extracted |
+| change of OUTS - OUTR under a 10 mV VDD step on 0.3 pF, against the change of the single-ended channel's OUT in the same run | at most 1 | 0.0335444 | % | tt | 0.0065894 to 0.033544 | met | transistors, OTA and banks schematic, other blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.271605 | % | tt sample 3 | 0.0079365 to 0.2716 | met | transistors, OTA and banks schematic, other blocks extracted |
+| change of COLP - COLN under 5 nA on both inputs for 100 us on 0.6 pF, against the smaller of the two column ramps | at most 1 | 0.00334514 | % | ff_hot | 0.00059924 to 0.0033451 | met | transistors, OTA and banks schematic, other blocks extracted |
+| the same under mismatch, 10 mismatch samples | at most 1 | 0.242345 | % | tt sample 2 | 0.010098 to 0.24235 | met | transistors, OTA and banks schematic, other blocks extracted |
+| supply power with EN low, IBIAS drawn from VDD and 300 pA of dark current on both inputs | at most 25 | 16.5112 | uW | tt |  | met | transistors, OTA and banks schematic, other blocks extracted |
+| INS and INR below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us on each | at most 1 | 0.740778 | V | ff_hot | 0.66302 to 0.74078 | met | transistors, OTA and banks schematic, other blocks extracted |
+| current into or out of COLP and COLN with EN low, columns held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.47371 | nA | ff_hot | 0.1499 to 0.47371 | met | transistors, OTA and banks schematic, other blocks extracted |
+| test mode run by the sequencer through the level shifters, differential step ratios to 2.4 pF against the unit counts | at most 1 | 0.387522 | % | ff_hot | 0.12498 to 0.38752 | met | transistors, OTA and banks schematic, other blocks extracted |
+
+The differential loop crosses at 13.8, 13.7 and 11.1 MHz on 0.3 pF at tt, ss_cold and ff_hot, under the 15 MHz planned, and every row holds with it. The supply power at tt is 465 uW, with the OUTS buffer on 1.9 uA of reference and the OUTR buffer on 0.6 uA.
+
 ### Rejection and input capacitance
 
 A step ΔV on VREF moves each output by ΔV (1 + C_IN/C_k), where C_IN is the capacitance on its input without the feedback capacitor, about 1.3 pF with the APD. Both inputs carry the same on-chip capacitance (each has a test unit, and the one on INR never steps), so with equal APDs the step leaves the difference. Two APDs whose capacitances differ by ΔC move the difference by ΔV·ΔC/C_k, which the matching of the array then sets:
 
 | range | single-ended output per 10 mV on VREF | difference per 10 mV and 1 fF of ΔC | per 10 mV and 16 fF of ΔC |
 |---|---|---|---|
-| 0.3 pF | SE03 mV | 33 uV | 0.53 mV |
+| 0.3 pF | 51.4 mV | 33 uV | 0.53 mV |
 | 0.6 pF | | 17 uV | 0.27 mV |
 | 1.2 pF | | 8.3 uV | 0.13 mV |
 | 2.4 pF | | 4.2 uV | 0.067 mV |
 
-The single-ended figure is that of the rejection bench at tt on 0.3 pF. With equal APD models the difference moved by REJV % of it in the worst of ten mismatch samples at tt, and by REJD % of the single-ended response for a 10 mV step on VDD.
+The single-ended figure is that of the rejection bench at tt on 0.3 pF. With equal APD models the difference moved by 0.12 % of it in the worst of ten mismatch samples at tt, and by 0.27 % of the single-ended response (25 uV) for a 10 mV step on VDD, in the clean-clone run of b3e2165.
 
 ### Test procedure for the pair
 

@@ -22,4 +22,4 @@ The figures are from `signoff sim signoff/diff.toml stability --corner tt,ss_col
 
 ## Status
 
-The 15 MHz target on 0.3 pF is missed at tt (13.9 MHz) and ff_hot (11.3 MHz). It would take a smaller output load, which comes with the drawing of the differential core, or more tail current, which the power budget does not allow.
+The table above is the pair-width change alone. With the cascoded bias and tail and the wider common-mode range that came after it (crail_ota_fd-supply-rejection.md, crail_ota_fd-common-mode-range.md), the clean-clone run of b3e2165 read 13.8, 13.7 and 11.1 MHz on 0.3 pF and 24.8, 24.2 and 20.3 MHz on 2.4 pF at tt, ss_cold and ff_hot, with 78.3 degrees or more. The 15 MHz target on 0.3 pF is missed at every corner. It would take a smaller output load, which comes with the drawing of the differential core, or more tail current, which the power budget does not allow.
