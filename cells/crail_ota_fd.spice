@@ -39,7 +39,7 @@ XNCASPC vpc bias_top vpc_c VSS sg13_hv_nmos w=2.5u l=2u ng=1 ; cascode, as XNTAI
 XNCMT cm_tail bias VSS VSS sg13_hv_nmos w=2.5u l=2u ng=1 ; one unit, 2.5 ua bounds the controlled load current
 
 * pmos bias
-XPREF vbp vbp VDD VDD sg13_hv_pmos w=5u l=2u ng=5 ; five 1u/2u units at 0.47 ua each
+XPREF vbp vbp VDD VDD sg13_hv_pmos w=5u l=2u ng=5 ; five 1u/2u units at 0.5 ua each
 XPCLS IBCLS vbp VDD VDD sg13_hv_pmos w=4u l=2u ng=4 ; four units for 2 ua into the INS clamp replica
 XPCLR IBCLR vbp VDD VDD sg13_hv_pmos w=4u l=2u ng=4 ; four units for 2 ua into the INR clamp replica
 XPCASN vnc_c vbp VDD VDD sg13_hv_pmos w=4u l=2u ng=4 ; four units for 2 ua into the nmos cascode bias
@@ -55,7 +55,7 @@ XNVT stack_n vnc VSS VSS sg13_hv_nmos w=1u l=6u ; triode, puts the fold nodes at
 XNVC vnc vnc stack_n VSS sg13_hv_nmos w=2.7u l=1.5u ; fold cascode replica at a ninth of its width
 
 * input pair
-XPTAIL tail_c vbp VDD VDD sg13_hv_pmos w=72u l=2u ng=72 ; 72 units for the 34 ua tail, vdsat near 0.2 v
+XPTAIL tail_c vbp VDD VDD sg13_hv_pmos w=72u l=2u ng=72 ; 72 units for the 36 ua tail, vdsat near 0.2 v
 XPTC tail vpc tail_c VDD sg13_hv_pmos w=40u l=1u ng=8 ; cascode on the tail, so a VDD step moves the tail current by far less than the pair's mismatch can split
 XPINS fold_s INS tail tail sg13_hv_pmos w=160u l=0.5u ng=16 ; twice the single-ended pair at the same tail, the gm/id that lifts the loop over 20 mhz on 2.4 pf at ff_hot; about 190 ff at INS
 XPINR fold_r INR tail tail sg13_hv_pmos w=160u l=0.5u ng=16 ; matched to the INS side
@@ -80,8 +80,8 @@ XPCS OUTS vpc source_s VDD sg13_hv_pmos w=20u l=1u ng=4 ; vdsat near 0.2 v for s
 XPCR OUTR vpc source_r VDD sg13_hv_pmos w=20u l=1u ng=4 ; matched INR side
 
 * input common-mode loop
-* the tail sits one vsg above the inputs' common mode; a replica at the pair's
-* current density with its gate on VREF gives the same level for a common mode at VREF
+* the tail sits one vsg above the inputs' common mode. A replica at the pair's current density
+* with its gate on VREF gives the level that the tail takes for a common mode at VREF
 XPREP VSS VREF cm_ref cm_ref sg13_hv_pmos w=22u l=0.5u ng=2 ; two pair fingers 10% wider, the pair's current density at the replica's 2.5 ua
 XNCMA cm_spare tail cm_tail VSS sg13_hv_nmos w=4u l=2u ng=1 ; weak inversion, the loop stays well under the differential one
 XNCMB cmfb cm_ref cm_tail VSS sg13_hv_nmos w=4u l=2u ng=1 ; matched to XNCMA

@@ -148,9 +148,9 @@ crail_ota_fd and the two banks are simulated from their schematics with estimate
 
 ## Results
 
-The figures below are from `make test` at commit b3e2165, run by .ci/run in a clean clone beside ../shared with an empty HOME, in about 27 minutes on 8 cores, which ran `signoff run` on every configuration in signoff/. signoff/crail.toml took 1425 s on five threads and signoff/diff.toml 1534 s on three, beside the block configurations one after another on two (886 s in all), and the run summed 208.6 core-minutes of bench time (`scripts/bench_time.py`). Each configuration ended SIGNOFF PASS, with every planted fault caught. The tables were written by `python3 scripts/results_table.py CONFIG build/signoff/NAME` from that run's reports (with `--transistors` naming what the block rows ran on). In signoff/crail.toml every block of the channel is simulated from its own extracted layout (C-only, flat), joined by benches/channel.spi with the channel's own extracted wiring as lumped loads ("transistors, blocks extracted", which signoff calls configured). signoff/channel.toml simulates the whole extracted channel, the wiring between its blocks included, and signoff/diff.toml the differential channel with crail_ota_fd and its banks from their schematics and the other blocks extracted. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
+The figures below are from `make test` at commit 7355946, run by .ci/run in a clean clone beside ../shared with an empty HOME, in 23.1 minutes on 8 cores, which ran `signoff run` on every configuration in signoff/. signoff/crail.toml took 1258 s on five threads and signoff/diff.toml 1353 s on three, beside the block configurations one after another on two (764 s in all), and the run summed 183.3 core-minutes of bench time (`scripts/bench_time.py`), 98.6 of them in signoff/crail.toml and 66.6 in signoff/diff.toml. Each configuration ended SIGNOFF PASS, with every planted fault caught. The tables were written by `python3 scripts/results_table.py CONFIG build/signoff/NAME` from that run's reports (with `--transistors` naming what the block rows ran on). In signoff/crail.toml every block of the channel is simulated from its own extracted layout (C-only, flat), joined by benches/channel.spi with the channel's own extracted wiring as lumped loads ("transistors, blocks extracted", which signoff calls configured). signoff/channel.toml simulates the whole extracted channel, the wiring between its blocks included, and signoff/diff.toml the differential channel with crail_ota_fd and its banks from their schematics and the other blocks extracted. The channel and sequence benches run crail_sequencer in Icarus inside ngspice, through XSPICE bridges at the 1.2 V core level and crail_levelup, at every corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, MIM and resistors wcs) and ff_hot (3.6 V, 125 C, bcs), with ten fixed-seed mismatch samples at tt where a row asks for them, and at all three corners for the buffer margin. Rows marked vdd=3.0 run at 3.0 V at each corner. The logic and flow rows run once and are listed at tt.
 
-The commit after b3e2165 adds the signal_buffer_slew row to signoff/diff.toml and changes documents only. The curves and the column ramp below are from the clean-clone run of 39e5e7e, before the bank units were centred, and were not redrawn.
+The commits after 7355946 change documents and comments only. The curves and the column ramp below are from the clean-clone run of 39e5e7e, before the bank units were centred, and were not redrawn.
 
 ### The channel, signoff/crail.toml
 
@@ -235,6 +235,7 @@ DRC clean and LVS match on the whole channel, area 89,688 um2. Every row agrees 
 | INS and INR below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us on each | at most 1 | 0.740778 | V | ff_hot | 0.66302 to 0.74078 | met | transistors, OTA and banks schematic, other blocks extracted |
 | current into or out of COLP and COLN with EN low, columns held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.47371 | nA | ff_hot | 0.1499 to 0.47371 | met | transistors, OTA and banks schematic, other blocks extracted |
 | test mode run by the sequencer through the level shifters, differential step ratios to 2.4 pF against the unit counts | at most 1 | 0.387522 | % | ff_hot | 0.12498 to 0.38752 | met | transistors, OTA and banks schematic, other blocks extracted |
+| slew of the OUTS buffer into its 2 pF, slowest of four steps, against the 4.2 V/us of 10 uA on 2.4 pF; the lag change of both buffers and the OUTR buffer's slew are printed | at least 4.2 | 7.94299 | V/us | ff_hot | 7.943 to 8.5771 | met | transistors, OTA and banks schematic, other blocks extracted |
 
 Every locked row and every project row is met. The stretch noise row misses by half an electron (250.5 e- against 250), because the OUTR buffer and the wider pair add to the single-ended 207.6 e-. Under 20 uA on INS, OUTR falls and INR stays within 0.42 V of VREF at every corner; under 20 uA on INR, OUTR runs to the top of its swing as OUT does in the single-ended channel. The planted fault (tests/faults/diff_buffer_reference_full.patch, the OUTR buffer's reference drawn as a full unit) was caught by the power row in the same run.
 
@@ -247,7 +248,7 @@ Every locked row and every project row is met. The stretch noise row misses by h
 | single-ended OUT per 10 mV on VREF / on VDD, 0.3 pF (mV) | 51.44 / -0.025 | 48.31 / -0.025 | 55.23 / -0.016 |
 | test-mode steps with the sequencer under 50 nA of light, C0 / C1 / C2 / C3 (mV) | 1143.6 / 569.9 / 285.2 / 142.6 | 1130.1 / 565.4 / 283.0 / 141.4 | 1150.7 / 577.5 / 288.1 / 144.4 |
 
-The differential loop crosses under the 15 MHz planned on 0.3 pF at every corner on the schematic core with 240 fF estimated on each output, and the common-mode loop crosses at 19 % or less of it. The slew bench (`signoff sim signoff/diff.toml slew --corner tt,ss_cold,ff_hot`, outside that run) gave the OUTS buffer 7.9 to 8.6 V/us of slew and 5.6 to 8.1 mV of lag change over 0.95 to 2.3 V at 4.2 V/us, and the OUTR buffer 0.9 to 1.1 V/us, because it is built for common and slow signals. The OUTS buffer's lag change at ss_cold, 8.1 mV, is over the 8 mV planned, and the linearity row holds with it (0.67 % at worst).
+The differential loop crosses under the 15 MHz planned on 0.3 pF at every corner on the schematic core with 240 fF estimated on each output, and the common-mode loop crosses at 19 % or less of it. The slew bench of the same run gave the OUTS buffer 7.9 to 8.6 V/us of slew and 5.6 to 8.1 mV of lag change over 0.95 to 2.3 V at 4.2 V/us, and the OUTR buffer 0.9 to 1.1 V/us, because it is built for common and slow signals. The OUTS buffer's lag change at ss_cold, 8.1 mV, is over the 8 mV planned, and the linearity row holds with it (0.67 % at worst).
 
 ### The blocks alone
 

@@ -55,7 +55,7 @@ The OTA and the bank switches need VDD of 3.0 V or more for their headroom. The 
 
 ## Results
 
-All figures are from `make test` at commit b3e2165, run by .ci/run in a clean clone with an empty HOME in about 27 minutes on 8 cores, which ran `signoff run` on every configuration in signoff/. Each ended SIGNOFF PASS. The tables were written by `python3 scripts/results_table.py` from that run's reports, and their last column says what each figure was simulated on. "Transistors, blocks extracted" means every block of the channel from its own extracted layout (C-only), joined by the channel's own extracted wiring as lumped loads. "Whole channel extracted" means the drawn channel extracted as one, and "extracted alone" a block by itself. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt, the buffer margin at all three corners.
+All figures are from `make test` at commit 7355946, run by .ci/run in a clean clone with an empty HOME in 23.1 minutes on 8 cores, which ran `signoff run` on every configuration in signoff/. Each ended SIGNOFF PASS. The tables were written by `python3 scripts/results_table.py` from that run's reports, and their last column says what each figure was simulated on. "Transistors, blocks extracted" means every block of the channel from its own extracted layout (C-only), joined by the channel's own extracted wiring as lumped loads. "Whole channel extracted" means the drawn channel extracted as one, and "extracted alone" a block by itself. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 125 C, passives bcs). Rows marked vdd=3.0 run at 3.0 V at each corner, and mismatch rows use ten fixed-seed samples at tt, the buffer margin at all three corners.
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
@@ -282,7 +282,7 @@ crail_diff_channel integrates the signal APD on INS against a blind APD of the s
 
 ### Results
 
-From the clean-clone run of b3e2165, signoff/diff.toml, with crail_ota_fd and its banks simulated from their schematics with estimated wire loads and the other blocks from their extracted layouts:
+From the clean-clone run of 7355946, signoff/diff.toml, with crail_ota_fd and its banks simulated from their schematics with estimated wire loads and the other blocks from their extracted layouts:
 
 | row | limit | worst | unit | where | range | status | from |
 |---|---|---|---|---|---|---|---|
@@ -312,6 +312,7 @@ From the clean-clone run of b3e2165, signoff/diff.toml, with crail_ota_fd and it
 | INS and INR below VREF with EN low, under 300 pA of dark current and under 20 uA for 5 us on each | at most 1 | 0.740778 | V | ff_hot | 0.66302 to 0.74078 | met | transistors, OTA and banks schematic, other blocks extracted |
 | current into or out of COLP and COLN with EN low, columns held at 0, 0.8, 2.3 V and VDD | at most 1 | 0.47371 | nA | ff_hot | 0.1499 to 0.47371 | met | transistors, OTA and banks schematic, other blocks extracted |
 | test mode run by the sequencer through the level shifters, differential step ratios to 2.4 pF against the unit counts | at most 1 | 0.387522 | % | ff_hot | 0.12498 to 0.38752 | met | transistors, OTA and banks schematic, other blocks extracted |
+| slew of the OUTS buffer into its 2 pF, slowest of four steps, against the 4.2 V/us of 10 uA on 2.4 pF; the lag change of both buffers and the OUTR buffer's slew are printed | at least 4.2 | 7.94299 | V/us | ff_hot | 7.943 to 8.5771 | met | transistors, OTA and banks schematic, other blocks extracted |
 
 The differential loop crosses at 13.8, 13.7 and 11.1 MHz on 0.3 pF at tt, ss_cold and ff_hot, under the 15 MHz planned, and every row holds with it. The supply power at tt is 465 uW, with the OUTS buffer on 1.9 uA of reference and the OUTR buffer on 0.6 uA.
 
@@ -326,7 +327,7 @@ A step ΔV on VREF moves each output by ΔV (1 + C_IN/C_k), where C_IN is the ca
 | 1.2 pF | | 8.3 uV | 0.13 mV |
 | 2.4 pF | | 4.2 uV | 0.067 mV |
 
-The single-ended figure is that of the rejection bench at tt on 0.3 pF. With equal APD models the difference moved by 0.12 % of it in the worst of ten mismatch samples at tt, and by 0.27 % of the single-ended response (25 uV) for a 10 mV step on VDD, in the clean-clone run of b3e2165.
+The single-ended figure is that of the rejection bench at tt on 0.3 pF. With equal APD models the difference moved by 0.12 % of it in the worst of ten mismatch samples at tt, and by 0.27 % of the single-ended response (25 uV) for a 10 mV step on VDD, in the clean-clone run of 7355946.
 
 ### Test procedure for the pair
 

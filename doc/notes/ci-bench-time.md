@@ -15,3 +15,5 @@ No row changed. Each linearity ramp takes 1000 steps, which moved slope_error_pc
 ## After the fix
 
 The clean-clone run of b3e2165 passed every configuration in about 27 minutes. signoff/crail.toml took 1425 s on five threads and signoff/diff.toml 1534 s on three, and `scripts/bench_time.py` summed 208.6 core-minutes, 112.5 of them in signoff/crail.toml and 75.4 in signoff/diff.toml. The longest run took 253 s (the model bench at ff_hot). signoff/diff.toml stays over the 50 core-minutes planned for it, mostly in the ten mismatch samples of its test-mode (24.2) and overload (20.9) benches, each about 1.5 times as long a run as the single-ended one because of the second buffer and the second bank. The figure is read from run folders while ten threads share eight cores, so it is about a quarter above the processor time.
+
+The next clean-clone run, of 7355946 with the slew row added, passed every configuration in 23.1 minutes: signoff/crail.toml 1258 s, signoff/diff.toml 1353 s, the block configurations 764 s, and 183.3 core-minutes of bench time, 98.6 in signoff/crail.toml and 66.6 in signoff/diff.toml. The longest run took 223 s.
