@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from scripts.model_bench import deck  # noqa: E402
+from scripts.stability_bench import BenchError, figures, worst  # noqa: E402
 
 MODES = (0, 1, 2, 3)
 MODE_NAMES = {0: "reset", 1: "0.3 pF", 2: "2.4 pF", 3: "all four"}
@@ -27,29 +28,6 @@ CTIA_POINT = ("level_s_v", "level_r_v", "diff_pm_deg", "diff_ugf_mhz", "common_p
 BUFFER_POINT = ("level_v", "pm_deg", "ugf_mhz")
 FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error",
                     re.I | re.M)
-FIGURE = re.compile(r"^(\w+) = (\S*)\s*$", re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
-def figures(text, names):
-    """The named 'name = number' lines of a run; a missing or unreadable one fails."""
-    found = {}
-    for name, value in FIGURE.findall(text):
-        if name in names:
-            try:
-                number = float(value)
-            except ValueError:
-                raise BenchError(f"unreadable {name}: {value!r}") from None
-            if number != number:
-                raise BenchError(f"{name} is nan")
-            found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
-    return found
 
 
 def check_ctia(mode, levels):
@@ -65,14 +43,6 @@ def check_buffer(target, level):
     """The column must follow its input."""
     if abs(level - target) > LEVEL_TOLERANCE:
         raise BenchError(f"column at {level:.4g} V with its input at {target:.4g} V")
-
-
-def worst(margins):
-    """The smallest margin and its key."""
-    if not margins:
-        raise BenchError("no margins")
-    key = min(margins, key=margins.get)
-    return key, margins[key]
 
 
 def crossing_misses(crossings):
