@@ -185,7 +185,7 @@ The plan of the channel was reviewed before design work by hand calculation of c
    * - R35
      - Two buffers as built would bring the differential channel to about 184 uA, 607 uW, against 151 uA for 500 uW.
      - power fails
-     - The OUTS buffer runs from three quarters of the single-ended reference (1.9 uA) and the OUTR buffer, which carries only common and slow signals, from a quarter (0.6 uA). Together they drew 60.6 uA at tt, against 70 uA allowed and 55 uA aimed at, and the channel 464 uW. The slew bench prints each buffer's slew and lag change into its own 2 pF, and the stability bench both margins.
+     - The OUTS buffer runs from three quarters of the single-ended reference (1.9 uA) and the OUTR buffer, which carries only common and slow signals, from a quarter (0.6 uA). Together they drew 60.6 uA at tt in one run of the power bench with the buffers on supplies of their own, against 70 uA allowed and 55 uA aimed at, and the channel 465 uW in the clean-clone run of 7355946. The slew bench prints each buffer's slew and lag change into its own 2 pF, and the stability bench both margins.
      - power (diff), buffer_stability (worst of both), slew bench, planted fault diff_buffer_reference_full.patch
    * - R36
      - With two clamps on one pin current in standby, either each replica gets 1 uA, or a second 5 uA from VDD breaks the 25 uW standby budget.
